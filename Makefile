@@ -1,0 +1,48 @@
+# ---------------------------------------------------------------------------
+# Makefile
+# Build, simulate and sign off the kloramp ADC
+# ---------------------------------------------------------------------------
+
+SHELL       := /bin/bash
+PDK_ROOT    ?= /opt/pdk
+XSCHEMRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CONFIG      := signoff/kloramp.toml
+CELLS       := ramp_integrator ramp_buffer comparator upshift test_switch
+NETLISTS    := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all netlists cosim sim test
+
+all: netlists cosim
+
+# Leaf netlists
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: cells/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $<
+	@test -s $@
+
+# Co-simulation libraries
+LOGIC_RTL   := rtl/kloramp_seq.sv rtl/kloramp_column.sv rtl/kloramp_ctrl.sv
+COSIM_ROWS  := 1 2 3 5
+COSIM_LIBS  := $(COSIM_ROWS:%=build/cosim/kloramp_row%.so)
+
+cosim: $(COSIM_LIBS)
+
+build/cosim/kloramp_row%.so: rtl/cosim/kloramp_row%.v rtl/cosim/kloramp_row.sv $(LOGIC_RTL) scripts/build_cosim.sh
+	scripts/build_cosim.sh $*
+
+# Logic testbench and synthesis check
+.PHONY: logic-smoke
+logic-smoke:
+	@mkdir -p build/logic
+	iverilog -g2012 -Wall -o build/logic/kloramp_ctrl_tb tests/logic/kloramp_ctrl_tb.sv $(LOGIC_RTL)
+	vvp -n build/logic/kloramp_ctrl_tb
+	yosys -q -l build/logic/synth.log -p 'read_slang $(LOGIC_RTL) --top kloramp_ctrl; synth -top kloramp_ctrl; stat'
+
+# Ramp buffer loop without its SRE branch, recorded
+.PHONY: buf-loop-nosre
+buf-loop-nosre: doc/runs/buf_loop_nosre.txt
+doc/runs/buf_loop_nosre.txt: build/xschem/ramp_buffer.spice benches/buf_loop.sp kloramp/post/buf_loop.py scripts/buf_loop_nosre.sh
+	bash scripts/buf_loop_nosre.sh

@@ -1,0 +1,162 @@
+kloramp adc_inl: five columns on one ramp, one conversion
+* ---------------------------------------------------------------------------
+* adc_inl.sp
+* Linearity of five columns converting in one pass
+* ---------------------------------------------------------------------------
+
+.include spice/kloramp.spice
+.include benches/harness.inc
+
+* Column reset level and the step into RET1
+.param vreset = 1.2
+.param tstep  = 5.60u
+
+* ---------------------------------------------------------------------------
+* Supplies, bias and start
+* ---------------------------------------------------------------------------
+
+vvdd    vdd_s  0 {vdd}
+rvdd    vdd_s  vdd 0.5
+vvddl   vddl_s 0 {vddl}
+rvddl   vddl_s vddl 0.5
+ibias   vdd ibias 10u
+
+* start sampled by the clock edge at 1 us
+vstart  start_s 0 pwl(0 0 995n 0 995.2n {vddl} 1005n {vddl} 1005.2n 0)
+rstart  start_s start 1k
+
+* ---------------------------------------------------------------------------
+* Shared core on the 10 pF bus
+* ---------------------------------------------------------------------------
+
+xcore   vdd vddl 0 ibias ramp test_out int_rst az sel_col sel_tst test_en
++       az_h sel_col_h sel_col_b sel_tst_h sel_tst_b vb_col kloramp_core
+cbus    ramp     0 10p
+ctest   test_out 0 2p
+vtbus   tbus_s   0 {vreset}
+rtbus   tbus_s   test_bus 1k
+
+* ---------------------------------------------------------------------------
+* Columns at 0.04, 0.25, 0.46, 0.67 and 0.88 V above reset
+* ---------------------------------------------------------------------------
+
+vpix0   pix0 0 pwl(0 {vreset} {tstep} {vreset} {tstep+50n} {vreset+0.04})
+rpix0   pix0 col_in0 2k
+ccol0   col_in0 0 1p
+xcol0   vdd vddl 0 col_in0 test_bus ramp az_h sel_col_h sel_col_b sel_tst_h
++       sel_tst_b vb_col comp_out0 column
+xcb0    comp_b0 comp_out0 vddl 0 sg13g2_buf_1
+
+vpix1   pix1 0 pwl(0 {vreset} {tstep} {vreset} {tstep+50n} {vreset+0.25})
+rpix1   pix1 col_in1 2k
+ccol1   col_in1 0 1p
+xcol1   vdd vddl 0 col_in1 test_bus ramp az_h sel_col_h sel_col_b sel_tst_h
++       sel_tst_b vb_col comp_out1 column
+xcb1    comp_b1 comp_out1 vddl 0 sg13g2_buf_1
+
+vpix2   pix2 0 pwl(0 {vreset} {tstep} {vreset} {tstep+50n} {vreset+0.46})
+rpix2   pix2 col_in2 2k
+ccol2   col_in2 0 1p
+xcol2   vdd vddl 0 col_in2 test_bus ramp az_h sel_col_h sel_col_b sel_tst_h
++       sel_tst_b vb_col comp_out2 column
+xcb2    comp_b2 comp_out2 vddl 0 sg13g2_buf_1
+
+vpix3   pix3 0 pwl(0 {vreset} {tstep} {vreset} {tstep+50n} {vreset+0.67})
+rpix3   pix3 col_in3 2k
+ccol3   col_in3 0 1p
+xcol3   vdd vddl 0 col_in3 test_bus ramp az_h sel_col_h sel_col_b sel_tst_h
++       sel_tst_b vb_col comp_out3 column
+xcb3    comp_b3 comp_out3 vddl 0 sg13g2_buf_1
+
+vpix4   pix4 0 pwl(0 {vreset} {tstep} {vreset} {tstep+50n} {vreset+0.88})
+rpix4   pix4 col_in4 2k
+ccol4   col_in4 0 1p
+xcol4   vdd vddl 0 col_in4 test_bus ramp az_h sel_col_h sel_col_b sel_tst_h
++       sel_tst_b vb_col comp_out4 column
+xcb4    comp_b4 comp_out4 vddl 0 sg13g2_buf_1
+
+* ---------------------------------------------------------------------------
+* Control logic of the row in co-simulation
+* ---------------------------------------------------------------------------
+
+vmode   mode_s 0 0
+rmode   mode_s test_mode 1k
+
+abr_in [clk rst_n start test_mode comp_b4 comp_b3 comp_b2 comp_b1 comp_b0]
++ [d_clk d_rst_n d_start d_test_mode d_comp_b4 d_comp_b3 d_comp_b2 d_comp_b1
++ d_comp_b0] bridge_in
+acos [d_clk d_rst_n d_start d_test_mode d_comp_b4 d_comp_b3 d_comp_b2
++ d_comp_b1 d_comp_b0]
++ [d_int_rst d_az d_sel_col d_sel_tst d_test_en d_code_valid d_c4_9 d_c4_8
++ d_c4_7 d_c4_6 d_c4_5 d_c4_4 d_c4_3 d_c4_2 d_c4_1 d_c4_0 d_c3_9 d_c3_8 d_c3_7
++ d_c3_6 d_c3_5 d_c3_4 d_c3_3 d_c3_2 d_c3_1 d_c3_0 d_c2_9 d_c2_8 d_c2_7 d_c2_6
++ d_c2_5 d_c2_4 d_c2_3 d_c2_2 d_c2_1 d_c2_0 d_c1_9 d_c1_8 d_c1_7 d_c1_6 d_c1_5
++ d_c1_4 d_c1_3 d_c1_2 d_c1_1 d_c1_0 d_c0_9 d_c0_8 d_c0_7 d_c0_6 d_c0_5 d_c0_4
++ d_c0_3 d_c0_2 d_c0_1 d_c0_0] row5
+abr_out [d_int_rst d_az d_sel_col d_sel_tst d_test_en d_code_valid d_c4_9
++ d_c4_8 d_c4_7 d_c4_6 d_c4_5 d_c4_4 d_c4_3 d_c4_2 d_c4_1 d_c4_0 d_c3_9 d_c3_8
++ d_c3_7 d_c3_6 d_c3_5 d_c3_4 d_c3_3 d_c3_2 d_c3_1 d_c3_0 d_c2_9 d_c2_8 d_c2_7
++ d_c2_6 d_c2_5 d_c2_4 d_c2_3 d_c2_2 d_c2_1 d_c2_0 d_c1_9 d_c1_8 d_c1_7 d_c1_6
++ d_c1_5 d_c1_4 d_c1_3 d_c1_2 d_c1_1 d_c1_0 d_c0_9 d_c0_8 d_c0_7 d_c0_6 d_c0_5
++ d_c0_4 d_c0_3 d_c0_2 d_c0_1 d_c0_0]
++ [l_int_rst l_az l_sel_col l_sel_tst l_test_en code_valid c4_9 c4_8 c4_7 c4_6
++ c4_5 c4_4 c4_3 c4_2 c4_1 c4_0 c3_9 c3_8 c3_7 c3_6 c3_5 c3_4 c3_3 c3_2 c3_1
++ c3_0 c2_9 c2_8 c2_7 c2_6 c2_5 c2_4 c2_3 c2_2 c2_1 c2_0 c1_9 c1_8 c1_7 c1_6
++ c1_5 c1_4 c1_3 c1_2 c1_1 c1_0 c0_9 c0_8 c0_7 c0_6 c0_5 c0_4 c0_3 c0_2 c0_1
++ c0_0] bridge_out
+.model row5 d_cosim(simulation="$ROOT/build/cosim/kloramp_row5.so" delay=10p)
+
+* Logic outputs into the analog side through kit buffers
+xlb_int_rst  int_rst  l_int_rst  vddl 0 sg13g2_buf_1
+xlb_az       az       l_az       vddl 0 sg13g2_buf_1
+xlb_sel_col  sel_col  l_sel_col  vddl 0 sg13g2_buf_1
+xlb_sel_tst  sel_tst  l_sel_tst  vddl 0 sg13g2_buf_1
+xlb_test_en  test_en  l_test_en  vddl 0 sg13g2_buf_1
+
+* Codes as 1 V per LSB
+bcode0  code0 0 v =
++ 1*(v(c0_0) > {vddl/2} ? 1 : 0) + 2*(v(c0_1) > {vddl/2} ? 1 : 0)
++ + 4*(v(c0_2) > {vddl/2} ? 1 : 0) + 8*(v(c0_3) > {vddl/2} ? 1 : 0)
++ + 16*(v(c0_4) > {vddl/2} ? 1 : 0) + 32*(v(c0_5) > {vddl/2} ? 1 : 0)
++ + 64*(v(c0_6) > {vddl/2} ? 1 : 0) + 128*(v(c0_7) > {vddl/2} ? 1 : 0)
++ + 256*(v(c0_8) > {vddl/2} ? 1 : 0) + 512*(v(c0_9) > {vddl/2} ? 1 : 0)
+bcode1  code1 0 v =
++ 1*(v(c1_0) > {vddl/2} ? 1 : 0) + 2*(v(c1_1) > {vddl/2} ? 1 : 0)
++ + 4*(v(c1_2) > {vddl/2} ? 1 : 0) + 8*(v(c1_3) > {vddl/2} ? 1 : 0)
++ + 16*(v(c1_4) > {vddl/2} ? 1 : 0) + 32*(v(c1_5) > {vddl/2} ? 1 : 0)
++ + 64*(v(c1_6) > {vddl/2} ? 1 : 0) + 128*(v(c1_7) > {vddl/2} ? 1 : 0)
++ + 256*(v(c1_8) > {vddl/2} ? 1 : 0) + 512*(v(c1_9) > {vddl/2} ? 1 : 0)
+bcode2  code2 0 v =
++ 1*(v(c2_0) > {vddl/2} ? 1 : 0) + 2*(v(c2_1) > {vddl/2} ? 1 : 0)
++ + 4*(v(c2_2) > {vddl/2} ? 1 : 0) + 8*(v(c2_3) > {vddl/2} ? 1 : 0)
++ + 16*(v(c2_4) > {vddl/2} ? 1 : 0) + 32*(v(c2_5) > {vddl/2} ? 1 : 0)
++ + 64*(v(c2_6) > {vddl/2} ? 1 : 0) + 128*(v(c2_7) > {vddl/2} ? 1 : 0)
++ + 256*(v(c2_8) > {vddl/2} ? 1 : 0) + 512*(v(c2_9) > {vddl/2} ? 1 : 0)
+bcode3  code3 0 v =
++ 1*(v(c3_0) > {vddl/2} ? 1 : 0) + 2*(v(c3_1) > {vddl/2} ? 1 : 0)
++ + 4*(v(c3_2) > {vddl/2} ? 1 : 0) + 8*(v(c3_3) > {vddl/2} ? 1 : 0)
++ + 16*(v(c3_4) > {vddl/2} ? 1 : 0) + 32*(v(c3_5) > {vddl/2} ? 1 : 0)
++ + 64*(v(c3_6) > {vddl/2} ? 1 : 0) + 128*(v(c3_7) > {vddl/2} ? 1 : 0)
++ + 256*(v(c3_8) > {vddl/2} ? 1 : 0) + 512*(v(c3_9) > {vddl/2} ? 1 : 0)
+bcode4  code4 0 v =
++ 1*(v(c4_0) > {vddl/2} ? 1 : 0) + 2*(v(c4_1) > {vddl/2} ? 1 : 0)
++ + 4*(v(c4_2) > {vddl/2} ? 1 : 0) + 8*(v(c4_3) > {vddl/2} ? 1 : 0)
++ + 16*(v(c4_4) > {vddl/2} ? 1 : 0) + 32*(v(c4_5) > {vddl/2} ? 1 : 0)
++ + 64*(v(c4_6) > {vddl/2} ? 1 : 0) + 128*(v(c4_7) > {vddl/2} ? 1 : 0)
++ + 256*(v(c4_8) > {vddl/2} ? 1 : 0) + 512*(v(c4_9) > {vddl/2} ? 1 : 0)
+
+* ---------------------------------------------------------------------------
+* Run
+* ---------------------------------------------------------------------------
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save int_rst code_valid comp_out0 comp_out1 comp_out2 comp_out3 comp_out4 code0 code1 code2 code3 code4
+tran 1n 19.4u
+wrdata adc.dat v(int_rst) v(code_valid) v(comp_out0) v(comp_out1) v(comp_out2) v(comp_out3) v(comp_out4) v(code0) v(code1) v(code2) v(code3) v(code4)
+rusage totiter traniter time
+.endc
+
+.end

@@ -1,0 +1,33 @@
+# ---------------------------------------------------------------------------
+# adc_inl.py
+# INL of five columns from one conversion
+# ---------------------------------------------------------------------------
+
+from kloramp.measure import MeasureError, emit, endpoint_inl, read_wrdata, run_file
+from kloramp.post.adc import code_errors, column_results, logic_threshold, ramp_windows
+
+LEVELS = (0.04, 0.25, 0.46, 0.67, 0.88)
+
+
+def figures(data, threshold, levels=LEVELS):
+    windows = ramp_windows(data["time"], data["v(int_rst)"], threshold, after=0.5e-6)
+    if len(windows) != 1:
+        raise MeasureError(f"{len(windows)} conversions, one expected")
+    fractional, integer = column_results(data, threshold, range(len(levels)),
+                                         windows[0], windows[0][3])
+    result = {"inl_lsb": endpoint_inl(levels, fractional),
+              "code_error_lsb": code_errors(integer, fractional)}
+    for column, (frac, code) in enumerate(zip(fractional, integer)):
+        result[f"frac_code{column}"] = frac
+        result[f"code{column}"] = code
+    return result
+
+
+def main():
+    data = read_wrdata(run_file("adc.dat"))
+    for name, value in figures(data, logic_threshold()).items():
+        emit(name, value)
+
+
+if __name__ == "__main__":
+    main()

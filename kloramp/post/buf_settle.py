@@ -1,0 +1,80 @@
+# ---------------------------------------------------------------------------
+# buf_settle.py
+# Ramp buffer settling and slew after the ramp returns
+# ---------------------------------------------------------------------------
+
+import numpy as np
+
+from kloramp.measure import (MeasureError, crossings, emit, read_wrdata, run_file,
+                             settle_time, value_at)
+
+TOLERANCE = 1e-3
+BEFORE_RELEASE = 5e-9
+SLEW_HIGH = 0.8
+SLEW_LOW = 0.2
+
+
+def reset_windows(time, reset, vdd):
+    """Rising and falling reset edges of the two returns, in pairs."""
+    rises = crossings(time, reset, vdd / 2, "rise")
+    falls = crossings(time, reset, vdd / 2, "fall")
+    if len(rises) != 2:
+        raise MeasureError(f"{len(rises)} reset edges, the bench makes two returns")
+    windows = []
+    for rise in rises:
+        after = falls[falls > rise]
+        if after.size == 0:
+            raise MeasureError(f"reset raised at {rise:.4g} s is never released")
+        windows.append((float(rise), float(after[0])))
+    return windows
+
+
+def return_settle(time, out, start, release, tolerance=TOLERANCE):
+    """Time from the reset edge until out stays within tolerance of its
+    value at the end of the hold."""
+    end = release - BEFORE_RELEASE
+    final = value_at(time, out, end)
+    return settle_time(time, out, start, final, tolerance, end=end)
+
+
+def fall_slew(time, out, start, release):
+    """Mean slope between 80 % and 20 % of a falling return, in V/s."""
+    time = np.asarray(time)
+    out = np.asarray(out)
+    top = value_at(time, out, start)
+    bottom = value_at(time, out, release - BEFORE_RELEASE)
+    if top <= bottom:
+        raise MeasureError(f"output does not fall after the reset edge at {start:.4g} s")
+    high = bottom + SLEW_HIGH * (top - bottom)
+    low = bottom + SLEW_LOW * (top - bottom)
+    inside = (time >= start) & (time <= release)
+    t, v = time[inside], out[inside]
+    t_high = crossings(t, v, high, "fall")
+    t_low = crossings(t, v, low, "fall")
+    if t_high.size == 0 or t_low.size == 0:
+        raise MeasureError(f"no 80 to 20 percent fall after {start:.4g} s")
+    return (high - low) / (t_low[0] - t_high[0])
+
+
+def analyse(time, out, reset, vdd):
+    (start_long, release_long), (start_short, release_short) = reset_windows(time, reset, vdd)
+    return {
+        "settle_1v25_ns": return_settle(time, out, start_long, release_long) * 1e9,
+        "settle_0v25_ns": return_settle(time, out, start_short, release_short) * 1e9,
+        "sr_fall_v_per_us": fall_slew(time, out, start_long, release_long) * 1e-6,
+    }
+
+
+def main():
+    data = read_wrdata(run_file("buf_settle.dat"))
+    try:
+        time, out, reset = data["time"], data["v(ramp)"], data["v(int_rst_h)"]
+        vdd = float(np.median(data["v(vdd)"]))
+    except KeyError as error:
+        raise MeasureError(f"vector {error} missing") from None
+    for name, value in analyse(time, out, reset, vdd).items():
+        emit(name, value, digits=4)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,143 @@
+# ---------------------------------------------------------------------------
+# test_post_buf_settle.py
+# Tests of the buffer settling measurement
+# ---------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from kloramp.measure import MeasureError
+from kloramp.post import buf_settle
+
+VDD = 3.3
+V0 = 0.45
+EDGE_LONG = 14.8e-6
+EDGE_SHORT = 18.36e-6
+HOLD = 1e-6
+SLEW = 20e6
+TIME = np.arange(0, 19.4e-6, 0.5e-9)
+
+
+def reset_wave(edges=(EDGE_LONG, EDGE_SHORT)):
+    high = TIME < 2e-6
+    for edge in edges:
+        high |= (TIME >= edge) & (TIME < edge + HOLD)
+    return np.where(high, VDD, 0.0)
+
+
+def return_wave(top, edge, tau):
+    """Linear fall at SLEW down to 50 mV above V0, then an exponential tail
+    with time constant tau. Returns the wave after edge and the exact time
+    at which the error last leaves 1 mV."""
+    knee = 0.05
+    t_knee = (top - V0 - knee) / SLEW
+    after = TIME - edge
+    wave = np.where(after < t_knee, top - SLEW * after, V0 + knee * np.exp(-np.maximum(after - t_knee, 0) / tau))
+    return wave, t_knee + tau * np.log(knee / 1e-3)
+
+
+def output_wave(tau_long=20e-9, tau_short=10e-9):
+    out = np.full_like(TIME, V0)
+    ramp = (TIME >= 2e-6) & (TIME < EDGE_LONG)
+    out[ramp] = V0 + 0.1e6 * (TIME[ramp] - 2e-6)
+    long_wave, long_settle = return_wave(1.7, EDGE_LONG, tau_long)
+    hold = (TIME >= EDGE_LONG) & (TIME < EDGE_LONG + HOLD)
+    out[hold] = long_wave[hold]
+    ramp = (TIME >= EDGE_LONG + HOLD) & (TIME < EDGE_SHORT)
+    out[ramp] = V0 + 0.1e6 * (TIME[ramp] - EDGE_LONG - HOLD)
+    short_wave, short_settle = return_wave(0.70, EDGE_SHORT, tau_short)
+    hold = TIME >= EDGE_SHORT
+    out[hold] = short_wave[hold]
+    return out, long_settle, short_settle
+
+
+# ---------------------------------------------------------------------------
+# Known answers
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("tau_long, tau_short", [(20e-9, 10e-9), (10e-9, 20e-9)])
+def test_settle_times(tau_long, tau_short):
+    out, long_settle, short_settle = output_wave(tau_long, tau_short)
+    figures = buf_settle.analyse(TIME, out, reset_wave(), VDD)
+    assert figures["settle_1v25_ns"] == pytest.approx(long_settle * 1e9, abs=1.0)
+    assert figures["settle_0v25_ns"] == pytest.approx(short_settle * 1e9, abs=1.0)
+
+
+def test_fall_slew():
+    out, _, _ = output_wave()
+    figures = buf_settle.analyse(TIME, out, reset_wave(), VDD)
+    assert figures["sr_fall_v_per_us"] == pytest.approx(SLEW * 1e-6, rel=0.02)
+
+
+def test_ringing_counts_last_exit():
+    out, long_settle, _ = output_wave()
+    late = (TIME > EDGE_LONG + 200e-9) & (TIME < EDGE_LONG + 210e-9)
+    out[late] -= 2e-3
+    figures = buf_settle.analyse(TIME, out, reset_wave(), VDD)
+    assert figures["settle_1v25_ns"] == pytest.approx(210.0, abs=1.0)
+
+
+# ---------------------------------------------------------------------------
+# Failures
+# ---------------------------------------------------------------------------
+
+def test_one_return_fails():
+    out, _, _ = output_wave()
+    with pytest.raises(MeasureError):
+        buf_settle.analyse(TIME, out, reset_wave(edges=(EDGE_LONG,)), VDD)
+
+
+def test_rising_output_fails():
+    out, _, _ = output_wave()
+    with pytest.raises(MeasureError):
+        buf_settle.analyse(TIME, 2 * V0 + 1.25 - out, reset_wave(), VDD)
+
+
+def test_slow_tail_reads_long():
+    # The final value is taken at the end of the hold, so a slow tail shows
+    # as a long settling time rather than as a failure.
+    out, _, _ = output_wave(tau_long=400e-9)
+    figures = buf_settle.analyse(TIME, out, reset_wave(), VDD)
+    assert figures["settle_1v25_ns"] > 500
+
+
+def write_run(folder, columns):
+    names = list(columns)
+    lines = [" ".join(names)]
+    lines += [" ".join(f"{columns[name][k]:.9e}" for name in names) for k in range(len(TIME))]
+    (folder / "buf_settle.dat").write_text("\n".join(lines) + "\n")
+
+
+def test_whole_run(tmp_path, monkeypatch, capsys):
+    out, long_settle, _ = output_wave()
+    write_run(tmp_path, {"time": TIME, "v(ramp)": out, "v(ramp_int)": out,
+                         "v(int_rst_h)": reset_wave(), "v(vdd)": np.full_like(TIME, VDD)})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    buf_settle.main()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["settle_1v25_ns"]) == pytest.approx(long_settle * 1e9, abs=1.0)
+
+
+def test_missing_vector_fails(tmp_path, monkeypatch):
+    out, _, _ = output_wave()
+    write_run(tmp_path, {"time": TIME, "v(ramp)": out, "v(vdd)": np.full_like(TIME, VDD)})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError):
+        buf_settle.main()
+
+
+def test_missing_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError):
+        buf_settle.main()
+
+
+def test_garbled_file_fails(tmp_path, monkeypatch):
+    out, _, _ = output_wave()
+    write_run(tmp_path, {"time": TIME, "v(ramp)": out, "v(ramp_int)": out,
+                         "v(int_rst_h)": reset_wave(), "v(vdd)": np.full_like(TIME, VDD)})
+    with open(tmp_path / "buf_settle.dat", "a") as handle:
+        handle.write("2e-5 0.45 x 0 3.3\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError):
+        buf_settle.main()
