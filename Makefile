@@ -10,9 +10,24 @@ CONFIG      := signoff/kloramp.toml
 CELLS       := ramp_integrator ramp_buffer comparator upshift test_switch
 NETLISTS    := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists cosim sim test
+.PHONY: all netlists cosim sim test pytest signoff
 
 all: netlists cosim
+
+# One conversion at typical
+sim: all
+	signoff sim $(CONFIG) adc_func --corner tt
+
+# What CI runs
+test: all pytest logic-smoke signoff
+
+pytest:
+	python3 -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+	@echo "--- signoff/pending"
+	@cat signoff/pending
 
 # Leaf netlists
 netlists: $(NETLISTS)

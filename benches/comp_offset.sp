@@ -34,7 +34,7 @@ xbias  vb vb vdd_bias vdd_bias sg13_hv_pmos w=2u l=4u ng=1 m=1
 * ---------------------------------------------------------------------------
 * Stimulus
 * ---------------------------------------------------------------------------
-vaz   az_src 0 pwl(0 0 20n 0 22n {vdd} {taz} {vdd} {taz + 2n} 0)
+vaz   az_src 0 pwl(0 {vdd} {taz} {vdd} {taz + 2n} 0)
 raz   az_src az_h 100
 
 vcol  col_src 0 {vcol}

@@ -1,13 +1,13 @@
 v {xschem version=3.4.8RC file_version=1.3}
+T {---------------------------------------------------------------------------
+test_switch.sch
+High-voltage transmission gate
+---------------------------------------------------------------------------} 0 -200 0 0 0.3 0.3 {font=monospace}
 G {}
 K {}
 V {}
 S {}
 E {}
-T {---------------------------------------------------------------------------
-test_switch.sch
-High-voltage transmission gate
----------------------------------------------------------------------------} 0 -200 0 0 0.3 0.3 {font=monospace}
 C {iopin.sym} 0 0 0 0 {name=p1 lab=a}
 C {iopin.sym} 0 40 0 0 {name=p2 lab=b}
 C {ipin.sym} 0 80 0 0 {name=p3 lab=en}

@@ -1,0 +1,121 @@
+kloramp adc_test: test-bus levels against normal conversion
+* ---------------------------------------------------------------------------
+* adc_test.sp
+* Test mode against normal conversion at two levels
+* ---------------------------------------------------------------------------
+
+.include spice/kloramp.spice
+.include benches/harness.inc
+
+.param vreset = 1.2
+
+* ---------------------------------------------------------------------------
+* Supplies, bias and start
+* ---------------------------------------------------------------------------
+
+vvdd    vdd_s  0 {vdd}
+rvdd    vdd_s  vdd 0.5
+vvddl   vddl_s 0 {vddl}
+rvddl   vddl_s vddl 0.5
+ibias   vdd ibias 10u
+
+* reset released at 200n
+vrst    rst_s 0 pwl(0 0 200n 0 200.2n {vddl})
+rrst    rst_s rst_n 1k
+
+* start pulses, each sampled by the clock edge after it rises
+vstart  start_s 0 pwl(0 0 995n 0 995.2n {vddl} 1005n {vddl} 1005.2n 0 19295n 0 19295.2n {vddl} 19305n {vddl} 19305.2n 0)
+rstart  start_s start 1k
+vmode   mode_s 0 pwl(0 0 19000n 0 19000.2n {vddl})
+rmode   mode_s test_mode 1k
+
+* ---------------------------------------------------------------------------
+* Shared core on the 10 pF bus
+* ---------------------------------------------------------------------------
+
+xcore   vdd vddl 0 ibias ramp test_out int_rst az sel_col sel_tst test_en
++       az_h sel_col_h sel_col_b sel_tst_h sel_tst_b vb_col kloramp_core
+cbus    ramp     0 10p
+ctest   test_out 0 2p
+
+* ---------------------------------------------------------------------------
+* Columns
+* ---------------------------------------------------------------------------
+
+* column 0: 0.25 V, on col_in first and then on the test bus
+vpix0   pix0 0 pwl(0 {vreset} 5600n {vreset} 5650n {vreset+0.25} 18800n {vreset+0.25} 18850n {vreset})
+rpix0   pix0 col_in0 2k
+ccol0   col_in0 0 1p
+vtb0    tb0 0 pwl(0 {vreset+0.25})
+vitb0   tb0 tbi0 0
+rtb0    tbi0 test_bus0 1k
+xcol0   vdd vddl 0 col_in0 test_bus0 ramp az_h sel_col_h sel_col_b
++       sel_tst_h sel_tst_b vb_col comp_out0 column
+xcb0    comp_b0 comp_out0 vddl 0 sg13g2_buf_1
+
+* column 1: 0.67 V, on col_in first and then on the test bus
+vpix1   pix1 0 pwl(0 {vreset} 5600n {vreset} 5650n {vreset+0.67} 18800n {vreset+0.67} 18850n {vreset})
+rpix1   pix1 col_in1 2k
+ccol1   col_in1 0 1p
+vtb1    tb1 0 pwl(0 {vreset+0.67})
+vitb1   tb1 tbi1 0
+rtb1    tbi1 test_bus1 1k
+xcol1   vdd vddl 0 col_in1 test_bus1 ramp az_h sel_col_h sel_col_b
++       sel_tst_h sel_tst_b vb_col comp_out1 column
+xcb1    comp_b1 comp_out1 vddl 0 sg13g2_buf_1
+
+
+* ---------------------------------------------------------------------------
+* Control logic in co-simulation
+* ---------------------------------------------------------------------------
+
+abr_in  [clk rst_n start test_mode comp_b1 comp_b0]
++       [d_clk d_rst_n d_start d_test_mode d_comp_b1 d_comp_b0] bridge_in
+acos    [d_clk d_rst_n d_start d_test_mode d_comp_b1 d_comp_b0]
++       [d_int_rst d_az d_sel_col d_sel_tst d_test_en d_code_valid d_c1_9
++ d_c1_8 d_c1_7 d_c1_6 d_c1_5 d_c1_4 d_c1_3 d_c1_2 d_c1_1 d_c1_0 d_c0_9 d_c0_8
++ d_c0_7 d_c0_6 d_c0_5 d_c0_4 d_c0_3 d_c0_2 d_c0_1 d_c0_0] row2
+abr_out [d_int_rst d_az d_sel_col d_sel_tst d_test_en d_code_valid d_c1_9
++ d_c1_8 d_c1_7 d_c1_6 d_c1_5 d_c1_4 d_c1_3 d_c1_2 d_c1_1 d_c1_0 d_c0_9 d_c0_8
++ d_c0_7 d_c0_6 d_c0_5 d_c0_4 d_c0_3 d_c0_2 d_c0_1 d_c0_0]
++       [l_int_rst l_az l_sel_col l_sel_tst l_test_en code_valid c1_9 c1_8
++ c1_7 c1_6 c1_5 c1_4 c1_3 c1_2 c1_1 c1_0 c0_9 c0_8 c0_7 c0_6 c0_5 c0_4 c0_3
++ c0_2 c0_1 c0_0] bridge_out
+.model row2 d_cosim(simulation="$ROOT/build/cosim/kloramp_row2.so" delay=10p)
+
+* logic outputs into the analog side through kit buffers
+xlb_int_rst  int_rst  l_int_rst  vddl 0 sg13g2_buf_1
+xlb_az       az       l_az       vddl 0 sg13g2_buf_1
+xlb_sel_col  sel_col  l_sel_col  vddl 0 sg13g2_buf_1
+xlb_sel_tst  sel_tst  l_sel_tst  vddl 0 sg13g2_buf_1
+xlb_test_en  test_en  l_test_en  vddl 0 sg13g2_buf_1
+
+* codes as 1 V per LSB
+bcode0  code0 0 v =
++ 1*(v(c0_0) > {vddl/2} ? 1 : 0) + 2*(v(c0_1) > {vddl/2} ? 1 : 0)
++ + 4*(v(c0_2) > {vddl/2} ? 1 : 0) + 8*(v(c0_3) > {vddl/2} ? 1 : 0)
++ + 16*(v(c0_4) > {vddl/2} ? 1 : 0) + 32*(v(c0_5) > {vddl/2} ? 1 : 0)
++ + 64*(v(c0_6) > {vddl/2} ? 1 : 0) + 128*(v(c0_7) > {vddl/2} ? 1 : 0)
++ + 256*(v(c0_8) > {vddl/2} ? 1 : 0) + 512*(v(c0_9) > {vddl/2} ? 1 : 0)
+bcode1  code1 0 v =
++ 1*(v(c1_0) > {vddl/2} ? 1 : 0) + 2*(v(c1_1) > {vddl/2} ? 1 : 0)
++ + 4*(v(c1_2) > {vddl/2} ? 1 : 0) + 8*(v(c1_3) > {vddl/2} ? 1 : 0)
++ + 16*(v(c1_4) > {vddl/2} ? 1 : 0) + 32*(v(c1_5) > {vddl/2} ? 1 : 0)
++ + 64*(v(c1_6) > {vddl/2} ? 1 : 0) + 128*(v(c1_7) > {vddl/2} ? 1 : 0)
++ + 256*(v(c1_8) > {vddl/2} ? 1 : 0) + 512*(v(c1_9) > {vddl/2} ? 1 : 0)
+
+* ---------------------------------------------------------------------------
+* Run
+* ---------------------------------------------------------------------------
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save int_rst code_valid comp_out0 comp_out1 code0 code1 ramp test_out
+tran 1n 37.6u 0 2n
+wrdata adc.dat v(int_rst) v(code_valid) v(comp_out0) v(comp_out1) v(code0) v(code1) v(ramp) v(test_out)
+rusage totiter traniter time
+.endc
+
+.end

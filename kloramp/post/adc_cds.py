@@ -1,0 +1,33 @@
+# ---------------------------------------------------------------------------
+# adc_cds.py
+# Code shift for a moved column reset level
+# ---------------------------------------------------------------------------
+
+from kloramp.measure import MeasureError, emit, read_wrdata, run_file
+from kloramp.post.adc import column_results, logic_threshold, ramp_windows
+
+# column 0 at the nominal reset level, 1 and 2 moved by +100 mV and -100 mV
+SHIFTED = (1, 2)
+
+
+def figures(data, threshold):
+    windows = ramp_windows(data["time"], data["v(int_rst)"], threshold, after=0.5e-6)
+    if len(windows) != 1:
+        raise MeasureError(f"{len(windows)} conversions, one expected")
+    fractional, integer = column_results(data, threshold, range(3), windows[0], windows[0][3])
+    shifts = [abs(fractional[column] - fractional[0]) for column in SHIFTED]
+    result = {"shift_lsb": max(shifts)}
+    for column in range(3):
+        result[f"frac_code{column}"] = fractional[column]
+        result[f"code{column}"] = integer[column]
+    return result
+
+
+def main():
+    data = read_wrdata(run_file("adc.dat"))
+    for name, value in figures(data, logic_threshold()).items():
+        emit(name, value)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,244 @@
+# ---------------------------------------------------------------------------
+# adc_noise.py
+# Temporal noise after CDS from small-signal spectra
+# ---------------------------------------------------------------------------
+
+import numpy as np
+
+from kloramp.measure import MeasureError, emit, first_crossing, read_wrdata, run_file
+
+# Conversion timing, in counts of the 100 MHz clock
+COUNT = 10e-9
+RESET_TRIP = 128
+RAMP_LENGTH = 1280
+RAMP_SPACING = 496 - 200
+CODES = np.linspace(0, RAMP_LENGTH - RESET_TRIP, 49)
+
+# Slope fit window after the reset release
+FIT_START = 0.3e-6
+FIT_END = 1.5e-6
+
+# Integration grid
+LOG_POINTS = 200
+PERIOD_POINTS = 32
+PERIODS = 256
+
+# The comparator gain must be flat at this fraction of the lowest CDS
+# frequency, or the auto-zero loop of the bench reaches into the band.
+PLATEAU_FRACTION = 0.1
+PLATEAU_TOLERANCE = 0.9
+
+SPECTRA = ("ramp", "buffer", "source", "comparator")
+
+
+# ---------------------------------------------------------------------------
+# Integration
+# ---------------------------------------------------------------------------
+
+def power_law_integral(frequency, density):
+    """Integral of a power density given on a rising grid, exact for a
+    power law in each interval."""
+    f1, f2 = frequency[:-1], frequency[1:]
+    s1, s2 = density[:-1], density[1:]
+    ratio = f2 / f1
+    with np.errstate(divide="ignore", invalid="ignore"):
+        slope = np.log(s2 / s1) / np.log(ratio)
+        general = s1 * f1 * (ratio ** (slope + 1) - 1) / (slope + 1)
+    flat = s1 * f1 * np.log(ratio)
+    parts = np.where(np.abs(slope + 1) < 1e-9, flat, general)
+    zero = (s1 == 0) | (s2 == 0)
+    parts = np.where(zero, 0.5 * (s1 + s2) * (f2 - f1), parts)
+    return float(np.sum(parts))
+
+
+def interpolate(frequency, density, points):
+    """Log-log interpolation of a positive density."""
+    return np.exp(np.interp(np.log(points), np.log(frequency), np.log(density)))
+
+
+def weighted_integral(frequency, density, kernel, average, longest, shortest):
+    """Integral of density times an oscillating kernel.
+
+    Below a split frequency the kernel is evaluated on a grid fine enough
+    for its slowest period; above it only its average over a period is
+    used, which is exact once many periods fit in each grid step.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    low, high = frequency[0], frequency[-1]
+    split = min(high, PERIODS / shortest)
+
+    decades = np.log10(split / low)
+    logarithmic = np.logspace(np.log10(low), np.log10(split), max(2, int(decades * LOG_POINTS) + 1))
+    linear = np.arange(low, split, 1.0 / (PERIOD_POINTS * longest))
+    fine = np.unique(np.concatenate((logarithmic, linear, [split])))
+    total = float(np.trapezoid(interpolate(frequency, density, fine) * kernel(fine), fine))
+
+    if split < high:
+        above = frequency > split
+        tail_f = np.concatenate(([split], frequency[above]))
+        tail_s = interpolate(frequency, density, tail_f) * average(tail_f)
+        total += power_law_integral(tail_f, tail_s)
+    return total
+
+
+def cds_variance(frequency, density, interval):
+    """Variance of n(t + interval) - n(t) for a one-sided density."""
+    def kernel(f):
+        return 4.0 * np.sin(np.pi * f * interval) ** 2
+
+    def average(f):
+        return np.full_like(f, 2.0)
+
+    return weighted_integral(frequency, density, kernel, average, interval, interval)
+
+
+def charge_variance(frequency, density, spacing, first, second):
+    """Variance of the charge difference of two ramps fed by one current.
+
+    The first ramp integrates from 0 to first, the second from spacing to
+    spacing + second. density is the one-sided current density in A^2/Hz.
+    """
+    def kernel(f):
+        omega = 2 * np.pi * f
+        late = np.exp(1j * omega * spacing) * (np.exp(1j * omega * second) - 1)
+        early = np.exp(1j * omega * first) - 1
+        return np.abs(late - early) ** 2 / omega ** 2
+
+    def average(f):
+        return 4.0 / (2 * np.pi * f) ** 2
+
+    return weighted_integral(frequency, density, kernel, average,
+                             spacing + second, min(first, second, spacing))
+
+
+# ---------------------------------------------------------------------------
+# Inputs
+# ---------------------------------------------------------------------------
+
+def spectrum(data, name):
+    """Output density and gain magnitude of one noise run."""
+    try:
+        frequency = data["frequency"]
+        output = data["onoise_spectrum"]
+        referred = data["inoise_spectrum"]
+    except KeyError as error:
+        raise MeasureError(f"{name}: vector {error} missing") from None
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise MeasureError(f"{name}: frequency not rising from above zero")
+    if np.any(output <= 0) or np.any(referred <= 0):
+        raise MeasureError(f"{name}: noise density not positive")
+    return frequency, output ** 2, output / referred
+
+
+def ramp_slope(time, ramp, reset, vdd):
+    """Slope of the ramp after the reset release, by a line fit."""
+    release = first_crossing(time, reset, vdd / 2, "fall")
+    window = (time >= release + FIT_START) & (time <= release + FIT_END)
+    if np.count_nonzero(window) < 10:
+        raise MeasureError("too few samples in the slope window")
+    slope = np.polyfit(time[window], ramp[window], 1)[0]
+    if slope <= 0:
+        raise MeasureError(f"ramp does not rise after the release ({slope:.3g} V/s)")
+    return float(slope)
+
+
+def comparator_band(gain, frequency, lowest):
+    """Low-frequency gain and the band shape, normalised to one, that the
+    comparator puts on anything at its ramp input."""
+    peak = int(np.argmax(gain))
+    flat = gain[peak]
+    check = PLATEAU_FRACTION / lowest
+    if check < frequency[0] or np.interp(check, frequency, gain) < PLATEAU_TOLERANCE * flat:
+        raise MeasureError(f"comparator gain not flat at {check:.3g} Hz")
+    band = np.ones_like(gain)
+    band[peak:] = (gain[peak:] / flat) ** 2
+    return float(flat), band
+
+
+# ---------------------------------------------------------------------------
+# Figures
+# ---------------------------------------------------------------------------
+
+def contributions(frequency, spectra, slope, current, codes=CODES):
+    """Each contributor in LSB rms after CDS at every code, and the
+    comparator's low-frequency gain."""
+    lsb = slope * COUNT
+    spacing = RAMP_SPACING * COUNT
+    first = RESET_TRIP * COUNT
+    intervals = spacing + np.asarray(codes) * COUNT
+    gain, band = comparator_band(spectra["comparator_gain"], frequency, intervals[-1])
+
+    ramp = spectra["ramp"] * band
+    buffer = spectra["buffer"] * band
+    source = spectra["source"] * band
+    comparator = spectra["comparator"] / gain ** 2
+
+    rows = []
+    for code, interval in zip(codes, intervals):
+        total = cds_variance(frequency, ramp, interval)
+        alone = cds_variance(frequency, buffer, interval)
+        if total < alone:
+            raise MeasureError(f"ramp bus noise below the buffer's own at code {code:.0f}")
+        charge = charge_variance(frequency, source, spacing, first, first + code * COUNT)
+        rows.append({
+            "noise_v0_lsb": np.sqrt(total - alone) / lsb,
+            "noise_buffer_lsb": np.sqrt(alone) / lsb,
+            "noise_source_lsb": np.sqrt(charge) / (current * COUNT),
+            "noise_comparator_lsb": np.sqrt(cds_variance(frequency, comparator, interval)) / lsb,
+        })
+    return rows, gain
+
+
+def worst(rows, codes=CODES):
+    """Worst of each contributor over the codes, and the worst of their
+    root-sum-square with the code at which it falls."""
+    names = list(rows[0])
+    figures = {name: max(row[name] for row in rows) for name in names}
+    totals = [np.sqrt(sum(row[name] ** 2 for name in names)) for row in rows]
+    index = int(np.argmax(totals))
+    figures["noise_lsb"] = float(totals[index])
+    figures["noise_worst_code"] = float(codes[index])
+    return figures
+
+
+def analyse(spectra_data, slope_data):
+    frequency = None
+    spectra = {}
+    for name in SPECTRA:
+        grid, power, gain = spectrum(spectra_data[name], name)
+        if frequency is None:
+            frequency = grid
+        elif len(grid) != len(frequency) or not np.allclose(grid, frequency, rtol=1e-9):
+            raise MeasureError(f"{name}: frequency grid differs from the ramp run")
+        spectra[name] = power
+        if name == "comparator":
+            spectra["comparator_gain"] = gain
+
+    try:
+        time = slope_data["time"]
+        slope = ramp_slope(time, slope_data["v(ramp)"], slope_data["v(int_rst_h)"],
+                           float(np.median(slope_data["v(vdd)"])))
+        current = abs(float(np.median(slope_data["i(vhold)"])))
+    except KeyError as error:
+        raise MeasureError(f"slope run: vector {error} missing") from None
+    if current <= 0:
+        raise MeasureError("no ramp source current")
+
+    rows, gain = contributions(frequency, spectra, slope, current)
+    figures = worst(rows)
+    figures["lsb_mv"] = slope * COUNT * 1e3
+    figures["c_int_pf"] = current / slope * 1e12
+    figures["comparator_gain"] = gain
+    return figures
+
+
+def main():
+    spectra = {name: read_wrdata(run_file(f"adc_noise_{name}.dat")) for name in SPECTRA}
+    slope = read_wrdata(run_file("adc_noise_slope.dat"))
+    for name, value in analyse(spectra, slope).items():
+        emit(name, value, digits=4)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,39 @@
+# ---------------------------------------------------------------------------
+# adc_startup.py
+# First conversion after power-up and multiplexer leakage
+# ---------------------------------------------------------------------------
+
+import numpy as np
+
+from kloramp.measure import MeasureError, emit, first_crossing, read_wrdata, run_file
+from kloramp.post.adc import latched_code, logic_threshold, ramp_windows
+
+LSB = 0.977e-3
+MID_SCALE = 0.5
+# supplies settled and reset released by then
+POWER_UP_END = 4e-6
+
+
+def figures(data, threshold):
+    time = data["time"]
+    windows = ramp_windows(time, data["v(int_rst)"], threshold, after=POWER_UP_END)
+    if len(windows) != 1:
+        raise MeasureError(f"{len(windows)} conversions, one expected")
+    valid = first_crossing(time, data["v(code_valid)"], threshold, "rise", windows[0][3])
+    code = latched_code(time, data["v(code0)"], valid + 20e-9)
+    ramp_up = time <= POWER_UP_END
+    if ramp_up.sum() < 10:
+        raise MeasureError("no points during the supply ramp")
+    return {"code": code,
+            "code_ratio": code / (MID_SCALE / LSB),
+            "mux_peak_ua": float(np.max(np.abs(data["i(vitb0)"][ramp_up]))) * 1e6}
+
+
+def main():
+    data = read_wrdata(run_file("adc.dat"))
+    for name, value in figures(data, logic_threshold()).items():
+        emit(name, value)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,49 @@
+# ---------------------------------------------------------------------------
+# adc_test.py
+# Test-bus codes against normal conversion, and test_out
+# ---------------------------------------------------------------------------
+
+import numpy as np
+
+from kloramp.measure import MeasureError, emit, first_crossing, read_wrdata, run_file
+from kloramp.post.adc import latched_code, logic_threshold, ramp_windows
+
+COLUMNS = 2
+# settling allowed on test_out after each ramp start
+SETTLE = 200e-9
+
+
+def figures(data, threshold):
+    time = data["time"]
+    windows = ramp_windows(time, data["v(int_rst)"], threshold, after=0.5e-6)
+    if len(windows) != 2:
+        raise MeasureError(f"{len(windows)} conversions, two expected")
+    codes = []
+    for window in windows:
+        valid = first_crossing(time, data["v(code_valid)"], threshold, "rise", window[3])
+        codes.append([latched_code(time, data[f"v(code{column})"], valid + 20e-9)
+                      for column in range(COLUMNS)])
+    normal, test = codes
+    result = {"code_diff_lsb": float(max(abs(t - n) for t, n in zip(test, normal)))}
+    for column in range(COLUMNS):
+        result[f"code_normal{column}"] = normal[column]
+        result[f"code_test{column}"] = test[column]
+
+    # test_out follows the ramp through the signal ramp of the test conversion
+    dramp, dramp_end = windows[1][2], windows[1][3]
+    inside = (time >= dramp + SETTLE) & (time <= dramp_end)
+    if inside.sum() < 10:
+        raise MeasureError("no points in the test-mode signal ramp")
+    error = np.abs(data["v(test_out)"][inside] - data["v(ramp)"][inside])
+    result["test_out_error_mv"] = float(np.max(error)) * 1e3
+    return result
+
+
+def main():
+    data = read_wrdata(run_file("adc.dat"))
+    for name, value in figures(data, logic_threshold()).items():
+        emit(name, value)
+
+
+if __name__ == "__main__":
+    main()

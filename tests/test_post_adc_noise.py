@@ -1,0 +1,206 @@
+# ---------------------------------------------------------------------------
+# test_post_adc_noise.py
+# Tests of the temporal noise measurement
+# ---------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from kloramp.measure import MeasureError
+from kloramp.post import adc_noise
+
+FREQUENCY = np.logspace(0, 10, 201)
+SLOPE = 0.0977e6
+CURRENT = 0.977e-6
+POLE = 10e6
+GAIN = 30.0
+LSB = SLOPE * adc_noise.COUNT
+
+
+def lorentzian(level, corner, frequency=FREQUENCY):
+    return level / (1 + (frequency / corner) ** 2)
+
+
+def record(output_density, gain):
+    """A noise run as read_wrdata returns it."""
+    output = np.sqrt(output_density)
+    return {"frequency": FREQUENCY.copy(), "onoise_spectrum": output,
+            "inoise_spectrum": output / gain}
+
+
+def slope_record(slope=SLOPE):
+    time = np.arange(0, 3e-6, 1e-9)
+    release = 1e-6
+    ramp = 0.45 + slope * np.maximum(time - release, 0)
+    reset = np.where(time < release, 3.3, 0.0)
+    return {"time": time, "v(ramp)": ramp, "v(int_rst_h)": reset,
+            "v(vdd)": np.full_like(time, 3.3), "i(vhold)": np.full_like(time, CURRENT)}
+
+
+def synthetic(v0=(40e-9) ** 2, buffer=(25e-9) ** 2, source=(0.3e-12) ** 2, comparator=(35e-9) ** 2):
+    """White densities: v0 and buffer at the ramp bus, source current, and
+    comparator referred to its input, with a one-pole comparator."""
+    band = 1 / np.sqrt(1 + (FREQUENCY / POLE) ** 2)
+    flat = np.ones_like(FREQUENCY)
+    return {
+        "ramp": record((v0 + buffer) * flat, flat),
+        "buffer": record(buffer * flat, flat),
+        "source": record(source * flat, flat),
+        "comparator": record(comparator * (GAIN * band) ** 2, GAIN * band),
+    }
+
+
+# ---------------------------------------------------------------------------
+# Integrals with known answers
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("corner, interval", [(50e3, 3e-6), (1e6, 14e-6), (200e3, 1e-6)])
+def test_cds_one_pole(corner, interval):
+    level = 1e-15
+    expected = level * np.pi * corner * (1 - np.exp(-2 * np.pi * corner * interval))
+    result = adc_noise.cds_variance(FREQUENCY, lorentzian(level, corner), interval)
+    assert result == pytest.approx(expected, rel=0.01)
+
+
+def test_power_law_integral_exact():
+    frequency = np.array([1.0, 10.0, 100.0])
+    assert adc_noise.power_law_integral(frequency, 1 / frequency) == pytest.approx(np.log(100.0))
+    assert adc_noise.power_law_integral(frequency, frequency ** 2) == pytest.approx((100.0 ** 3 - 1) / 3)
+
+
+@pytest.mark.parametrize("second", [1.28e-6, 5e-6, 12.8e-6])
+def test_charge_white_current(second):
+    level = 1e-25
+    first, spacing = 1.28e-6, 2.96e-6
+    flat = np.full_like(FREQUENCY, level)
+    result = adc_noise.charge_variance(FREQUENCY, flat, spacing, first, second)
+    assert result == pytest.approx(level * (first + second) / 2, rel=0.01)
+
+
+def test_charge_slow_current_subtracts():
+    # A current that barely changes within a conversion moves both ramps
+    # alike, so only the difference of the ramp lengths remains.
+    frequency = np.logspace(-3, 10, 261)
+    level, corner = 1e-20, 10.0
+    first, second, spacing = 1.28e-6, 5e-6, 2.96e-6
+    result = adc_noise.charge_variance(frequency, lorentzian(level, corner, frequency),
+                                       spacing, first, second)
+    expected = level * np.pi * corner / 2 * (second - first) ** 2
+    assert result == pytest.approx(expected, rel=0.02)
+
+
+# ---------------------------------------------------------------------------
+# Whole measurement
+# ---------------------------------------------------------------------------
+
+def test_white_figures():
+    v0, buffer, source, comparator = (40e-9) ** 2, (25e-9) ** 2, (0.3e-12) ** 2, (35e-9) ** 2
+    figures = adc_noise.analyse(synthetic(v0, buffer, source, comparator), slope_record())
+    bandwidth = np.pi * POLE
+    assert figures["lsb_mv"] == pytest.approx(LSB * 1e3, rel=1e-3)
+    assert figures["c_int_pf"] == pytest.approx(CURRENT / SLOPE * 1e12, rel=1e-3)
+    assert figures["comparator_gain"] == pytest.approx(GAIN, rel=1e-3)
+    assert figures["noise_v0_lsb"] == pytest.approx(np.sqrt(v0 * bandwidth) / LSB, rel=0.01)
+    assert figures["noise_buffer_lsb"] == pytest.approx(np.sqrt(buffer * bandwidth) / LSB, rel=0.01)
+    assert figures["noise_comparator_lsb"] == pytest.approx(np.sqrt(comparator * bandwidth) / LSB, rel=0.01)
+
+    first = adc_noise.RESET_TRIP * adc_noise.COUNT
+    second = adc_noise.RAMP_LENGTH * adc_noise.COUNT
+    charge = np.sqrt(source * (first + second) / 2)
+    assert figures["noise_source_lsb"] == pytest.approx(charge / (CURRENT * adc_noise.COUNT), rel=0.01)
+
+    names = ("noise_v0_lsb", "noise_buffer_lsb", "noise_source_lsb", "noise_comparator_lsb")
+    total = np.sqrt(sum(figures[name] ** 2 for name in names))
+    assert figures["noise_lsb"] == pytest.approx(total, rel=0.01)
+    assert figures["noise_worst_code"] == adc_noise.CODES[-1]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_over_codes(order):
+    codes = np.array([0.0, 500.0, 1000.0])[::order]
+    rows = [
+        {"a": 0.1, "b": 0.4},
+        {"a": 0.3, "b": 0.1},
+        {"a": 0.2, "b": 0.2},
+    ][::order]
+    figures = adc_noise.worst(rows, codes)
+    assert figures["a"] == 0.3
+    assert figures["b"] == 0.4
+    assert figures["noise_lsb"] == pytest.approx(np.hypot(0.1, 0.4))
+    assert figures["noise_worst_code"] == 0.0
+
+
+def test_slope_follows_corner():
+    figures = adc_noise.analyse(synthetic(), slope_record(1.1 * SLOPE))
+    assert figures["lsb_mv"] == pytest.approx(1.1 * LSB * 1e3, rel=1e-3)
+
+
+# ---------------------------------------------------------------------------
+# Bad input
+# ---------------------------------------------------------------------------
+
+def test_missing_vector_fails():
+    spectra = synthetic()
+    del spectra["source"]["inoise_spectrum"]
+    with pytest.raises(MeasureError):
+        adc_noise.analyse(spectra, slope_record())
+
+
+def test_missing_slope_vector_fails():
+    slope = slope_record()
+    del slope["i(vhold)"]
+    with pytest.raises(MeasureError):
+        adc_noise.analyse(synthetic(), slope)
+
+
+def test_negative_density_fails():
+    spectra = synthetic()
+    spectra["buffer"]["onoise_spectrum"][50] = -1e-9
+    with pytest.raises(MeasureError):
+        adc_noise.analyse(spectra, slope_record())
+
+
+def test_grid_mismatch_fails():
+    spectra = synthetic()
+    spectra["comparator"]["frequency"] = spectra["comparator"]["frequency"] * 1.01
+    with pytest.raises(MeasureError):
+        adc_noise.analyse(spectra, slope_record())
+
+
+def test_buffer_above_ramp_fails():
+    spectra = synthetic()
+    spectra["buffer"] = record(np.full_like(FREQUENCY, 1e-14), np.ones_like(FREQUENCY))
+    with pytest.raises(MeasureError):
+        adc_noise.analyse(spectra, slope_record())
+
+
+def test_comparator_gain_not_flat_fails():
+    # An auto-zero corner at 50 kHz reaches into the CDS band.
+    spectra = synthetic()
+    gain = GAIN * (FREQUENCY / 50e3) / np.sqrt(1 + (FREQUENCY / 50e3) ** 2)
+    spectra["comparator"] = record((35e-9) ** 2 * gain ** 2, gain)
+    with pytest.raises(MeasureError):
+        adc_noise.analyse(spectra, slope_record())
+
+
+def test_ramp_not_released_fails():
+    slope = slope_record()
+    slope["v(int_rst_h)"] = np.full_like(slope["time"], 3.3)
+    with pytest.raises(MeasureError):
+        adc_noise.analyse(synthetic(), slope)
+
+
+def test_garbled_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    for name in adc_noise.SPECTRA:
+        (tmp_path / f"adc_noise_{name}.dat").write_text(
+            "frequency onoise_spectrum inoise_spectrum\n1 1e-8 1e-9\n10 1e-8\n")
+    (tmp_path / "adc_noise_slope.dat").write_text("time v(ramp)\n0 0.45\n1e-9 0.45\n")
+    with pytest.raises(MeasureError):
+        adc_noise.main()
+
+
+def test_missing_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError):
+        adc_noise.main()

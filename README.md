@@ -1,0 +1,88 @@
+<!--
+  ---------------------------------------------------------------------------
+  README.md
+  kloramp 10-bit single-slope column ADC
+  ---------------------------------------------------------------------------
+-->
+
+# kloramp
+
+kloramp is a 10-bit single-slope column ADC for CMOS image sensors in IHP SG13G2. It holds a shared ramp generator and one column. The ramp generator is a cascoded PMOS current source into a 10 pF MIM integrator, copied onto a 10 pF column bus by a class-AB Miller buffer with quadratic slew-rate enhancement (SRE). The SRE branch injects current straight into the output-stage gates when the buffer is far from balance, so the ramp returns quickly across the heavy bus without raising the quiescent current. Each column has an auto-zeroed two-stage comparator and a digital CDS counter, which counts down across a 256-count reset ramp and up across a 1,280-count signal ramp of 0.977 mV per count. A production test mode converts a test-bus level and copies the ramp to a test pin.
+
+The analog side runs from vdd (3.0 to 3.6 V, sg13_hv devices) and the logic from vddl (1.08 to 1.32 V, sg13g2_stdcell), from -20 to 85 C. The bias current (10 uA) and the 100 MHz counter clock come from outside the IP.
+
+## 1 Block diagram
+
+```
+ ibias --> ramp_integrator --ramp_int--> ramp_buffer --ramp (10 pF bus)--+--> comparator.ramp
+              ^ int_rst_h                  (class-AB + SRE)             +--test_switch--> test_out
+              |                                                                      ^ test_en
+ col_in   --test_switch (sel_col)--+--> comparator.col --> comp_out (vddl) --> kloramp_ctrl --> code[9:0]
+ test_bus --test_switch (sel_tst)--+      ^ az_h                               | int_rst az sel_col sel_tst test_en
+                                           +------------- upshift x5 <----------+
+```
+
+## 2 Results
+
+The figures below come from `signoff sim` runs of the schematic (transistor level, kit junction areas, estimated wire loads) at the typical corner (tt, 3.3 V, 1.2 V, 27 C) unless the row says otherwise. The limits are the specification's. No block is drawn yet, so no figure comes from an extracted layout.
+
+| row | figure | tt result | limit | run |
+|---|---|---|---|---|
+| inl | INL after CDS, five levels, end-point line | 0.009 LSB | 1.5 LSB | adc_inl |
+| code_agreement | latched code against code from trip times | 0.59 LSB | 1 LSB | adc_inl |
+| reset_shift | code shift for a reset level moved by +-100 mV | 0.0003 LSB | 1 LSB | adc_cds |
+| function_typical | wrong codes among mid-scale, over-range, under-range | 0 | 0 | adc_func |
+| supply_current | vdd current over one conversion | 198 uA | 300 uA | adc_func |
+| function_corners | first mid-scale code after power-up over ideal | 1.0005 | 0.85 to 1.15 | adc_startup |
+| test_mode | test-bus codes against normal codes | 0 LSB | 1 LSB | adc_test |
+| settle_1v25 | buffer within 1 mV after the 1.25 V return | 98 ns | 300 ns | buf_settle |
+| settle_0v25 | buffer within 1 mV after the 0.25 V return | 54 ns | 300 ns | buf_settle |
+| phase_margin | buffer as a follower, 1 pF and 12 pF | 98.8 and 66.9 deg | 50 deg | buf_loop |
+| comparator_offset | offset sigma after auto-zero, 30 seeds | 0.40 mV | 2 mV | comp_offset |
+| noise (stretch) | temporal noise after CDS, estimate from .noise | 0.52 LSB | 0.35 LSB | adc_noise |
+| recovery (stretch) | ramp recovery after the 1.25 V return | 98 ns | 150 ns | buf_settle |
+
+The whole sign-off, with every row at every corner and the mismatch run, is made by `signoff run signoff/kloramp.toml`. Its last run is summarised in doc/datasheet.md with the rows that are still open. The rows that are not met or not built yet are listed in signoff/pending.
+
+## 3 Set-up
+
+Two commands set up and check the design on a fresh machine:
+
+```
+make sim     # builds the netlists and the logic, then converts at typical
+make test    # everything CI runs: unit tests, the logic testbench, signoff run
+```
+
+`make sim` converts a mid-scale, an over-range and an under-range level with the single column of the IP (bench adc_func) and prints the codes and the supply current. `make test` is what `.ci/run` calls after installing the Python packages in requirements.txt.
+
+## 4 Tools
+
+The project needs the tools below on the PATH. They are part of the machine image, apart from the Python packages, which `.ci/run` installs from PyPI.
+
+| tool | use |
+|---|---|
+| signoff | the project's sign-off command; only its last line SIGNOFF PASS means signed off |
+| ngspice 45 | every bench, with d_cosim for the logic |
+| xschem | netlists of the leaf cells |
+| Verilator | co-simulation libraries of the logic |
+| Icarus Verilog | logic testbench |
+| Yosys | synthesis check of the logic |
+| Python 3 with numpy, scipy, matplotlib, pytest | bench post scripts and their tests |
+
+The IHP SG13G2 kit is read from $PDK_ROOT.
+
+## 5 Repository
+
+The sources are laid out as below.
+
+| folder | content |
+|---|---|
+| cells | xschem leaf cells: ramp_integrator, ramp_buffer, comparator, upshift, test_switch |
+| spice | hand-written levels above the leaves: ramp_gen, column, kloramp |
+| rtl | SystemVerilog control logic and its co-simulation tops |
+| benches | ngspice decks, one per bench |
+| kloramp | Python measurements and bench post scripts |
+| signoff | sign-off configuration, the locked limits and the pending list |
+| tests | unit tests of the measurements and the logic testbench |
+| doc | design review, datasheet and design notes |
+| scripts | build and comparison scripts |

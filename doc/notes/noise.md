@@ -1,0 +1,107 @@
+<!--
+  ---------------------------------------------------------------------------
+  noise.md
+  Temporal noise estimate of the converter
+  ---------------------------------------------------------------------------
+-->
+
+# Temporal noise
+
+## 1 Method
+
+ngspice has no periodic noise analysis, and its devices are silent in a transient run. The temporal noise is therefore an estimate built from .noise runs at fixed operating points, with the sampling of the conversion applied in the post script. The adc_noise testbench holds four circuits, each run at the corner's models, supplies and temperature.
+
+The circuits and what each one gives are listed below.
+
+| circuit | operating point | output | gives |
+|---|---|---|---|
+| integrator and buffer, 10 pF bus | reset closed | v(ramp) | V0 path and buffer at the ramp bus |
+| buffer alone, silent 100 Ohm drive, ideal bias sink, 10 pF | input at 0.45 V | v(buf_out) | buffer alone |
+| integrator, ramp_int tied to v0 by a 0 V source | reset open | current of that source | ramp source current |
+| comparator, silent 2 kOhm and 200 Ohm drives | preamp at balance, auto-zero open | v(d1) | preamp noise and gain from the ramp input |
+
+The first circuit also runs a 3 us transient with the reset released at 1 us. A line fitted to the ramp from 0.3 us to 1.5 us after the release gives the slope, and the LSB is the slope times 10 ns, so it follows the corner. The same run gives the source current I, and C_int = I / slope is printed as a check.
+
+### 1.1 Sampling
+
+Each trip samples the ramp, and the count is the difference of the two trip times. The reset trip falls 128 counts after the start of its ramp and the signal trip 128 + D counts after the start of the signal ramp, which begins 296 counts later (schedule of the conversion logic, section 3). A noise n(t) present at both trips therefore enters as n(t2) - n(t1) with t2 - t1 = (296 + D) x 10 ns, which runs from 2.96 us to 14.48 us as D runs from 0 to the end of the 1280-count ramp. Its variance is the integral of S(f) |1 - exp(-j 2 pi f dt)|^2 = 4 S(f) sin^2(pi f dt), with S one-sided. This is applied to the V0 path, the buffer and the comparator. The V0 path is the ramp-bus noise less the buffer alone, after the weighting. The kT/C of the reset switch on C_int is part of the ramp-bus noise. Its band (about 10 MHz) lies far above 1 / dt, where the weighting averages to 2, which is the correct 2 kT/C of two independent resets.
+
+The ramp source noise is a current that C_int integrates. The count error is the charge difference of the two ramps divided by the charge of one count, I x 10 ns, so C_int cancels. The reset ramp integrates from 0 to t1 = 1.28 us and the signal ramp from s = 2.96 us to s + t2, with t2 = 1.28 us + D x 10 ns. Their charge difference has the transfer
+
+    H(f) = [exp(j w s) (exp(j w t2) - 1) - (exp(j w t1) - 1)] / (j w),   w = 2 pi f
+
+For white current noise of one-sided density S_i the two windows do not overlap, and Parseval's theorem on the two-sided density S_i / 2 gives
+
+    var(Q) = (S_i / 2) (t1 + t2)
+
+which is S_i t / (2 C^2) in volts for one ramp of length t. For flicker noise the two ramps are correlated, and at low frequency H tends to t2 - t1. Slow current noise is therefore a noise of the ramp slope, and it grows with the code.
+
+### 1.2 Comparator
+
+With the auto-zero switches open, the preamp gates have no DC path, and the DC solution is lost. The switches are first closed to find the gate level, and az_h is then set 0.15 V above it and raised in 0.05 V steps until d1 and d2 agree within 1 mV. Each switch is then a resistance of the order of 1e10 Ohm to 1e11 Ohm that holds the gates at balance, and the preamp runs open loop above a few Hz. The run fails when no step gives balance. The post script refuses a gain that is not within 10 % of its peak at 0.1 / 14.48 us, so the bench's auto-zero loop cannot reach into the band.
+
+The output noise at d1 already carries the preamp's own pole, which sets the decision time. It is referred to the ramp input by the peak gain and weighted as in section 1.1. The 200 fF input capacitor divider is inside that gain. The auto-zero sample, its kT/C included, is taken once before both ramps and cancels in CDS.
+
+The noise of the ramp path reaches the decision through the same preamp band. The ramp, buffer and source spectra are therefore multiplied by |H_c(f) / H_c,peak|^2 above the frequency of the peak gain.
+
+### 1.3 Integration
+
+The spectra run from 1 Hz to 10 GHz at 20 points a decade. Below 256 / dt the weighted integrand is evaluated on a grid of 200 points a decade joined with a linear grid of 32 points for each period of the longest time. Above it the average of the weighting is used, integrated exactly for a power law between points. Every contributor is found at 49 codes from 0 to 1152. Each figure is its worst over the codes, and noise_lsb is the worst over the codes of the root-sum-square at the same code.
+
+## 2 Assumptions
+
+The estimate rests on the points below.
+
+- The noise at the trip is taken at the DC operating point of the reset (V0 and buffer at 0.45 V) and of the balance (comparator). During the ramp the buffer output moves up to 1.7 V and the source drain with it.
+- The comparator decision is the linear preamp band-limited by its own pole. Second-stage noise, divided by the preamp gain, is left out.
+- Flicker noise is integrated down to 1 Hz, which stands for about one second of observation. Each decade of source flicker below 1 / t adds the same variance, so a lower limit raises the source figure. Section 3 gives the effect of the limit.
+- The bias current of 10 uA is an ideal, silent source. The comparator's vb diode (2/4 um) is a copy of the integrator's vb_col diode.
+
+A check run with every device contribution listed (tt) showed positive, finite noise from the closed reset switch (3.7 nV/rtHz at the ramp_int node at 1 MHz), from the weak auto-zero switches, from rhigh (9.3 nV/rtHz) and from rppd.
+
+## 3 Results
+
+The results for the present integrator are listed below (signoff sim adc_noise on the schematic, one run at tt and one at ss_hot). Each figure is in LSB rms after CDS at its worst code.
+
+| figure | tt | ss_hot | budget at ss_hot |
+|---|---|---|---|
+| noise_v0_lsb | 0.093 | 0.108 | 0.08 |
+| noise_buffer_lsb | 0.114 | 0.132 | 0.12 |
+| noise_source_lsb | 0.167 | 0.172 | 0.09 |
+| noise_comparator_lsb | 0.204 | 0.237 | 0.27 |
+| noise_lsb | 0.302 | 0.339 | 0.32 |
+| worst code | 1152 | 1152 | |
+| LSB (mV) | 0.973 | 0.877 | |
+| C_int = I / slope (pF) | 10.06 | 11.06 | |
+| comparator gain | 32.6 | 34.9 | |
+
+The specification's stretch limit is 0.35 LSB, and both runs meet it. The ss_hot margin is small, and the ramp source and the V0 path are still above their budgets. The comparator is below its own.
+
+The first integrator gave 0.518 LSB at tt and 0.551 LSB at ss_hot in the same testbench, with the source at 0.429 and 0.432 LSB. At ss_hot with that integrator, the effect of the lower frequency limit was as shown below. Only the source figure depends on it.
+
+| lowest frequency | 1 Hz | 10 Hz | 100 Hz | 1 kHz |
+|---|---|---|---|---|
+| noise_source_lsb | 0.432 | 0.383 | 0.328 | 0.263 |
+| noise_lsb | 0.551 | 0.513 | 0.474 | 0.432 |
+
+One run of the testbench takes 20 s to 24 s of CPU.
+
+## 4 Design failures met
+
+### 4.1 Ramp source flicker
+
+With the first integrator the ramp source current noise was dominated by the flicker of its bias chain, not by the output device. At tt and 10 Hz the source current carried 3.5e-11 A/rtHz, of which MN3 (1/2 um, the sink of the vbr diode) gave 3.0e-11, MN0 (the ibias diode) 1.5e-11 and MP2 itself 0.86e-11. The low-frequency part moves the slope of both ramps alike, so it is a gain noise that grows with the code, and the worst code is the end of the ramp. Every NMOS mirror device of the integrator was lengthened from 1/2 um to 4/8 um units, the same W/L with 16 times the area, which lowers their flicker current at equal current. The source figure fell from 0.429 to 0.167 LSB at tt (noise_lsb from 0.518 to 0.317 LSB), and the ramp diode was trimmed back to 0.977 mV per count.
+
+### 4.2 V0 path above its budget
+
+With the first integrator the V0 path gave 0.205 LSB at ss_hot against 0.08. Its reference current came from a 2/4 um mirror of the column bias diode and flowed through 84 kOhm, so the flicker current of two small PMOS devices landed on V0 below the 166 kHz filter corner, where CDS does not cancel it. The reference now has its own 4/16 um diode and mirror, fed from the long NMOS chain, and the V0 path gives 0.108 LSB at ss_hot. After the change of section 4.1 alone the total at ss_hot was 0.3501 LSB, just over the limit, and this change brought it to 0.339 LSB.
+
+### 4.3 Bench failures
+
+The DC solution with the auto-zero switches off failed in gmin and source stepping and left d1 at 0.31 V. az_h is now raised in steps from 0.15 V above the gate level until the preamp balances (section 1.2). At tt and ss_hot the first step balanced within 0.1 mV.
+
+The names of the noise plots in ngspice did not follow the order of the runs (the first was noise2). Each run now writes its spectra right after it from the previous plot.
+
+## 5 Open items
+
+The figures come from the schematic at two corners. The flicker limit of 1 Hz is a choice and should be set against the specification's measurement of temporal noise. ngspice lists two contributions of each PSP device under the same name (NAME_flicker), so a sum of contributions by name counts one of them only. The totals used here come from onoise_spectrum and are not affected.
