@@ -74,3 +74,91 @@ def test_missing_trip_or_extra_conversion_fails():
         adc_inl.figures(data, VDDL / 2)
     with pytest.raises(KeyError):
         adc_inl.figures({"time": data["time"]}, VDDL / 2)
+
+
+# ---------------------------------------------------------------------------
+# Reset shift, function, start-up and test mode
+# ---------------------------------------------------------------------------
+
+from kloramp.post import adc_cds, adc_func, adc_startup, adc_test
+
+
+def join(first, second, offset):
+    """Two synthetic records, the second shifted by offset seconds."""
+    data = {}
+    keep = first["time"] < offset
+    for name in first:
+        later = second[name] + (offset if name == "time" else 0.0)
+        data[name] = np.concatenate([first[name][keep], later])
+    return data
+
+
+def test_reset_shift_picks_the_worst_in_both_orders():
+    data = conversion([512.0, 512.4, 511.3])
+    assert adc_cds.figures(data, VDDL / 2)["shift_lsb"] == pytest.approx(0.7, abs=0.05)
+    data = conversion([512.0, 511.3, 512.4])
+    assert adc_cds.figures(data, VDDL / 2)["shift_lsb"] == pytest.approx(0.7, abs=0.05)
+    data = conversion([512.0, 514.0, 512.0])
+    assert adc_cds.figures(data, VDDL / 2)["shift_lsb"] == pytest.approx(2.0, abs=0.05)
+
+
+def three_conversions(codes):
+    span = START + (END + 60) * T
+    records = [conversion([code]) for code in codes]
+    data = join(records[0], records[1], span)
+    data = join(data, records[2], 2 * span)
+    return data
+
+
+def test_function_counts_each_wrong_code():
+    data = three_conversions([512.0, 1023.0, 0.0])
+    data["i(vvdd)"] = np.full_like(data["time"], -200e-6)
+    figures = adc_func.figures(data, VDDL / 2)
+    assert figures["failures"] == 0
+    assert figures["ivdd_avg_ua"] == pytest.approx(200.0, rel=1e-6)
+    data = three_conversions([540.0, 1000.0, 3.0])
+    data["i(vvdd)"] = np.full_like(data["time"], -100e-6)
+    figures = adc_func.figures(data, VDDL / 2)
+    assert figures["failures"] == 3
+    assert figures["ivdd_avg_ua"] == pytest.approx(100.0, rel=1e-6)
+
+
+def test_function_needs_three_conversions():
+    data = conversion([512.0])
+    data["i(vvdd)"] = np.zeros_like(data["time"])
+    with pytest.raises(MeasureError):
+        adc_func.figures(data, VDDL / 2)
+
+
+def test_startup_ratio_and_peak_current():
+    data = conversion([563.0])
+    power_up = np.linspace(0, 4e-6, 400, endpoint=False)
+    current = np.zeros_like(power_up)
+    current[10] = -3e-6
+    current[20] = 2e-6
+    merged = {"time": np.concatenate([power_up, data["time"] + 4e-6]),
+              "i(vitb0)": np.concatenate([current, np.zeros_like(data["time"])])}
+    for name in data:
+        if name != "time":
+            merged[name] = np.concatenate([np.full_like(power_up, data[name][0]), data[name]])
+    figures = adc_startup.figures(merged, VDDL / 2)
+    assert figures["code_ratio"] == pytest.approx(563 / (0.5 / 0.977e-3), rel=1e-6)
+    assert figures["mux_peak_ua"] == pytest.approx(3.0)
+
+
+def test_test_mode_difference_in_both_orders():
+    span = START + (END + 60) * T
+    normal = conversion([256.0, 687.0])
+    for first, second, expected in (([257.0, 687.0], [256.0, 687.0], 1.0),
+                                    ([256.0, 690.0], [256.0, 687.0], 3.0),
+                                    ([254.0, 687.0], [256.0, 687.0], 2.0)):
+        data = join(conversion(first), conversion(second), span)
+        data["v(ramp)"] = np.linspace(0.4, 1.7, len(data["time"]))
+        data["v(test_out)"] = data["v(ramp)"] - 0.5e-3
+        figures = adc_test.figures(data, VDDL / 2)
+        assert figures["code_diff_lsb"] == pytest.approx(expected)
+        assert figures["test_out_error_mv"] == pytest.approx(0.5, abs=1e-6)
+    data = join(normal, normal, span)
+    data["v(ramp)"] = np.linspace(0.4, 1.7, len(data["time"]))
+    with pytest.raises(KeyError):
+        adc_test.figures(data, VDDL / 2)

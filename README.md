@@ -24,25 +24,25 @@ The analog side runs from vdd (3.0 to 3.6 V, sg13_hv devices) and the logic from
 
 ## 2 Results
 
-The figures below come from `signoff sim` runs of the schematic (transistor level, kit junction areas, estimated wire loads) at the typical corner (tt, 3.3 V, 1.2 V, 27 C) unless the row says otherwise. The limits are the specification's. No block is drawn yet, so no figure comes from an extracted layout.
+The figures below come from the last whole `signoff run` on the schematic (transistor level, kit junction areas, estimated wire loads) at the typical corner (tt, 3.3 V, 1.2 V, 27 C) unless the row says otherwise. The limits are the specification's. No block is drawn yet, so no figure comes from an extracted layout.
 
 | row | figure | tt result | limit | run |
 |---|---|---|---|---|
-| inl | INL after CDS, five levels, end-point line | 0.009 LSB | 1.5 LSB | adc_inl |
-| code_agreement | latched code against code from trip times | 0.59 LSB | 1 LSB | adc_inl |
-| reset_shift | code shift for a reset level moved by +-100 mV | 0.0003 LSB | 1 LSB | adc_cds |
+| inl | INL after CDS, five levels, end-point line | 0.006 LSB | 1.5 LSB | adc_inl |
+| code_agreement | latched code against code from trip times | 0.58 LSB | 1 LSB | adc_inl |
+| reset_shift | code shift for a reset level moved by +-100 mV | 0.0015 LSB | 1 LSB | adc_cds |
 | function_typical | wrong codes among mid-scale, over-range, under-range | 0 | 0 | adc_func |
 | supply_current | vdd current over one conversion | 198 uA | 300 uA | adc_func |
-| function_corners | first mid-scale code after power-up over ideal | 1.0005 | 0.85 to 1.15 | adc_startup |
+| function_corners | first mid-scale code after power-up over ideal | 1.002 | 0.85 to 1.15 | adc_startup |
 | test_mode | test-bus codes against normal codes | 0 LSB | 1 LSB | adc_test |
-| settle_1v25 | buffer within 1 mV after the 1.25 V return | 98 ns | 300 ns | buf_settle |
-| settle_0v25 | buffer within 1 mV after the 0.25 V return | 54 ns | 300 ns | buf_settle |
+| settle_1v25 | buffer within 1 mV after the 1.25 V return | 102 ns | 300 ns | buf_settle |
+| settle_0v25 | buffer within 1 mV after the 0.25 V return | 53 ns | 300 ns | buf_settle |
 | phase_margin | buffer as a follower, 1 pF and 12 pF | 98.8 and 66.9 deg | 50 deg | buf_loop |
 | comparator_offset | offset sigma after auto-zero, 30 seeds | 0.40 mV | 2 mV | comp_offset |
-| noise (stretch) | temporal noise after CDS, estimate from .noise | 0.52 LSB | 0.35 LSB | adc_noise |
-| recovery (stretch) | ramp recovery after the 1.25 V return | 98 ns | 150 ns | buf_settle |
+| noise (stretch) | temporal noise after CDS, estimate from .noise | 0.30 LSB | 0.35 LSB | adc_noise |
+| recovery (stretch) | ramp recovery after the 1.25 V return | 102 ns | 150 ns | buf_settle |
 
-The whole sign-off, with every row at every corner and the mismatch run, is made by `signoff run signoff/kloramp.toml`. Its last run is summarised in doc/datasheet.md with the rows that are still open. The rows that are not met or not built yet are listed in signoff/pending.
+Every row above also holds at the four other corners where the specification asks for it, in the same run (doc/datasheet.md, section 4). The whole sign-off, with every row at every corner and the mismatch run, is made by `signoff run signoff/kloramp.toml`. The rows that are not met or not built yet (the model, the logic's own rows, the layout and the planted faults) are listed in signoff/pending, so the sign-off ends in SIGNOFF OPEN until they are done.
 
 ## 3 Set-up
 
