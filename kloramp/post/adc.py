@@ -74,6 +74,14 @@ def code_errors(integer, fractional):
 # Run data
 # ---------------------------------------------------------------------------
 
+def main(figures):
+    """Read the run's adc.dat, take the bench's figures and print them."""
+    from kloramp.measure import emit, read_wrdata, run_file
+    data = read_wrdata(run_file("adc.dat"))
+    for name, value in figures(data, logic_threshold()).items():
+        emit(name, value)
+
+
 def logic_threshold():
     """Half the corner's logic supply, from the environment of the run."""
     import os

@@ -3,8 +3,8 @@
 # Code shift for a moved column reset level
 # ---------------------------------------------------------------------------
 
-from kloramp.measure import MeasureError, emit, read_wrdata, run_file
-from kloramp.post.adc import column_results, logic_threshold, ramp_windows
+from kloramp.measure import MeasureError
+from kloramp.post.adc import column_results, main, ramp_windows
 
 # column 0 at the nominal reset level, 1 and 2 moved by +100 mV and -100 mV
 SHIFTED = (1, 2)
@@ -23,11 +23,5 @@ def figures(data, threshold):
     return result
 
 
-def main():
-    data = read_wrdata(run_file("adc.dat"))
-    for name, value in figures(data, logic_threshold()).items():
-        emit(name, value)
-
-
 if __name__ == "__main__":
-    main()
+    main(figures)

@@ -5,9 +5,8 @@
 
 import numpy as np
 
-from kloramp.measure import MeasureError, emit, first_crossing, read_wrdata, run_file
-from kloramp.post.adc import (CLOCK_PERIOD, fractional_code, latched_code, logic_threshold,
-                              ramp_windows)
+from kloramp.measure import MeasureError, first_crossing
+from kloramp.post.adc import CLOCK_PERIOD, fractional_code, latched_code, main, ramp_windows
 
 LSB = 0.977e-3
 MID_SCALE = 0.5
@@ -50,11 +49,5 @@ def figures(data, threshold):
     return result
 
 
-def main():
-    data = read_wrdata(run_file("adc.dat"))
-    for name, value in figures(data, logic_threshold()).items():
-        emit(name, value)
-
-
 if __name__ == "__main__":
-    main()
+    main(figures)

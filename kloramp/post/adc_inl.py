@@ -3,8 +3,8 @@
 # INL of five columns from one conversion
 # ---------------------------------------------------------------------------
 
-from kloramp.measure import MeasureError, emit, endpoint_inl, read_wrdata, run_file
-from kloramp.post.adc import code_errors, column_results, logic_threshold, ramp_windows
+from kloramp.measure import MeasureError, endpoint_inl
+from kloramp.post.adc import code_errors, column_results, main, ramp_windows
 
 LEVELS = (0.04, 0.25, 0.46, 0.67, 0.88)
 
@@ -23,11 +23,5 @@ def figures(data, threshold, levels=LEVELS):
     return result
 
 
-def main():
-    data = read_wrdata(run_file("adc.dat"))
-    for name, value in figures(data, logic_threshold()).items():
-        emit(name, value)
-
-
 if __name__ == "__main__":
-    main()
+    main(figures)

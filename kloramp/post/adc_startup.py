@@ -5,8 +5,8 @@
 
 import numpy as np
 
-from kloramp.measure import MeasureError, emit, first_crossing, read_wrdata, run_file
-from kloramp.post.adc import latched_code, logic_threshold, ramp_windows
+from kloramp.measure import MeasureError, first_crossing
+from kloramp.post.adc import latched_code, main, ramp_windows
 
 LSB = 0.977e-3
 MID_SCALE = 0.5
@@ -29,11 +29,5 @@ def figures(data, threshold):
             "mux_peak_ua": float(np.max(np.abs(data["i(vitb0)"][ramp_up]))) * 1e6}
 
 
-def main():
-    data = read_wrdata(run_file("adc.dat"))
-    for name, value in figures(data, logic_threshold()).items():
-        emit(name, value)
-
-
 if __name__ == "__main__":
-    main()
+    main(figures)

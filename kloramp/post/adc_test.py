@@ -5,8 +5,8 @@
 
 import numpy as np
 
-from kloramp.measure import MeasureError, emit, first_crossing, read_wrdata, run_file
-from kloramp.post.adc import latched_code, logic_threshold, ramp_windows
+from kloramp.measure import MeasureError, first_crossing
+from kloramp.post.adc import latched_code, main, ramp_windows
 
 COLUMNS = 2
 # settling allowed on test_out after each ramp start
@@ -39,11 +39,5 @@ def figures(data, threshold):
     return result
 
 
-def main():
-    data = read_wrdata(run_file("adc.dat"))
-    for name, value in figures(data, logic_threshold()).items():
-        emit(name, value)
-
-
 if __name__ == "__main__":
-    main()
+    main(figures)

@@ -103,7 +103,7 @@ Rows marked own are the project's, not the specification's.
 
 ## 5 Test mode
 
-In test mode the column multiplexer keeps col_in through auto-zero and the reset ramp, then switches to test_bus at the start of RET1 with one count in which both switches are open. A DC level on test_bus therefore converts to its height above the column reset level, as a pixel signal does. test_out carries the ramp for the whole of test mode. At tt, test-bus levels 0.25 V and 0.67 V above reset converted to 256 and 687, the same codes as the same levels on col_in, and test_out followed the ramp within 0.27 mV (adc_test).
+In test mode the column multiplexer keeps col_in through auto-zero and the reset ramp, then switches to test_bus at the start of RET1 with one count in which both switches are open. A DC level on test_bus therefore converts to its height above the column reset level, as a pixel signal does. test_out carries the ramp for the whole of test mode. At tt, test-bus levels 0.25 V and 0.67 V above reset converted to 257 and 689, the same codes as the same levels on col_in, and test_out followed the ramp within 0.26 mV (adc_test).
 
 ## 6 Verification status
 
