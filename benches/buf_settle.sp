@@ -18,28 +18,28 @@
 .param trel2  = {tret2 + thold}
 .param tstop  = {trel2 + 20n}
 
+.include spice/ramp_gen.spice
+
 * ---------------------------------------------------------------------------
 * Supply, bias and reset
 * ---------------------------------------------------------------------------
 vsup   vdd     0        {vdd}
+vsupl  vddl    0        {vddl}
 ibias  vdd     ibias    10u
 
-vrst   rst_src 0        pwl(0 {vdd} {tstart} {vdd} {tstart + tedge} 0
-+                           {tret1} 0 {tret1 + tedge} {vdd} {trel1} {vdd} {trel1 + tedge} 0
-+                           {tret2} 0 {tret2 + tedge} {vdd} {trel2} {vdd} {trel2 + tedge} 0)
-rrst   rst_src int_rst_h 100
+* int_rst from the logic, through a kit buffer and the level shifter
+vrst   rst_src 0        pwl(0 {vddl} {tstart} {vddl} {tstart + tedge} 0
++                           {tret1} 0 {tret1 + tedge} {vddl} {trel1} {vddl} {trel1 + tedge} 0
++                           {tret2} 0 {tret2 + tedge} {vddl} {trel2} {vddl} {trel2 + tedge} 0)
+rrst   rst_src int_rst_l 100
+xlb    int_rst int_rst_l vddl 0 sg13g2_buf_1
+xup    vdd vddl 0 int_rst int_rst_h int_rst_b upshift
+cw_rst int_rst_h 0      50f
 
 * ---------------------------------------------------------------------------
-* Integrator, buffer and column bus
+* Ramp generator and column bus
 * ---------------------------------------------------------------------------
-xint   vdd 0 ibias int_rst_h ramp_int v0 ib_buf vb_col ramp_integrator
-xbuf   vdd 0 ramp_int ramp ramp ib_buf ramp_buffer
-
-* estimated wire loads
-cw_int ramp_int 0       20f
-cw_v0  v0       0       30f
-cw_ib  ib_buf   0       20f
-cw_vb  vb_col   0       50f
+xramp  vdd 0 ibias int_rst_h ramp vb_col ramp_gen
 cbus   ramp     0       10p
 
 .tran 1n {tstop}
@@ -50,7 +50,7 @@ set wr_singlescale
 set wr_vecnames
 option method=gear reltol=1e-4
 run
-wrdata buf_settle.dat v(ramp) v(ramp_int) v(int_rst_h) v(vdd)
+wrdata buf_settle.dat v(ramp) v(xramp.ramp_int) v(int_rst_h) v(vdd)
 .endc
 
 .end

@@ -6,7 +6,7 @@
 Design review
 =============
 
-The plan was reviewed before design work started. Each finding below came
+The plan was checked for faults before design work started. Each finding below came
 with a failing case worked through the plan, and the plan carries its fix.
 No limit of the specification was eased. The last column names the run that
 covers the finding in this project.

@@ -35,14 +35,14 @@ The figures below come from the last whole `signoff run` on the schematic (trans
 | supply_current | vdd current over one conversion | 198 uA | 300 uA | adc_func |
 | function_corners | first mid-scale code after power-up over ideal | 1.002 | 0.85 to 1.15 | adc_startup |
 | test_mode | test-bus codes against normal codes | 0 LSB | 1 LSB | adc_test |
-| settle_1v25 | buffer within 1 mV after the 1.25 V return | 102 ns | 300 ns | buf_settle |
-| settle_0v25 | buffer within 1 mV after the 0.25 V return | 53 ns | 300 ns | buf_settle |
+| settle_1v25 | buffer within 1 mV after the 1.25 V return | 105 ns | 300 ns | buf_settle |
+| settle_0v25 | buffer within 1 mV after the 0.25 V return | 55 ns | 300 ns | buf_settle |
 | phase_margin | buffer as a follower, 1 pF and 12 pF | 98.8 and 66.9 deg | 50 deg | buf_loop |
 | comparator_offset | offset sigma after auto-zero, 30 seeds | 0.40 mV | 2 mV | comp_offset |
 | noise (stretch) | temporal noise after CDS, estimate from .noise | 0.30 LSB | 0.35 LSB | adc_noise |
-| recovery (stretch) | ramp recovery after the 1.25 V return | 102 ns | 150 ns | buf_settle |
+| recovery (stretch) | ramp recovery after the 1.25 V return | 105 ns | 150 ns | buf_settle |
 
-Every row above also holds at the four other corners where the specification asks for it, in the same run (doc/datasheet.md, section 4). The whole sign-off, with every row at every corner and the mismatch run, is made by `signoff run signoff/kloramp.toml`. The rows that are not met or not built yet (the model, the logic's own rows, the layout and the planted faults) are listed in signoff/pending, so the sign-off ends in SIGNOFF OPEN until they are done.
+Every row above also holds at the four other corners where the specification asks for it, in the same run (datasheet, section 4). The whole sign-off, with every row at every corner and the mismatch run, is made by `signoff run signoff/kloramp.toml`. The rows that are not met or not built yet (the model, the logic's own rows, the layout and the planted faults) are listed in signoff/pending, so the sign-off ends in SIGNOFF OPEN until they are done.
 
 ## 3 Set-up
 

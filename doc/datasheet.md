@@ -9,7 +9,7 @@
 
 ## 1 Description
 
-kloramp converts a pixel column level to 10 bits by counting a 100 MHz clock while a shared ramp rises past it. One ramp generator serves a row of columns. Its integrator charges a 10 pF MIM capacitor from a cascoded PMOS source of 0.977 uA, so the ramp rises 0.977 mV per count, and a class-AB Miller buffer copies it onto the 10 pF column bus. The buffer has a quadratic slew-rate-enhancement (SRE) branch that drives its output-stage gates directly when the input and output differ by more than about 0.1 V. It returns the bus by 1.25 V within 110 ns at every corner while drawing 140 uA at rest.
+kloramp converts a pixel column level to 10 bits by counting a 100 MHz clock while a shared ramp rises past it. One ramp generator serves a row of columns. Its integrator charges a 10 pF MIM capacitor from a cascoded PMOS source of 0.977 uA, so the ramp rises 0.977 mV per count, and a class-AB Miller buffer copies it onto the 10 pF column bus. The buffer has a quadratic slew-rate-enhancement (SRE) branch that drives its output-stage gates directly when the input and output differ by more than about 0.1 V. It settles the bus to 1 mV within 120 ns of a 1.25 V return at every corner while drawing 140 uA at rest.
 
 Each column has an auto-zeroed comparator and an 11-bit up/down counter. The comparator is AC-coupled through two matched 200 fF MIM capacitors and is auto-zeroed at the column's reset level, so the absolute column level, the comparator offset and the ramp start level drop out. The counter counts down across the reset ramp and up across the signal ramp, and the difference is clipped to 10 bits (digital CDS).
 
@@ -77,8 +77,8 @@ The ramp buffer rows are given below.
 
 | row | tt | ss_hot | ss_cold | ff_cold | ff_hot | limit |
 |---|---|---|---|---|---|---|
-| settling to 1 mV after the 1.25 V return (ns) | 102 | 113 | 99 | 83 | 105 | 300 (150 at tt, stretch) |
-| settling to 1 mV after the 0.25 V return (ns) | 53 | 83 | 68 | 56 | 76 | 300 (150 at tt, stretch) |
+| settling to 1 mV after the 1.25 V return (ns) | 105 | 116 | 102 | 85 | 106 | 300 (150 at tt, stretch) |
+| settling to 1 mV after the 0.25 V return (ns) | 55 | 86 | 70 | 57 | 77 | 300 (150 at tt, stretch) |
 | phase margin at 1 pF (deg) | 98.8 | 99.6 | 105.9 | 96.5 | 91.7 | 50 |
 | phase margin at 12 pF (deg) | 66.9 | 69.5 | 72.5 | 62.9 | 60.4 | 50 |
 
@@ -107,7 +107,7 @@ In test mode the column multiplexer keeps col_in through auto-zero and the reset
 
 ## 6 Verification status
 
-The last whole sign-off ran every bench below on one machine of 8 cores in 6 minutes of wall time (45 minutes of CPU). The time of each run is given below.
+The last whole sign-off ran every bench below on one machine of 8 cores in 6 minutes of wall time (44 minutes of CPU), and a run of .ci/run on a clean clone took about 8 minutes. The time of each run is given below.
 
 | bench | runs | longest run (s) | all runs (s) |
 |---|---|---|---|
@@ -129,4 +129,4 @@ The rows listed below are not built yet and stand in signoff/pending:
 - the drawn ramp buffer, whose rows still hold its schematic,
 - the four planted faults.
 
-The temporal noise is an estimate from .noise runs at fixed operating points, with the CDS sampling applied afterwards, because ngspice has no periodic noise analysis. The comparator's operating point in adc_noise converges only through ngspice's transient fallback at tt, ss_cold and ff_cold.
+The temporal noise is an estimate from .noise runs at fixed operating points, with the CDS sampling applied afterwards, because ngspice has no periodic noise analysis. The comparator's operating point in adc_noise converges only through ngspice's transient fallback at tt, ss_cold and ff_cold. In adc_func and adc_test the model of the buffer's rppd nulling resistor warns that the voltage across it exceeds its vmax during the large returns, so the resistor is outside its fitted range for a few nanoseconds. Neither has been resolved yet.

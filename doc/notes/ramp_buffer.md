@@ -15,3 +15,7 @@ The first output stage (48 uA, MOUTP 60u/0.6u, MOUTN 20u/0.6u, 2.5 pF of Miller 
 ### 2.2 SRE injection lingering after the 0.25 V return
 
 With k = 4 and 0.1 uA per SRE device at balance, the stand-in settling run at tt (PWL ramp through 1 kOhm, 10 pF) took 121 ns for the 0.25 V return against 58 ns with the injection devices removed. The SRE mirror diodes, idling at 0.1 uA in weak inversion, took about 50 ns to turn off after a return, so the injected current ran on past the target and the output undershot by 12 mV (0.25 V return) and 23 mV (1.25 V return). The mirror gain was lowered to k = 1 and the SRE devices were widened to carry 0.2 uA at balance, which speeds the recovery of the mirror nodes. The same stand-in run then gave 87 ns and 57 ns, and buf_settle with the integrator gives 98 ns and 54 ns at tt.
+
+## 3 Open items
+
+In the whole-circuit runs adc_func and adc_test at tt, the kit model of the rppd nulling resistor RZN prints that the voltage across it exceeds its vmax during the large returns. The resistor then runs outside its fitted range for a few nanoseconds. Its share in the settling is not yet known, and the corner runs have not looked at it.
