@@ -3,11 +3,16 @@
 # Conversion results from whole-circuit runs
 # ---------------------------------------------------------------------------
 
+import os
+
 import numpy as np
 
-from kloramp.measure import MeasureError, crossings, first_crossing, value_at
+from kloramp.measure import (MeasureError, crossings, emit, first_crossing, read_wrdata,
+                             run_file, value_at)
 
 CLOCK_PERIOD = 10e-9
+LSB = 0.977e-3
+MID_SCALE = 0.5
 RAMPS_PER_CONVERSION = 3     # int_rst falls at PRE, PRAMP and DRAMP
 
 
@@ -44,14 +49,6 @@ def fractional_code(time, comp, threshold, window):
     return ((trip_signal - dramp) - (trip_reset - pramp)) / CLOCK_PERIOD
 
 
-def trip_or_limit(time, comp, threshold, start, end):
-    """Trip time inside a ramp, or the ramp's end where it never trips."""
-    try:
-        return first_crossing(time, comp, threshold, "rise", start, end)
-    except MeasureError:
-        return end
-
-
 def latched_code(time, code, instant):
     """Integer code read from the bench's code node (1 V per LSB)."""
     value = value_at(time, code, instant)
@@ -76,7 +73,6 @@ def code_errors(integer, fractional):
 
 def main(figures):
     """Read the run's adc.dat, take the bench's figures and print them."""
-    from kloramp.measure import emit, read_wrdata, run_file
     data = read_wrdata(run_file("adc.dat"))
     for name, value in figures(data, logic_threshold()).items():
         emit(name, value)
@@ -84,19 +80,21 @@ def main(figures):
 
 def logic_threshold():
     """Half the corner's logic supply, from the environment of the run."""
-    import os
     value = os.environ.get("SIGNOFF_VDDL")
     if value is None:
         raise MeasureError("SIGNOFF_VDDL is not set")
     return float(value) / 2
 
 
-def column_results(data, threshold, columns, window, valid_after):
-    """Fractional and integer codes of each column for one conversion."""
+def result_codes(data, threshold, columns, window):
+    """Latched codes of each column, read once code_valid rises after the conversion."""
     time = data["time"]
-    valid = first_crossing(time, data["v(code_valid)"], threshold, "rise", valid_after)
-    fractional, integer = [], []
-    for column in columns:
-        fractional.append(fractional_code(time, data[f"v(comp_out{column})"], threshold, window))
-        integer.append(latched_code(time, data[f"v(code{column})"], valid + 20e-9))
-    return fractional, integer
+    valid = first_crossing(time, data["v(code_valid)"], threshold, "rise", window[3])
+    return [latched_code(time, data[f"v(code{column})"], valid + 20e-9) for column in columns]
+
+
+def column_results(data, threshold, columns, window):
+    """Fractional and integer codes of each column for one conversion."""
+    fractional = [fractional_code(data["time"], data[f"v(comp_out{column})"], threshold, window)
+                  for column in columns]
+    return fractional, result_codes(data, threshold, columns, window)

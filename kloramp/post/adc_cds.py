@@ -14,7 +14,7 @@ def figures(data, threshold):
     windows = ramp_windows(data["time"], data["v(int_rst)"], threshold, after=0.5e-6)
     if len(windows) != 1:
         raise MeasureError(f"{len(windows)} conversions, one expected")
-    fractional, integer = column_results(data, threshold, range(3), windows[0], windows[0][3])
+    fractional, integer = column_results(data, threshold, range(3), windows[0])
     shifts = [abs(fractional[column] - fractional[0]) for column in SHIFTED]
     result = {"shift_lsb": max(shifts)}
     for column in range(3):

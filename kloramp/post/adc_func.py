@@ -5,11 +5,10 @@
 
 import numpy as np
 
-from kloramp.measure import MeasureError, first_crossing
-from kloramp.post.adc import CLOCK_PERIOD, fractional_code, latched_code, main, ramp_windows
+from kloramp.measure import MeasureError
+from kloramp.post.adc import (CLOCK_PERIOD, LSB, MID_SCALE, fractional_code, main, ramp_windows,
+                              result_codes)
 
-LSB = 0.977e-3
-MID_SCALE = 0.5
 TOLERANCE = 0.03
 CONVERSION_COUNTS = 1816
 # counts from the start edge to the PRAMP start
@@ -30,8 +29,7 @@ def figures(data, threshold):
         raise MeasureError(f"{len(windows)} conversions, three expected")
     result, failures = {}, 0
     for index, window in enumerate(windows):
-        valid = first_crossing(time, data["v(code_valid)"], threshold, "rise", window[3])
-        code = latched_code(time, data["v(code0)"], valid + 20e-9)
+        code = result_codes(data, threshold, [0], window)[0]
         result[f"code{index}"] = code
         failures += not expected_ok(index, code)
     result["frac_code0"] = fractional_code(time, data["v(comp_out0)"], threshold, windows[0])

@@ -13,8 +13,7 @@ def figures(data, threshold, levels=LEVELS):
     windows = ramp_windows(data["time"], data["v(int_rst)"], threshold, after=0.5e-6)
     if len(windows) != 1:
         raise MeasureError(f"{len(windows)} conversions, one expected")
-    fractional, integer = column_results(data, threshold, range(len(levels)),
-                                         windows[0], windows[0][3])
+    fractional, integer = column_results(data, threshold, range(len(levels)), windows[0])
     result = {"inl_lsb": endpoint_inl(levels, fractional),
               "code_error_lsb": code_errors(integer, fractional)}
     for column, (frac, code) in enumerate(zip(fractional, integer)):

@@ -5,11 +5,9 @@
 
 import numpy as np
 
-from kloramp.measure import MeasureError, first_crossing
-from kloramp.post.adc import latched_code, main, ramp_windows
+from kloramp.measure import MeasureError
+from kloramp.post.adc import LSB, MID_SCALE, main, ramp_windows, result_codes
 
-LSB = 0.977e-3
-MID_SCALE = 0.5
 # supplies settled and reset released by then
 POWER_UP_END = 4e-6
 
@@ -19,8 +17,7 @@ def figures(data, threshold):
     windows = ramp_windows(time, data["v(int_rst)"], threshold, after=POWER_UP_END)
     if len(windows) != 1:
         raise MeasureError(f"{len(windows)} conversions, one expected")
-    valid = first_crossing(time, data["v(code_valid)"], threshold, "rise", windows[0][3])
-    code = latched_code(time, data["v(code0)"], valid + 20e-9)
+    code = result_codes(data, threshold, [0], windows[0])[0]
     ramp_up = time <= POWER_UP_END
     if ramp_up.sum() < 10:
         raise MeasureError("no points during the supply ramp")

@@ -5,8 +5,8 @@
 
 import numpy as np
 
-from kloramp.measure import MeasureError, first_crossing
-from kloramp.post.adc import latched_code, main, ramp_windows
+from kloramp.measure import MeasureError
+from kloramp.post.adc import main, ramp_windows, result_codes
 
 COLUMNS = 2
 # settling allowed on test_out after each ramp start
@@ -18,12 +18,7 @@ def figures(data, threshold):
     windows = ramp_windows(time, data["v(int_rst)"], threshold, after=0.5e-6)
     if len(windows) != 2:
         raise MeasureError(f"{len(windows)} conversions, two expected")
-    codes = []
-    for window in windows:
-        valid = first_crossing(time, data["v(code_valid)"], threshold, "rise", window[3])
-        codes.append([latched_code(time, data[f"v(code{column})"], valid + 20e-9)
-                      for column in range(COLUMNS)])
-    normal, test = codes
+    normal, test = (result_codes(data, threshold, range(COLUMNS), window) for window in windows)
     result = {"code_diff_lsb": float(max(abs(t - n) for t, n in zip(test, normal)))}
     for column in range(COLUMNS):
         result[f"code_normal{column}"] = normal[column]
