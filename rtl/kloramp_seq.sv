@@ -114,8 +114,8 @@ module kloramp_seq (
     end
 
   // Registered outputs
-  // Every output is decoded from the next phase and registered, so the
-  // switch controls never glitch when several phase bits change together.
+  // The switch controls are decoded from the next phase and registered, so
+  // they never glitch when several phase bits change together.
   // In test mode sel_col opens one count before sel_tst closes, and sel_tst
   // opens one count before sel_col closes again.
   always_ff @(posedge clk or negedge reset_n)
@@ -134,11 +134,16 @@ module kloramp_seq (
       az          <= phase_next == RST0 || phase_next == PRE;
       sel_col     <= !(test_active && (test_bus_phase(phase) || test_bus_phase(phase_next)));
       sel_tst     <= test_active && test_bus_phase(phase) && test_bus_phase(phase_next);
-      test_en     <= test_mode;
       count_clear <= phase_next == RST0;
       ramp_down   <= phase_next == PRAMP;
       ramp_up     <= phase_next == DRAMP;
       latch       <= phase_next == RET2 && remaining_next == 11'd0;
+
+      // test_en is taken with start, as test_active is, and changes only as
+      // RST0 begins. test_out then shares its charge with the bus while
+      // int_rst holds the ramp, never during a ramp.
+      if (phase == IDLE && start)
+        test_en <= test_mode;
     end
 
 endmodule

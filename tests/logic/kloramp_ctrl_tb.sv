@@ -10,6 +10,8 @@ module kloramp_ctrl_tb;
   localparam real PERIOD     = 10.0;
   localparam int  CONVERSION = 1816;
   localparam int  NO_TRIP    = 4000;
+  localparam int  IDLE       = 16;
+  localparam int  NEVER      = 100000;
 
   logic       clk       = 1'b0;
   logic       rst_n     = 1'b1;
@@ -95,6 +97,15 @@ module kloramp_ctrl_tb;
   int  ramp_number   = 0;
   int  generation    = 0;
 
+  // A test_en edge inside a ramp shares the charge of test_out with the bus.
+  // The ideal comparator then trips DISTURBANCE counts late, so a test_en
+  // edge in the wrong place shows up in the code.
+  localparam int DISTURBANCE = 6;
+  int disturbed_generation = -1;
+
+  always @(test_en)
+    if (int_rst === 1'b0) disturbed_generation = generation;
+
   task automatic run_ramp(input int ramp, input int this_generation);
     int count;
     count = (ramp == 0) ? 64 : trip_count[ramp - 1];
@@ -106,6 +117,10 @@ module kloramp_ctrl_tb;
     if (count >= NO_TRIP) return;
     #((count + trip_fraction) * PERIOD);
     if (generation != this_generation) return;
+    if (disturbed_generation == this_generation) begin
+      #(DISTURBANCE * PERIOD);
+      if (generation != this_generation) return;
+    end
     comp = 1'b1;
     if (chatter && ramp == 2) begin
       #(2.3 * PERIOD);
@@ -142,15 +157,33 @@ module kloramp_ctrl_tb;
       expect_true(!(sel_col && sel_tst), "sel_col and sel_tst both closed");
     end
 
+  // test_en may change only as RST0 begins, where az rises, or under reset
+  logic previous_test_en;
+  logic previous_az;
+  bit   reset_seen = 1'b0;
+
+  always @(negedge rst_n) reset_seen = 1'b1;
+
+  always @(negedge clk) begin
+    if (outputs_checked && !reset_seen)
+      expect_true(test_en === previous_test_en || (az === 1'b1 && previous_az === 1'b0),
+                  "test_en changed outside the start of RST0");
+    previous_test_en = test_en;
+    previous_az      = az;
+    reset_seen       = !rst_n;
+  end
+
   // ===========================================================================
   // Conversion
   // ===========================================================================
 
   // One conversion, checking every output in every count against the
   // schedule. Count c is the clock period that begins c periods after the
-  // edge at which start is sampled high.
+  // edge at which start is sampled high. test_mode is inverted in count
+  // flip and restored in count restore, and the conversion keeps the test
+  // state it started with.
   task automatic convert(input int reset_trip, input int signal_trip, input bit test,
-                         input int test_mode_drop);
+                         input int flip, input int restore);
     int         expected_code;
     bit         previous_valid;
     logic [9:0] held_code;
@@ -170,9 +203,10 @@ module kloramp_ctrl_tb;
     @(negedge clk);
     start = 1'b0;
 
-    for (int c = 0; c < CONVERSION + 4; c++) begin
+    for (int c = 0; c < CONVERSION + IDLE; c++) begin
       if (c > 0) @(negedge clk);
-      if (c == test_mode_drop) test_mode = 1'b0;
+      if (c == flip)    test_mode = !test;
+      if (c == restore) test_mode = test;
 
       expect_true(int_rst === !((c >= 32 && c < 160) || (c >= 200 && c < 456) ||
                                 (c >= 496 && c < 1776)),
@@ -182,9 +216,7 @@ module kloramp_ctrl_tb;
                   $sformatf("sel_col in count %0d", c));
       expect_true(sel_tst === (test && c >= 457 && c < 1816),
                   $sformatf("sel_tst in count %0d", c));
-      if (c > 0)
-        expect_true(test_en === (c <= test_mode_drop ? test : 1'b0),
-                    $sformatf("test_en in count %0d", c));
+      expect_true(test_en === test, $sformatf("test_en in count %0d", c));
 
       if (c == 0) begin
         expect_true(code_valid === previous_valid, "code_valid changed in count 0");
@@ -201,11 +233,82 @@ module kloramp_ctrl_tb;
 
   task automatic conversion_case(input string name, input int reset_trip, input int signal_trip,
                                  input real fraction = 0.5, input bit with_chatter = 1'b0,
-                                 input bit test = 1'b0, input int test_mode_drop = 100000);
+                                 input bit test = 1'b0, input int flip = NEVER,
+                                 input int restore = NEVER);
     trip_fraction = fraction;
     chatter       = with_chatter;
-    convert(reset_trip, signal_trip, test, test_mode_drop);
+    convert(reset_trip, signal_trip, test, flip, restore);
     finish_case(name);
+  endtask
+
+  // ===========================================================================
+  // test_mode changes inside a conversion
+  // ===========================================================================
+
+  localparam int MODE_RESET_TRIP  = 128;
+  localparam int MODE_SIGNAL_TRIP = 600;
+
+  localparam int PHASES = 8;
+
+  // First count and name of each phase
+  function automatic int phase_first(input int phase);
+    case (phase)
+      0:       return 0;
+      1:       return 32;
+      2:       return 160;
+      3:       return 200;
+      4:       return 456;
+      5:       return 496;
+      6:       return 1776;
+      default: return CONVERSION;
+    endcase
+  endfunction
+
+  function automatic string phase_name(input int phase);
+    case (phase)
+      0:       return "RST0";
+      1:       return "PRE";
+      2:       return "RET0";
+      3:       return "PRAMP";
+      4:       return "RET1";
+      5:       return "DRAMP";
+      6:       return "RET2";
+      default: return "idle";
+    endcase
+  endfunction
+
+  logic [9:0] reference_code [2];
+
+  // Icarus pads a string chosen by ?: to the longer width, so names go
+  // through a function.
+  function automatic string mode_name(input bit test);
+    if (test) return "test";
+    return "normal";
+  endfunction
+
+  // Code of an undisturbed conversion in each mode
+  task automatic mode_reference(input bit test);
+    trip_fraction = 0.5;
+    chatter       = 1'b0;
+    convert(MODE_RESET_TRIP, MODE_SIGNAL_TRIP, test, NEVER, NEVER);
+    reference_code[test] = code;
+    finish_case({mode_name(test), " conversion without a test_mode change"});
+  endtask
+
+  // Same conversion with test_mode inverted in count flip and restored in
+  // count restore
+  task automatic mode_change_case(input bit test, input int flip, input int restore,
+                                  input string where);
+    trip_fraction = 0.5;
+    chatter       = 1'b0;
+    convert(MODE_RESET_TRIP, MODE_SIGNAL_TRIP, test, flip, restore);
+    // printed past the error limit too
+    if (code !== reference_code[test]) begin
+      errors++;
+      $display("  code %0d, %0d without the change", code, reference_code[test]);
+    end
+    finish_case({mode_name(test), " conversion, test_mode ", test ? "dropped " : "raised ",
+                 where});
   endtask
 
   // ===========================================================================
@@ -305,6 +408,19 @@ module kloramp_ctrl_tb;
     // Test mode
     conversion_case("test mode, break-before-make",           128, 814, 0.5, 1'b0, 1'b1);
     conversion_case("test mode dropped inside conversion",    128, 814, 0.5, 1'b0, 1'b1, 900);
+    conversion_case("normal after test mode dropped",         128, 400);
+
+    // test_mode pulsed inside each phase, and changed there until idle
+    for (int mode = 0; mode < 2; mode++) begin
+      mode_reference(mode[0]);
+      for (int phase = 0; phase < PHASES; phase++) begin
+        mode_change_case(mode[0], phase_first(phase) + 4, phase_first(phase) + 12,
+                         {"and restored inside ", phase_name(phase)});
+        if (phase < PHASES - 1)
+          mode_change_case(mode[0], phase_first(phase) + 4, CONVERSION + 8,
+                           {"inside ", phase_name(phase), ", restored in idle"});
+      end
+    end
     conversion_case("normal after test mode",                 128, 400);
 
     // Start inside a conversion is ignored

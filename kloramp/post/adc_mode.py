@@ -1,0 +1,56 @@
+# ---------------------------------------------------------------------------
+# adc_mode.py
+# Codes with test_mode changed inside a conversion
+# ---------------------------------------------------------------------------
+
+from kloramp.measure import MeasureError, crossings, first_crossing
+from kloramp.post.adc import CLOCK_PERIOD, latched_code, main, ramp_windows
+
+COLUMNS = 5
+SIGNALS = ["v(int_rst)", "v(test_mode)", "v(code_valid)"] + [f"v(code{c})" for c in range(COLUMNS)]
+
+
+def conversion_codes(data, threshold, window, before):
+    """Latched codes of one conversion, from its own code_valid edge."""
+    time = data["time"]
+    valid = first_crossing(time, data["v(code_valid)"], threshold, "rise", window[3], before)
+    return [latched_code(time, data[f"v(code{column})"], valid + 20e-9)
+            for column in range(COLUMNS)]
+
+
+def mode_pulse(data, threshold, window):
+    """Rise and fall of test_mode, which must rise once inside the given DRAMP."""
+    time, mode = data["time"], data["v(test_mode)"]
+    rises = crossings(time, mode, threshold, "rise")
+    if mode[0] >= threshold or len(rises) != 1:
+        raise MeasureError(f"test_mode starts high or rises {len(rises)} times, one rise expected")
+    dramp, dramp_end = window[2], window[3]
+    if not dramp <= rises[0] <= dramp_end:
+        raise MeasureError("test_mode does not rise inside the signal ramp")
+    fall = first_crossing(time, mode, threshold, "fall", rises[0])
+    return rises[0], fall
+
+
+def figures(data, threshold):
+    missing = [name for name in ["time"] + SIGNALS if name not in data]
+    if missing:
+        raise MeasureError(f"no {', '.join(missing)} in the record")
+    time = data["time"]
+    windows = ramp_windows(time, data["v(int_rst)"], threshold, after=0.5e-6)
+    if len(windows) != 2:
+        raise MeasureError(f"{len(windows)} conversions, two expected")
+    rise, _ = mode_pulse(data, threshold, windows[1])
+
+    normal = conversion_codes(data, threshold, windows[0], windows[1][0])
+    changed = conversion_codes(data, threshold, windows[1], time[-1])
+
+    result = {"code_diff_lsb": float(max(abs(c - n) for c, n in zip(changed, normal))),
+              "mode_rise_count": (rise - windows[1][2]) / CLOCK_PERIOD}
+    for column in range(COLUMNS):
+        result[f"code_normal{column}"] = normal[column]
+        result[f"code_mode{column}"] = changed[column]
+    return result
+
+
+if __name__ == "__main__":
+    main(figures)

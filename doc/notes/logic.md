@@ -4,7 +4,7 @@
 
 The logic is kloramp_seq, the sequencer shared by a row, and kloramp_column, one per column, both under kloramp_ctrl. The sequencer runs a fixed schedule of 1816 counts of the 100 MHz clock after each start pulse and drives the analog controls from registers, so no control line glitches when the phase changes. The column synchronises comp in two stages, runs an 11-bit up/down counter modulo 2048 and clips the difference to 10 bits. Each count window is delayed through as many stages as the comparator, so the synchroniser latency cancels between the two ramps and a trip in the last count of a ramp is still counted (design review, R7).
 
-A reset synchroniser in the sequencer gives asynchronous assertion and synchronous release, and its output resets the columns too. The design holds 60 flip-flops after Yosys, because the phase register is re-encoded one-hot.
+A reset synchroniser in the sequencer gives asynchronous assertion and synchronous release, and its output resets the columns too. The design holds 59 flip-flops after Yosys, because the phase register is re-encoded one-hot and test_en shares the flip-flop of the test state.
 
 ## 2 Ports
 
@@ -15,13 +15,13 @@ The ports of kloramp_ctrl are listed below. Every output comes straight from a f
 | clk        | in  | 1     |             | 100 MHz count clock                           |
 | rst_n      | in  | 1     |             | asynchronous reset, active low                |
 | start      | in  | 1     |             | starts a conversion, sampled in idle only     |
-| test_mode  | in  | 1     |             | test mode, sampled with start                 |
+| test_mode  | in  | 1     |             | test mode, sampled with start only            |
 | comp       | in  | 1     |             | comparator, 1 when the ramp is above the column |
 | int_rst    | out | 1     | 1           | integrator reset, ramp held or returning      |
 | az         | out | 1     | 0           | comparator auto-zero                          |
 | sel_col    | out | 1     | 0           | col_in onto the comparator                    |
 | sel_tst    | out | 1     | 0           | test_bus onto the comparator                  |
-| test_en    | out | 1     | 0           | ramp onto test_out                            |
+| test_en    | out | 1     | 0           | ramp onto test_out, changes at count 0 only   |
 | code       | out | 10    | 0           | result                                        |
 | code_valid | out | 1     | 0           | result valid                                  |
 
@@ -48,16 +48,17 @@ The column of a bench can step to its signal level anywhere in RET1 (counts 456 
 
 ## 4 Test mode
 
-test_mode is sampled with start, and the multiplexer keeps col_in through RST0 to PRAMP so that auto-zero and the reset ramp see the column reset level (design review, R2 and R8). The select edges are break-before-make and are listed below.
+test_mode is sampled with start and sets the test state of the conversion. The multiplexer keeps col_in through RST0 to PRAMP so that auto-zero and the reset ramp see the column reset level (design review, R2 and R8). test_en is loaded at the same edge, so it equals the test state of the conversion under way and keeps it in idle until the next start. It changes only at count 0, while int_rst holds the ramp at V0, and the charge on test_out is shared with the bus there and never during a ramp (design review, R9). A test_mode change inside a conversion takes effect at the next start and moves no code of the conversion under way. The edges of a test conversion are listed below, and the select edges are break-before-make.
 
 | edge                | count |
 |---------------------|-------|
+| test_en rises       | 0     |
 | sel_col falls       | 456   |
 | sel_tst rises       | 457   |
 | sel_tst falls       | 1816  |
 | sel_col rises       | 1817  |
 
-test_en is test_mode delayed by one register and follows it at all times, so test_out carries the ramp for the whole of test mode.
+test_en falls at count 0 of the next normal conversion.
 
 ## 5 Reset
 
@@ -151,7 +152,7 @@ The rising edges fall at 0.1 ns + k 10 ns, start is sampled at 1000.1 ns, and a 
 
 ### 7.1 Icarus testbench
 
-tests/logic/kloramp_ctrl_tb.sv drives kloramp_ctrl with an ideal comparator that trips a chosen fraction of a period into a chosen count of each ramp and falls at each return. Every conversion checks every output in every count against section 3 and the code against the clipped difference. No output may be unknown from the first clock edge on, and sel_col and sel_tst may never be high together. The cases are listed below, and all 26 pass.
+tests/logic/kloramp_ctrl_tb.sv drives kloramp_ctrl with an ideal comparator that trips a chosen fraction of a period into a chosen count of each ramp and falls at each return. Every conversion checks every output in every count against section 3 and the code against the clipped difference. No output may be unknown from the first clock edge on, sel_col and sel_tst may never be high together, and test_en may change only where az rises (count 0) or under reset. A test_en edge inside a ramp makes the ideal comparator trip six counts late, as the charge of test_out would, so a misplaced test_en also moves the code. The cases are listed below, and all 59 pass.
 
 | group              | cases                                                                                       |
 |--------------------|---------------------------------------------------------------------------------------------|
@@ -159,10 +160,13 @@ tests/logic/kloramp_ctrl_tb.sv drives kloramp_ctrl with an ideal comparator that
 | codes              | 512, 1, 0, 1023, trips at 0.02 and 0.98 of a count, chatter after the signal trip           |
 | last counts        | reset trip in counts 255 and 254, signal trip in counts 1279 and 1278, reset trip in count 0 |
 | clip               | v = 1024, 1280 (no signal trip), 1024 (no trips), -1, -256                                  |
-| test mode          | break-before-make at both ends, test_mode dropped inside a conversion, normal conversion after test mode |
+| test mode          | break-before-make at both ends, test_mode dropped inside a conversion, normal conversion after it and after test mode |
+| test_mode changes  | a normal and a test conversion without a change, then test_mode inverted for 8 counts inside each of RST0, PRE, RET0, PRAMP, RET1, DRAMP, RET2 and idle, and inverted inside each of the seven conversion phases until idle, in both modes, each code against the unchanged conversion |
 | start              | a start pulse inside a conversion is ignored                                                |
 
 Planted design slips were each caught by at least one case: windows without the latency delay, one stage of delay, no freeze after the first trip, swapped clip ends, make-before-break selects, int_rst reset to 0, a 127-count PRE, synchronous reset and a multiplexer that follows test_mode live.
+
+The same testbench compiled against the earlier sequencer, in which test_en followed test_mode one count late, fails 32 of the 59 cases: all 30 test_mode changes, test_mode dropped inside a conversion and reset inside DRAMP in test mode. In the four cases with an edge inside PRAMP or DRAMP the code moved too (466 and 478 against 472).
 
 ### 7.2 Co-simulation smoke test
 
@@ -180,7 +184,23 @@ The measured edges of int_rst, az and code_valid fell at E0 plus the counts of s
 
 ### 7.3 Synthesis
 
-Yosys with read_slang accepts the three files with kloramp_ctrl on top, and synth gives 276 generic cells, of which 60 are flip-flops. Mapped to sg13g2_stdcell at typical it gives 272 cells and 4911 um2. No timing was run.
+Yosys with read_slang accepts the three files with kloramp_ctrl on top, and synth gives 273 generic cells, of which 59 are flip-flops (make logic-smoke). Mapped to sg13g2_stdcell at typical the earlier sequencer gave 272 cells and 4911 um2, and the mapping has not been rerun since test_en was latched with start. No timing was run.
+
+### 7.4 Mode change in the whole circuit
+
+The adc_mode bench converts the five adc_inl levels (0.04, 0.25, 0.46, 0.67 and 0.88 V above the reset level) on the schematic at tt, first in a normal conversion and then in one in which test_mode rises in DRAMP count 594, a few counts before the 0.46 V column trips, and falls in RET2. Its codes are listed below (`signoff sim signoff/kloramp.toml adc_mode --corner tt`, 209 s of CPU). The same deck with a co-simulation library built from the earlier sequencer, run outside the sign-off, reproduced the fault of design review R9.
+
+| column level (V) | normal | test_mode raised in DRAMP | same, earlier sequencer |
+|------------------|--------|---------------------------|-------------------------|
+| 0.04             | 41     | 41                        | 41                      |
+| 0.25             | 257    | 257                       | 257                     |
+| 0.46             | 473    | 473                       | 467                     |
+| 0.67             | 689    | 689                       | 689                     |
+| 0.88             | 904    | 904                       | 904                     |
+
+The largest code change (mode_change row, at most 1 LSB) is 0 LSB, against 6 LSB with the earlier sequencer.
+
+In adc_test test_en now rises at the second start instead of in the idle counts before it. At tt that run read 688 and 689 for the 0.67 V level on col_in and on the test bus (test_mode row, 1 LSB, `signoff sim signoff/kloramp.toml adc_test --corner tt`), where the same deck with the earlier sequencer read 688 and 688. The codes from trip times of the test conversion agree to 0.001 LSB (688.630 with the earlier sequencer, 688.631 now). Its signal trip lies 0.26 ns (earlier sequencer) and 0.51 ns (now) after the mid-point of a rising clock, so a sub-nanosecond shift decides the latched count, and a 1 LSB difference between two conversions of one level can come from quantisation alone.
 
 ## 8 Design failures met
 
@@ -193,6 +213,10 @@ Verilator stops on a module without a timescale once another module has one. Eve
 Icarus returns 1 from $isunknown on a concatenation even when every bit is known. The testbench uses the reduction XOR to detect unknown bits.
 
 The chatter case first missed a counter without the freeze flag, because equal chatter in both ramps cancels in the difference. The chatter is now placed in the signal ramp only.
+
+A test_mode change inside a conversion moved codes (design review, R9). test_en followed test_mode one count late, so the test_out switch could close in the middle of a ramp, and the 2 pF on test_out then pulled the 10 pF bus away from the ramp. At tt the 0.46 V column read 467 against 473. test_en is now loaded with start, as the test state is, so it changes only at count 0 while int_rst holds the ramp. The adc_mode bench and the test_mode change cases of the testbench guard it.
+
+Icarus pads a string chosen by ?: to the width of the longer one, so case names printed with leading spaces. The names now come from a function.
 
 ## 9 Open items
 
