@@ -58,9 +58,9 @@ hsense  src_i     0         vhold 1
 * ---------------------------------------------------------------------------
 * Comparator at its balance point
 * ---------------------------------------------------------------------------
-* az_h is set in the control block just above the balance level of the
-* gates. Each switch is then a resistance of 1e10 to 1e11 Ohm that keeps the
-* gates at balance at DC, while the preamp runs open loop above a few Hz.
+* az_h is set in the control block above the balance level of the gates, so
+* that each switch holds its gate at its own drain at DC while the preamp runs
+* open loop across the CDS band.
 vcmpb   cmp_vdd   0         {vdd}
 icmpb   cmp_vb    0         2.5u
 xcmpb   cmp_vb cmp_vb cmp_vdd cmp_vdd sg13_hv_pmos w=2u l=4u ng=1 m=1
@@ -76,55 +76,152 @@ xcmp    vdd vddl 0 cmp_col cmp_ramp cmp_az cmp_vb cmp_out comparator
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set sqrnoise
+
+* An operating point that fails must stop the run. ngspice would otherwise
+* fall back to a transient and leave a floating node wherever it stopped.
+optran 1 1 1 0 0 0
 
 * ramp slope and source current
 tran 1n 3u
 wrdata adc_noise_slope.dat v(ramp) v(int_rst_h) v(vdd) i(vhold)
 
-* comparator balance
-* The gates are first settled with the switches fully on. az_h is then
-* lowered to just above the gate level, and raised in steps until the DC
-* solution again holds the preamp at balance, because below that the
-* switches leak less than gmin and the solution is lost.
+* ---------------------------------------------------------------------------
+* Comparator hold
+* ---------------------------------------------------------------------------
+* The auto-zero switches are the only DC path to the preamp gates. They are
+* closed first to find the balance level. az_h is then lowered from 0.7 V
+* above it, in 0.1 V steps and in 25 mV steps once the gain at 1 kHz passes a
+* fifth of that at 100 kHz, until it is within 5 %. The auto-zero loop corner
+* is then below about 300 Hz and each switch gives of the order of 1e-11 S.
+* A weaker switch sinks under the solver's tolerances, and the gates settle
+* wherever the iteration stops instead of at their drains.
 op
 let gate = v(xcmp.g1)
 set gate = $&gate
-set offset = 0.15
-repeat 12
+set offset = 0.7
+set step = 0.1
+set tries = 0
+set held = 0
+repeat 30
   let level = $gate + $offset
   alter vaz dc = level
-  op
-  let unbalance = abs(v(xcmp.d1) - v(xcmp.d2))
-  if unbalance < 1m
+  ac dec 1 1k 100k
+  let tried = $tries + 1
+  set tries = $&tried
+  let flat = abs(v(xcmp.d1)[0]) / abs(v(xcmp.d1)[2])
+  if flat > 0.95
+    set held = 1
     break
   end
-  let next = $offset + 0.05
+  if flat > 0.2
+    set step = 0.025
+  end
+  let next = $offset - $step
   set offset = $&next
 end
-echo az_h above gate level $offset V
-print unbalance v(xcmp.g1) v(xcmp.d1)
-if unbalance > 1m
-  echo Error: comparator preamp off balance
+echo az_h $offset V above the gate level after $tries steps with gain at 1 kHz over 100 kHz $&flat
+if $held = 0
+  echo Error: no az_h level holds the comparator gates at balance
+end
+if $tries = 1
+  echo Error: az_h search started below the hold level
 end
 
-* spectra
+* ---------------------------------------------------------------------------
+* Spectra
+* ---------------------------------------------------------------------------
 * vdrive only stands as the input of the ramp and source runs, whose input
-* referred densities go unused.
-noise v(ramp) vdrive dec 20 1 10g
-setplot previous
-wrdata adc_noise_ramp.dat onoise_spectrum inoise_spectrum
+* referred densities go unused. With keepopinfo each noise run leaves its
+* operating point, its spectra and its integrated noise, in that order, so
+* the spectra are one plot back and the operating point two. The parts are
+* the thermal noise of the kit switches and resistors at the run's output,
+* taken in the integrator and comparator only, whose instance names stay
+* those of the schematic.
+option keepopinfo
+set status = ( )
+set hold = ( )
+set balance = ( )
 
-noise v(buf_out) vdrive dec 20 1 10g
-setplot previous
-wrdata adc_noise_buffer.dat onoise_spectrum inoise_spectrum
+noise v(ramp) vdrive dec 20 1 10g 1
+set status = ( $status $sim_status )
+if $sim_status = 0
+  setplot previous
+  let part_reset_switch = onoise_n.xint.xmn8.nsg13_hv_nmos_idid
+  let part_v0_rppd = "onoise_n.xint.xr0.nr1_body thermal noise"
+  let part_v0_rhigh = "onoise_n.xint.xr1.nr1_body thermal noise"
+  wrdata adc_noise_ramp.dat onoise_spectrum inoise_spectrum part_reset_switch part_v0_rppd part_v0_rhigh
+  setplot previous
+  let gate_error = max(abs(v(xcmp.g1) - v(xcmp.d1)), abs(v(xcmp.g2) - v(xcmp.d2)))
+  let drain_error = abs(v(xcmp.d1) - v(xcmp.d2))
+  set hold = ( $hold $&gate_error )
+  set balance = ( $balance $&drain_error )
+else
+  echo Error: no DC operating point for the noise of v(ramp)
+  set hold = ( $hold 1 )
+  set balance = ( $balance 1 )
+end
 
-noise v(src_i) vdrive dec 20 1 10g
-setplot previous
-wrdata adc_noise_source.dat onoise_spectrum inoise_spectrum
+noise v(buf_out) vdrive dec 20 1 10g 1
+set status = ( $status $sim_status )
+if $sim_status = 0
+  setplot previous
+  wrdata adc_noise_buffer.dat onoise_spectrum inoise_spectrum
+  setplot previous
+  let gate_error = max(abs(v(xcmp.g1) - v(xcmp.d1)), abs(v(xcmp.g2) - v(xcmp.d2)))
+  let drain_error = abs(v(xcmp.d1) - v(xcmp.d2))
+  set hold = ( $hold $&gate_error )
+  set balance = ( $balance $&drain_error )
+else
+  echo Error: no DC operating point for the noise of v(buf_out)
+  set hold = ( $hold 1 )
+  set balance = ( $balance 1 )
+end
 
-noise v(xcmp.d1) vramp dec 20 1 10g
-setplot previous
-wrdata adc_noise_comparator.dat onoise_spectrum inoise_spectrum
+noise v(src_i) vdrive dec 20 1 10g 1
+set status = ( $status $sim_status )
+if $sim_status = 0
+  setplot previous
+  let part_reset_switch = onoise_n.xsrc.xmn8.nsg13_hv_nmos_idid
+  let part_v0_rppd = "onoise_n.xsrc.xr0.nr1_body thermal noise"
+  let part_v0_rhigh = "onoise_n.xsrc.xr1.nr1_body thermal noise"
+  wrdata adc_noise_source.dat onoise_spectrum inoise_spectrum part_reset_switch part_v0_rppd part_v0_rhigh
+  setplot previous
+  let gate_error = max(abs(v(xcmp.g1) - v(xcmp.d1)), abs(v(xcmp.g2) - v(xcmp.d2)))
+  let drain_error = abs(v(xcmp.d1) - v(xcmp.d2))
+  set hold = ( $hold $&gate_error )
+  set balance = ( $balance $&drain_error )
+else
+  echo Error: no DC operating point for the noise of v(src_i)
+  set hold = ( $hold 1 )
+  set balance = ( $balance 1 )
+end
+
+noise v(xcmp.d1) vramp dec 20 1 10g 1
+set status = ( $status $sim_status )
+if $sim_status = 0
+  setplot previous
+  let part_az1_switch = onoise_n.xcmp.xmz1.nsg13_hv_nmos_idid
+  let part_az2_switch = onoise_n.xcmp.xmz2.nsg13_hv_nmos_idid
+  wrdata adc_noise_comparator.dat onoise_spectrum inoise_spectrum part_az1_switch part_az2_switch
+  setplot previous
+  let gate_error = max(abs(v(xcmp.g1) - v(xcmp.d1)), abs(v(xcmp.g2) - v(xcmp.d2)))
+  let drain_error = abs(v(xcmp.d1) - v(xcmp.d2))
+  set hold = ( $hold $&gate_error )
+  set balance = ( $balance $&drain_error )
+else
+  echo Error: no DC operating point for the noise of v(xcmp.d1)
+  set hold = ( $hold 1 )
+  set balance = ( $balance 1 )
+end
+
+* operating point of each run, in the order above
+setplot new
+compose run values 1 2 3 4
+compose status values $status
+compose hold values $hold
+compose balance values $balance
+wrdata adc_noise_op.dat status hold balance
 .endc
 
 .end

@@ -1,13 +1,16 @@
-* buf_loop: ramp buffer loop gain as a unity-gain follower
+* buf_loop: ramp buffer loop gain as a unity-gain follower at three inputs
 * ---------------------------------------------------------------------------
 * buf_loop.sp
-* Loop gain and idle current of the ramp buffer
+* Ramp buffer loop gain at three inputs and idle current
 * ---------------------------------------------------------------------------
 
 * ---------------------------------------------------------------------------
-* Supply, bias and input
+* Supplies, bias and input
 * ---------------------------------------------------------------------------
+* The buffer has no logic supply. vddl is set only so that the deck reads
+* both supplies of the corner.
 vsup   vdd    0    {vdd}
+vsupl  vddl   0    {vddl}
 iib    ib     0    10u
 vin    in_src 0    1.0
 rin    in_src inp  1k
@@ -33,13 +36,32 @@ tran 5n 1u
 let iq = -i(vsup)
 wrdata idle.dat iq
 
-* loop gain, T = -v(out)/v(inn)
+* ---------------------------------------------------------------------------
+* Loop gain, T = -v(out)/v(inn), at the ends and middle of the ramp
+* ---------------------------------------------------------------------------
+alter vin dc = 0.4
 ac dec 40 10 1g
 let out_re = real(v(out))
 let out_im = imag(v(out))
 let inn_re = real(v(inn))
 let inn_im = imag(v(inn))
-wrdata loop.dat out_re out_im inn_re inn_im
+wrdata loop_0v40.dat out_re out_im inn_re inn_im
+
+alter vin dc = 1.0
+ac dec 40 10 1g
+let out_re = real(v(out))
+let out_im = imag(v(out))
+let inn_re = real(v(inn))
+let inn_im = imag(v(inn))
+wrdata loop_1v00.dat out_re out_im inn_re inn_im
+
+alter vin dc = 1.75
+ac dec 40 10 1g
+let out_re = real(v(out))
+let out_im = imag(v(out))
+let inn_re = real(v(inn))
+let inn_im = imag(v(inn))
+wrdata loop_1v75.dat out_re out_im inn_re inn_im
 .endc
 
 .end

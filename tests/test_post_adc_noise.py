@@ -21,11 +21,16 @@ def lorentzian(level, corner, frequency=FREQUENCY):
     return level / (1 + (frequency / corner) ** 2)
 
 
-def record(output_density, gain):
-    """A noise run as read_wrdata returns it."""
-    output = np.sqrt(output_density)
-    return {"frequency": FREQUENCY.copy(), "onoise_spectrum": output,
-            "inoise_spectrum": output / gain}
+PART = (2e-9) ** 2
+
+
+def record(output_density, gain, parts=(), part=None):
+    """A noise run as read_wrdata returns it, in power densities."""
+    data = {"frequency": FREQUENCY.copy(), "onoise_spectrum": output_density.copy(),
+            "inoise_spectrum": output_density / gain ** 2}
+    for name in parts:
+        data[f"part_{name}"] = np.full_like(FREQUENCY, PART) if part is None else part.copy()
+    return data
 
 
 def slope_record(slope=SLOPE):
@@ -39,15 +44,26 @@ def slope_record(slope=SLOPE):
 
 def synthetic(v0=(40e-9) ** 2, buffer=(25e-9) ** 2, source=(0.3e-12) ** 2, comparator=(35e-9) ** 2):
     """White densities: v0 and buffer at the ramp bus, source current, and
-    comparator referred to its input, with a one-pole comparator."""
+    comparator referred to its input, with a one-pole comparator. Every part
+    is white at PART, except at the comparator output, where it carries the
+    comparator's band."""
     band = 1 / np.sqrt(1 + (FREQUENCY / POLE) ** 2)
     flat = np.ones_like(FREQUENCY)
+    parts = adc_noise.PARTS
     return {
-        "ramp": record((v0 + buffer) * flat, flat),
-        "buffer": record(buffer * flat, flat),
-        "source": record(source * flat, flat),
-        "comparator": record(comparator * (GAIN * band) ** 2, GAIN * band),
+        "ramp": record((v0 + buffer) * flat, flat, parts["ramp"]),
+        "buffer": record(buffer * flat, flat, parts["buffer"]),
+        "source": record(source * flat, flat, parts["source"]),
+        "comparator": record(comparator * (GAIN * band) ** 2, GAIN * band, parts["comparator"],
+                             PART * band ** 2),
     }
+
+
+def op_record(status=(0, 0, 0, 0), hold=(0.3e-3, 0.2e-3, 0.1e-3, 0.3e-3),
+              balance=(10e-6, 20e-6, 10e-6, 10e-6)):
+    """The operating point of each noise run, in the deck's order."""
+    return {"run": np.arange(1.0, len(status) + 1), "status": np.array(status, dtype=float),
+            "hold": np.array(hold), "balance": np.array(balance)}
 
 
 # ---------------------------------------------------------------------------
@@ -95,7 +111,7 @@ def test_charge_slow_current_subtracts():
 
 def test_white_figures():
     v0, buffer, source, comparator = (40e-9) ** 2, (25e-9) ** 2, (0.3e-12) ** 2, (35e-9) ** 2
-    figures = adc_noise.analyse(synthetic(v0, buffer, source, comparator), slope_record())
+    figures = adc_noise.analyse(synthetic(v0, buffer, source, comparator), slope_record(), op_record())
     bandwidth = np.pi * POLE
     assert figures["lsb_mv"] == pytest.approx(LSB * 1e3, rel=1e-3)
     assert figures["c_int_pf"] == pytest.approx(CURRENT / SLOPE * 1e12, rel=1e-3)
@@ -113,6 +129,8 @@ def test_white_figures():
     total = np.sqrt(sum(figures[name] ** 2 for name in names))
     assert figures["noise_lsb"] == pytest.approx(total, rel=0.01)
     assert figures["noise_worst_code"] == adc_noise.CODES[-1]
+    assert figures["comparator_hold_mv"] == pytest.approx(0.3)
+    assert figures["comparator_balance_mv"] == pytest.approx(0.02)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -131,8 +149,38 @@ def test_worst_over_codes(order):
 
 
 def test_slope_follows_corner():
-    figures = adc_noise.analyse(synthetic(), slope_record(1.1 * SLOPE))
+    figures = adc_noise.analyse(synthetic(), slope_record(1.1 * SLOPE), op_record())
     assert figures["lsb_mv"] == pytest.approx(1.1 * LSB * 1e3, rel=1e-3)
+
+
+def test_part_figures():
+    # Each part is weighted as its own run at the worst code of the total:
+    # the comparator band on the ramp bus, the preamp gain at the comparator
+    # output, and the charge of the two ramps for the source current.
+    figures = adc_noise.analyse(synthetic(), slope_record(), op_record())
+    assert figures["noise_worst_code"] == adc_noise.CODES[-1]
+    bus = np.sqrt(PART * np.pi * POLE) / LSB
+    assert figures["ramp_v0_rhigh_lsb"] == pytest.approx(bus, rel=0.01)
+    assert figures["comparator_az1_switch_lsb"] == pytest.approx(bus / GAIN, rel=0.01)
+    first = adc_noise.RESET_TRIP * adc_noise.COUNT
+    second = adc_noise.RAMP_LENGTH * adc_noise.COUNT
+    charge = np.sqrt(PART * (first + second) / 2)
+    assert figures["source_v0_rppd_lsb"] == pytest.approx(charge / (CURRENT * adc_noise.COUNT), rel=0.01)
+
+    spectra = synthetic()
+    spectra["ramp"]["part_v0_rhigh"] *= 4
+    louder = adc_noise.analyse(spectra, slope_record(), op_record())
+    assert louder["ramp_v0_rhigh_lsb"] == pytest.approx(2 * bus, rel=0.01)
+    assert louder["noise_lsb"] == pytest.approx(figures["noise_lsb"], rel=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_operating_point_worst_over_runs(order):
+    hold, balance = adc_noise.operating_point(op_record(
+        hold=(0.1e-3, 0.7e-3, 0.2e-3, 0.3e-3)[::order],
+        balance=(40e-6, 10e-6, 90e-6, 20e-6)[::order]))
+    assert hold == pytest.approx(0.7e-3)
+    assert balance == pytest.approx(90e-6)
 
 
 # ---------------------------------------------------------------------------
@@ -143,51 +191,141 @@ def test_missing_vector_fails():
     spectra = synthetic()
     del spectra["source"]["inoise_spectrum"]
     with pytest.raises(MeasureError):
-        adc_noise.analyse(spectra, slope_record())
+        adc_noise.analyse(spectra, slope_record(), op_record())
 
 
 def test_missing_slope_vector_fails():
     slope = slope_record()
     del slope["i(vhold)"]
     with pytest.raises(MeasureError):
-        adc_noise.analyse(synthetic(), slope)
+        adc_noise.analyse(synthetic(), slope, op_record())
 
 
 def test_negative_density_fails():
     spectra = synthetic()
     spectra["buffer"]["onoise_spectrum"][50] = -1e-9
     with pytest.raises(MeasureError):
-        adc_noise.analyse(spectra, slope_record())
+        adc_noise.analyse(spectra, slope_record(), op_record())
 
 
 def test_grid_mismatch_fails():
     spectra = synthetic()
     spectra["comparator"]["frequency"] = spectra["comparator"]["frequency"] * 1.01
     with pytest.raises(MeasureError):
-        adc_noise.analyse(spectra, slope_record())
+        adc_noise.analyse(spectra, slope_record(), op_record())
 
 
 def test_buffer_above_ramp_fails():
     spectra = synthetic()
     spectra["buffer"] = record(np.full_like(FREQUENCY, 1e-14), np.ones_like(FREQUENCY))
-    with pytest.raises(MeasureError):
-        adc_noise.analyse(spectra, slope_record())
+    with pytest.raises(MeasureError, match="below the buffer"):
+        adc_noise.analyse(spectra, slope_record(), op_record())
 
 
 def test_comparator_gain_not_flat_fails():
     # An auto-zero corner at 50 kHz reaches into the CDS band.
     spectra = synthetic()
     gain = GAIN * (FREQUENCY / 50e3) / np.sqrt(1 + (FREQUENCY / 50e3) ** 2)
-    spectra["comparator"] = record((35e-9) ** 2 * gain ** 2, gain)
-    with pytest.raises(MeasureError):
-        adc_noise.analyse(spectra, slope_record())
+    spectra["comparator"] = record((35e-9) ** 2 * gain ** 2, gain, adc_noise.PARTS["comparator"])
+    with pytest.raises(MeasureError, match="not flat"):
+        adc_noise.analyse(spectra, slope_record(), op_record())
 
 
 def test_ramp_not_released_fails():
     slope = slope_record()
     slope["v(int_rst_h)"] = np.full_like(slope["time"], 3.3)
     with pytest.raises(MeasureError):
-        adc_noise.analyse(synthetic(), slope)
+        adc_noise.analyse(synthetic(), slope, op_record())
+
+
+@pytest.mark.parametrize("run", range(4))
+def test_operating_point_not_converged_fails(run):
+    status = [0, 0, 0, 0]
+    status[run] = 1
+    with pytest.raises(MeasureError, match="DC solution"):
+        adc_noise.analyse(synthetic(), slope_record(), op_record(status=status))
+
+
+def test_gate_off_its_drain_fails():
+    with pytest.raises(MeasureError, match="from its drain"):
+        adc_noise.analyse(synthetic(), slope_record(), op_record(hold=(0.3e-3, 0.3e-3, 0.3e-3, 2e-3)))
+
+
+def test_drains_apart_fails():
+    with pytest.raises(MeasureError, match="apart"):
+        adc_noise.analyse(synthetic(), slope_record(), op_record(balance=(10e-6, 1.5e-3, 10e-6, 10e-6)))
+
+
+def test_missing_operating_point_of_a_run_fails():
+    op = {name: values[:3] for name, values in op_record().items()}
+    with pytest.raises(MeasureError):
+        adc_noise.analyse(synthetic(), slope_record(), op)
+
+
+def test_negative_switch_noise_fails():
+    # A fully-on hv NMOS can give negative thermal noise.
+    spectra = synthetic()
+    spectra["ramp"]["part_reset_switch"][120] = -1e-18
+    with pytest.raises(MeasureError, match="reset_switch"):
+        adc_noise.analyse(spectra, slope_record(), op_record())
+
+
+def test_silent_resistor_fails():
+    spectra = synthetic()
+    spectra["ramp"]["part_v0_rppd"][:] = 0.0
+    with pytest.raises(MeasureError, match="v0_rppd"):
+        adc_noise.analyse(spectra, slope_record(), op_record())
+
+
+def test_missing_part_fails():
+    spectra = synthetic()
+    del spectra["comparator"]["part_az2_switch"]
+    with pytest.raises(MeasureError, match="az2_switch"):
+        adc_noise.analyse(spectra, slope_record(), op_record())
+
+
+def write_run(folder):
+    """Every file of a good run, as the deck writes it."""
+    def write(name, data):
+        names = list(data)
+        rows = np.column_stack([data[key] for key in names])
+        lines = [" ".join(names)] + [" ".join(f"{value:.10e}" for value in row) for row in rows]
+        (folder / name).write_text("\n".join(lines) + "\n")
+
+    for name, data in synthetic().items():
+        write(f"adc_noise_{name}.dat", data)
+    write("adc_noise_slope.dat", slope_record())
+    write("adc_noise_op.dat", op_record())
+
+
+def test_whole_run(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    adc_noise.main()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["lsb_mv"]) == pytest.approx(LSB * 1e3, rel=1e-3)
+    assert float(printed["comparator_hold_mv"]) == pytest.approx(0.3, rel=1e-3)
+
+
+def test_missing_operating_point_file_fails(tmp_path, monkeypatch):
+    write_run(tmp_path)
+    (tmp_path / "adc_noise_op.dat").unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError):
+        adc_noise.main()
+
+
+def test_run_without_operating_point_fails(tmp_path, monkeypatch):
+    # The deck writes no spectra for a run whose operating point failed.
+    write_run(tmp_path)
+    (tmp_path / "adc_noise_buffer.dat").unlink()
+    op = op_record(status=(0, 1, 0, 0), hold=(0.3e-3, 1, 0.3e-3, 0.3e-3), balance=(1e-5, 1, 1e-5, 1e-5))
+    lines = ["run status hold balance"] + [" ".join(f"{value:.6e}" for value in row)
+                                          for row in zip(*op.values())]
+    (tmp_path / "adc_noise_op.dat").write_text("\n".join(lines) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError, match="buffer: operating point"):
+        adc_noise.main()
 
 
 def test_garbled_file_fails(tmp_path, monkeypatch):

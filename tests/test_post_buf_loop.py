@@ -16,19 +16,25 @@ P2 = 20e6
 FREQUENCY = np.logspace(1, 9, 641)
 
 
-def two_pole(frequency):
-    return A0 / ((1 + 1j * frequency / P1) * (1 + 1j * frequency / P2))
+def two_pole(frequency, second=P2, gain=A0):
+    return gain / ((1 + 1j * frequency / P1) * (1 + 1j * frequency / second))
 
 
-def exact_unity():
+def exact_unity(second=P2, gain=A0):
     # |T|^2 = 1 is a quadratic in x = f^2
-    a = 1 / (P1**2 * P2**2)
-    b = 1 / P1**2 + 1 / P2**2
-    c = 1 - A0**2
+    a = 1 / (P1**2 * second**2)
+    b = 1 / P1**2 + 1 / second**2
+    c = 1 - gain**2
     x = (-b + np.sqrt(b * b - 4 * a * c)) / (2 * a)
     unity = np.sqrt(x)
-    margin = 180 - np.degrees(np.arctan(unity / P1) + np.arctan(unity / P2))
+    margin = 180 - np.degrees(np.arctan(unity / P1) + np.arctan(unity / second))
     return unity, margin
+
+
+# One loop per input: the second pole and the gain differ, so the worst
+# input is known and carries its own unity-gain frequency and DC gain.
+SECONDS = {"0v40": 6e6, "1v00": 20e6, "1v75": 40e6}
+GAINS = {"0v40": 0.5e4, "1v00": 1e4, "1v75": 2e4}
 
 
 def bench_vectors(gain, drive=0.5 - 0.25j):
@@ -43,12 +49,26 @@ def write(folder, name, header, rows):
     (folder / name).write_text("\n".join(lines) + "\n")
 
 
-def write_run(folder, gain, iq=140e-6):
+def loop_record(gain):
     out_re, out_im, inn_re, inn_im = bench_vectors(gain)
-    write(folder, "loop.dat", ["frequency", "out_re", "out_im", "inn_re", "inn_im"],
-          zip(FREQUENCY, out_re, out_im, inn_re, inn_im))
+    return {"frequency": FREQUENCY, "out_re": out_re, "out_im": out_im,
+            "inn_re": inn_re, "inn_im": inn_im}
+
+
+def loop_records(seconds=SECONDS, gains=GAINS):
+    return {name: loop_record(two_pole(FREQUENCY, seconds[name], gains[name])) for name in SECONDS}
+
+
+def idle_record(iq=140e-6):
     time = np.linspace(0, 1e-6, 201)
-    write(folder, "idle.dat", ["time", "iq"], zip(time, np.full_like(time, iq)))
+    return {"time": time, "iq": np.full_like(time, iq)}
+
+
+def write_run(folder, seconds=SECONDS, gains=GAINS, iq=140e-6):
+    for name, loop in loop_records(seconds, gains).items():
+        write(folder, f"loop_{name}.dat", list(loop), zip(*loop.values()))
+    idle = idle_record(iq)
+    write(folder, "idle.dat", list(idle), zip(*idle.values()))
 
 
 # ---------------------------------------------------------------------------
@@ -78,13 +98,34 @@ def test_idle_current_ignores_start():
     assert buf_loop.idle_current(time, current) == pytest.approx(140e-6, rel=1e-6)
 
 
+@pytest.mark.parametrize("worst", list(SECONDS))
+def test_worst_input_picked(worst):
+    # The closest second pole goes to each input in turn, so the margin is
+    # taken from the right input whatever its place.
+    others = [name for name in SECONDS if name != worst]
+    seconds = {worst: 3e6, others[0]: 20e6, others[1]: 40e6}
+    figures = buf_loop.analyse(loop_records(seconds), idle_record())
+    unity, margin = exact_unity(3e6, GAINS[worst])
+    assert figures["pm_deg"] == pytest.approx(margin, abs=0.5)
+    assert figures["ugf_mhz"] == pytest.approx(unity / 1e6, rel=0.01)
+    assert figures["dc_gain_db"] == pytest.approx(20 * np.log10(GAINS[worst]), abs=0.01)
+    assert figures["pm_worst_input_v"] == buf_loop.INPUTS[worst]
+    for name in SECONDS:
+        expected = exact_unity(seconds[name], GAINS[name])[1]
+        assert figures[f"pm_{name}_deg"] == pytest.approx(expected, abs=0.5)
+
+
 def test_whole_run(tmp_path, monkeypatch, capsys):
-    write_run(tmp_path, two_pole(FREQUENCY))
+    write_run(tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     buf_loop.main()
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    unity, margin = exact_unity(SECONDS["0v40"], GAINS["0v40"])
+    assert float(printed["pm_deg"]) == pytest.approx(margin, abs=0.5)
+    assert float(printed["pm_1v00_deg"]) == pytest.approx(exact_unity()[1], abs=0.5)
+    assert float(printed["ugf_mhz"]) == pytest.approx(unity / 1e6, rel=0.01)
+    assert float(printed["dc_gain_db"]) == pytest.approx(20 * np.log10(GAINS["0v40"]), abs=0.01)
     assert float(printed["iq_ua"]) == pytest.approx(140.0, rel=1e-3)
-    assert float(printed["dc_gain_db"]) == pytest.approx(80.0, abs=0.01)
 
 
 # ---------------------------------------------------------------------------
@@ -101,17 +142,32 @@ def test_no_crossing_fails():
         buf_loop.loop_figures(FREQUENCY, 1e6 * two_pole(FREQUENCY) / two_pole(FREQUENCY))
 
 
-def test_missing_file_fails(tmp_path, monkeypatch):
-    write_run(tmp_path, two_pole(FREQUENCY))
-    (tmp_path / "idle.dat").unlink()
+def test_positive_feedback_at_one_input_fails():
+    loops = loop_records()
+    loops["1v75"] = loop_record(-two_pole(FREQUENCY))
+    with pytest.raises(MeasureError, match="1v75"):
+        buf_loop.analyse(loops, idle_record())
+
+
+def test_missing_input_fails():
+    loops = loop_records()
+    del loops["0v40"]
+    with pytest.raises(MeasureError):
+        buf_loop.analyse(loops, idle_record())
+
+
+@pytest.mark.parametrize("name", ["loop_0v40.dat", "loop_1v00.dat", "loop_1v75.dat", "idle.dat"])
+def test_missing_file_fails(tmp_path, monkeypatch, name):
+    write_run(tmp_path)
+    (tmp_path / name).unlink()
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(MeasureError):
         buf_loop.main()
 
 
 def test_garbled_file_fails(tmp_path, monkeypatch):
-    write_run(tmp_path, two_pole(FREQUENCY))
-    with open(tmp_path / "loop.dat", "a") as handle:
+    write_run(tmp_path)
+    with open(tmp_path / "loop_1v00.dat", "a") as handle:
         handle.write("1e9 0.1 nan\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(MeasureError):
@@ -119,9 +175,16 @@ def test_garbled_file_fails(tmp_path, monkeypatch):
 
 
 def test_missing_vector_fails(tmp_path, monkeypatch):
-    write_run(tmp_path, two_pole(FREQUENCY))
-    text = (tmp_path / "loop.dat").read_text().replace("out_im", "out_imag", 1)
-    (tmp_path / "loop.dat").write_text(text)
+    write_run(tmp_path)
+    text = (tmp_path / "loop_1v75.dat").read_text().replace("out_im", "out_imag", 1)
+    (tmp_path / "loop_1v75.dat").write_text(text)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(MeasureError):
         buf_loop.main()
+
+
+def test_missing_idle_vector_fails():
+    idle = idle_record()
+    del idle["iq"]
+    with pytest.raises(MeasureError):
+        buf_loop.analyse(loop_records(), idle)

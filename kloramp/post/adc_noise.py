@@ -30,6 +30,21 @@ PLATEAU_TOLERANCE = 0.9
 
 SPECTRA = ("ramp", "buffer", "source", "comparator")
 
+# Thermal noise of the kit switches and resistors, written by the deck for
+# each run. Every one must be positive, since a fully-on hv NMOS can give
+# negative or nan thermal noise and a resistor model can lose its noise.
+PARTS = {
+    "ramp": ("reset_switch", "v0_rppd", "v0_rhigh"),
+    "buffer": (),
+    "source": ("reset_switch", "v0_rppd", "v0_rhigh"),
+    "comparator": ("az1_switch", "az2_switch"),
+}
+
+# Operating point of the noise runs: the auto-zero switches hold each
+# preamp gate at its own drain, and the two drains agree.
+HOLD_LIMIT = 1e-3
+BALANCE_LIMIT = 1e-3
+
 
 # ---------------------------------------------------------------------------
 # Integration
@@ -117,7 +132,7 @@ def charge_variance(frequency, density, spacing, first, second):
 # ---------------------------------------------------------------------------
 
 def spectrum(data, name):
-    """Output density and gain magnitude of one noise run."""
+    """Output power density, gain magnitude and parts of one noise run."""
     try:
         frequency = data["frequency"]
         output = data["onoise_spectrum"]
@@ -128,7 +143,36 @@ def spectrum(data, name):
         raise MeasureError(f"{name}: frequency not rising from above zero")
     if np.any(output <= 0) or np.any(referred <= 0):
         raise MeasureError(f"{name}: noise density not positive")
-    return frequency, output ** 2, output / referred
+
+    parts = {}
+    for part in PARTS[name]:
+        density = data.get(f"part_{part}")
+        if density is None:
+            raise MeasureError(f"{name}: part {part} missing")
+        bad = np.nonzero(density <= 0)[0]
+        if bad.size:
+            raise MeasureError(f"{name}: part {part} gives {density[bad[0]]:.3g} at {frequency[bad[0]]:.3g} Hz")
+        parts[part] = density
+    return frequency, output, np.sqrt(output / referred), parts
+
+
+def operating_point(data):
+    """Worst gate hold and drain balance of the comparator over the noise
+    runs, each of which must have converged as a DC solution."""
+    try:
+        status, hold, balance = data["status"], data["hold"], data["balance"]
+    except KeyError as error:
+        raise MeasureError(f"operating points: vector {error} missing") from None
+    if len(status) != len(SPECTRA):
+        raise MeasureError(f"operating points: {len(status)} runs, expected {len(SPECTRA)}")
+    for name, converged, gate, drain in zip(SPECTRA, status, hold, balance):
+        if converged != 0:
+            raise MeasureError(f"{name}: operating point did not converge as a DC solution")
+        if gate > HOLD_LIMIT:
+            raise MeasureError(f"{name}: comparator gate {gate * 1e3:.3g} mV from its drain")
+        if drain > BALANCE_LIMIT:
+            raise MeasureError(f"{name}: comparator drains {drain * 1e3:.3g} mV apart")
+    return float(np.max(hold)), float(np.max(balance))
 
 
 def ramp_slope(time, ramp, reset, vdd):
@@ -161,8 +205,8 @@ def comparator_band(gain, frequency, lowest):
 # ---------------------------------------------------------------------------
 
 def contributions(frequency, spectra, slope, current, codes=CODES):
-    """Each contributor in LSB rms after CDS at every code, and the
-    comparator's low-frequency gain."""
+    """Each contributor in LSB rms after CDS at every code, the comparator's
+    low-frequency gain and the band it puts on the ramp path."""
     lsb = slope * COUNT
     spacing = RAMP_SPACING * COUNT
     first = RESET_TRIP * COUNT
@@ -187,7 +231,7 @@ def contributions(frequency, spectra, slope, current, codes=CODES):
             "noise_source_lsb": np.sqrt(charge) / (current * COUNT),
             "noise_comparator_lsb": np.sqrt(cds_variance(frequency, comparator, interval)) / lsb,
         })
-    return rows, gain
+    return rows, gain, band
 
 
 def worst(rows, codes=CODES):
@@ -202,11 +246,34 @@ def worst(rows, codes=CODES):
     return figures
 
 
-def analyse(spectra_data, slope_data):
+def part_figures(frequency, parts, slope, current, gain, band, code):
+    """Each part in LSB rms after CDS at one code, weighted as the run it
+    belongs to."""
+    spacing = RAMP_SPACING * COUNT
+    first = RESET_TRIP * COUNT
+    interval = spacing + code * COUNT
+
+    figures = {}
+    for name, run in parts.items():
+        for part, density in run.items():
+            if name == "source":
+                charge = charge_variance(frequency, density * band, spacing, first, first + code * COUNT)
+                value = np.sqrt(charge) / (current * COUNT)
+            else:
+                weighted = density / gain ** 2 if name == "comparator" else density * band
+                value = np.sqrt(cds_variance(frequency, weighted, interval)) / (slope * COUNT)
+            figures[f"{name}_{part}_lsb"] = float(value)
+    return figures
+
+
+def analyse(spectra_data, slope_data, op_data):
+    hold, balance = operating_point(op_data)
+
     frequency = None
     spectra = {}
+    parts = {}
     for name in SPECTRA:
-        grid, power, gain = spectrum(spectra_data[name], name)
+        grid, power, gain, parts[name] = spectrum(spectra_data[name], name)
         if frequency is None:
             frequency = grid
         elif len(grid) != len(frequency) or not np.allclose(grid, frequency, rtol=1e-9):
@@ -225,18 +292,25 @@ def analyse(spectra_data, slope_data):
     if current <= 0:
         raise MeasureError("no ramp source current")
 
-    rows, gain = contributions(frequency, spectra, slope, current)
+    rows, gain, band = contributions(frequency, spectra, slope, current)
     figures = worst(rows)
     figures["lsb_mv"] = slope * COUNT * 1e3
     figures["c_int_pf"] = current / slope * 1e12
     figures["comparator_gain"] = gain
+    figures["comparator_hold_mv"] = hold * 1e3
+    figures["comparator_balance_mv"] = balance * 1e3
+    figures |= part_figures(frequency, parts, slope, current, gain, band, figures["noise_worst_code"])
     return figures
 
 
 def main():
+    # A run without a DC operating point writes no spectra, so its own
+    # failure is reported ahead of the missing files.
+    op = read_wrdata(run_file("adc_noise_op.dat"))
+    operating_point(op)
     spectra = {name: read_wrdata(run_file(f"adc_noise_{name}.dat")) for name in SPECTRA}
     slope = read_wrdata(run_file("adc_noise_slope.dat"))
-    for name, value in analyse(spectra, slope).items():
+    for name, value in analyse(spectra, slope, op).items():
         emit(name, value, digits=4)
 
 

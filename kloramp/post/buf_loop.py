@@ -10,6 +10,9 @@ from kloramp.measure import MeasureError, emit, phase_margin, read_wrdata, run_f
 IDLE_FROM = 0.5e-6
 FLAT_PHASE_DEG = 10.0
 
+# Follower inputs across the ramp range, by the tag of their data file
+INPUTS = {"0v40": 0.40, "1v00": 1.00, "1v75": 1.75}
+
 
 def loop_gain(out_re, out_im, inn_re, inn_im):
     """Return ratio T = -v(out)/v(inn) of the loop broken at inn."""
@@ -39,6 +42,18 @@ def loop_figures(frequency, gain):
     }
 
 
+def worst_input(levels):
+    """Figures of the input with the least phase margin, the margin at every
+    input under its own name, and the worst input level."""
+    if set(levels) != set(INPUTS):
+        raise MeasureError(f"loop gain at inputs {sorted(levels)}, expected {sorted(INPUTS)}")
+    tag = min(levels, key=lambda name: levels[name]["pm_deg"])
+    figures = dict(levels[tag])
+    figures |= {f"pm_{name}_deg": levels[name]["pm_deg"] for name in INPUTS}
+    figures["pm_worst_input_v"] = INPUTS[tag]
+    return figures
+
+
 def idle_current(time, current, start=IDLE_FROM):
     time = np.asarray(time)
     inside = time >= start
@@ -48,21 +63,28 @@ def idle_current(time, current, start=IDLE_FROM):
     return float(np.trapezoid(i, t) / (t[-1] - t[0]))
 
 
-def analyse(loop, idle):
-    gain = loop_gain(loop["out_re"], loop["out_im"], loop["inn_re"], loop["inn_im"])
-    figures = loop_figures(loop["frequency"], gain)
-    figures["iq_ua"] = idle_current(idle["time"], idle["iq"]) * 1e6
+def analyse(loops, idle):
+    levels = {}
+    for name, loop in loops.items():
+        try:
+            gain = loop_gain(loop["out_re"], loop["out_im"], loop["inn_re"], loop["inn_im"])
+            levels[name] = loop_figures(loop["frequency"], gain)
+        except KeyError as error:
+            raise MeasureError(f"input {name}: vector {error} missing") from None
+        except MeasureError as error:
+            raise MeasureError(f"input {name}: {error}") from None
+    figures = worst_input(levels)
+    try:
+        figures["iq_ua"] = idle_current(idle["time"], idle["iq"]) * 1e6
+    except KeyError as error:
+        raise MeasureError(f"idle run: vector {error} missing") from None
     return figures
 
 
 def main():
-    try:
-        loop = read_wrdata(run_file("loop.dat"))
-        idle = read_wrdata(run_file("idle.dat"))
-        figures = analyse(loop, idle)
-    except KeyError as error:
-        raise MeasureError(f"vector {error} missing") from None
-    for name, value in figures.items():
+    loops = {name: read_wrdata(run_file(f"loop_{name}.dat")) for name in INPUTS}
+    idle = read_wrdata(run_file("idle.dat"))
+    for name, value in analyse(loops, idle).items():
         emit(name, value, digits=4)
 
 

@@ -18,7 +18,7 @@ The circuits and what each one gives are listed below.
 | integrator and buffer, 10 pF bus | reset closed | v(ramp) | V0 path and buffer at the ramp bus |
 | buffer alone, silent 100 Ohm drive, ideal bias sink, 10 pF | input at 0.45 V | v(buf_out) | buffer alone |
 | integrator, ramp_int tied to v0 by a 0 V source | reset open | current of that source | ramp source current |
-| comparator, silent 2 kOhm and 200 Ohm drives | preamp at balance, auto-zero open | v(d1) | preamp noise and gain from the ramp input |
+| comparator, silent 2 kOhm and 200 Ohm drives | preamp at balance, gates held by the auto-zero switches | v(d1) | preamp noise and gain from the ramp input |
 
 The first circuit also runs a 3 us transient with the reset released at 1 us. A line fitted to the ramp from 0.3 us to 1.5 us after the release gives the slope, and the LSB is the slope times 10 ns, so it follows the corner. The same run gives the source current I, and C_int = I / slope is printed as a check.
 
@@ -38,7 +38,7 @@ which is S_i t / (2 C^2) in volts for one ramp of length t. For flicker noise th
 
 ### 1.2 Comparator
 
-With the auto-zero switches open, the preamp gates have no DC path, and the DC solution is lost. The switches are first closed to find the gate level, and az_h is then set 0.15 V above it and raised in 0.05 V steps until d1 and d2 agree within 1 mV. Each switch is then a resistance of the order of 1e10 Ohm to 1e11 Ohm that holds the gates at balance, and the preamp runs open loop above a few Hz. The run fails when no step gives balance. The post script refuses a gain that is not within 10 % of its peak at 0.1 / 14.48 us, so the bench's auto-zero loop cannot reach into the band.
+During the ramps the auto-zero switches are open and the preamp gates float on their input capacitors, which has no DC solution. The testbench therefore holds each gate at its own drain through its switch, driven just hard enough to give a DC path. The switches are first closed to find the balance level. az_h is then lowered from 0.7 V above that level, in 0.1 V steps and in 25 mV steps once the gain from the ramp input to d1 at 1 kHz passes a fifth of that at 100 kHz, until the 1 kHz gain is within 5 % of the 100 kHz gain. The auto-zero loop corner is then below about 300 Hz. A device listing of the same deck at the five corners, run with plain ngspice, gave each switch 5e-12 S to 1.3e-11 S. The deck prints an error when no level qualifies or when the first level already does. The post script also refuses a gain that is not within 10 % of its peak at 0.1 / 14.48 us, so the hold cannot reach into the band.
 
 The output noise at d1 already carries the preamp's own pole, which sets the decision time. It is referred to the ramp input by the peak gain and weighted as in section 1.1. The 200 fF input capacitor divider is inside that gain. The auto-zero sample, its kT/C included, is taken once before both ramps and cancels in CDS.
 
@@ -48,6 +48,23 @@ The noise of the ramp path reaches the decision through the same preamp band. Th
 
 The spectra run from 1 Hz to 10 GHz at 20 points a decade. Below 256 / dt the weighted integrand is evaluated on a grid of 200 points a decade joined with a linear grid of 32 points for each period of the longest time. Above it the average of the weighting is used, integrated exactly for a power law between points. Every contributor is found at 49 codes from 0 to 1152. Each figure is its worst over the codes, and noise_lsb is the worst over the codes of the root-sum-square at the same code.
 
+### 1.4 Operating points and parts
+
+No operating point may fall back to ngspice's transient solution, so the deck turns that fallback off (optran with a zero step), and an operating point that fails to converge stops with an error. Each noise run keeps its own operating point (keepopinfo). The deck writes, for every run, whether it converged, the largest distance of a preamp gate from its drain and the distance between the two drains. It prints an error and writes no spectra for a run that did not converge. The post script fails unless all four runs converged with both distances within 1 mV.
+
+The spectra are written as power densities (sqrnoise), so a negative density keeps its sign. With each noise run the deck also writes the thermal noise of the kit switches and resistors at that run's output. The parts and the run that carries each are listed below.
+
+| part | instance | run | state |
+|---|---|---|---|
+| reset_switch | xint.MN8, hv NMOS | ramp | fully on |
+| v0_rppd | xint.R0, rppd | ramp | V0 reference |
+| v0_rhigh | xint.R1, rhigh | ramp | V0 filter |
+| reset_switch | xsrc.MN8, hv NMOS | source | off, no voltage across it |
+| v0_rppd, v0_rhigh | xsrc.R0, xsrc.R1 | source | as in the ramp run |
+| az1_switch, az2_switch | xcmp.MZ1, xcmp.MZ2, hv NMOS | comparator | holding the gates |
+
+The post script fails when a part is missing or is not positive at every frequency, which catches the negative or nan thermal noise that a fully-on hv NMOS can give and a resistor model that makes no noise. Each part is then weighted as its run and printed in LSB at the worst code of noise_lsb (RUN_PART_lsb). The buffer's nulling resistors are not among the parts, because the extracted netlist of the buffer names its devices differently from the schematic. They are the same rppd model as xint.R0.
+
 ## 2 Assumptions
 
 The estimate rests on the points below.
@@ -56,26 +73,49 @@ The estimate rests on the points below.
 - The comparator decision is the linear preamp band-limited by its own pole. Second-stage noise, divided by the preamp gain, is left out.
 - Flicker noise is integrated down to 1 Hz, which stands for about one second of observation. Each decade of source flicker below 1 / t adds the same variance, so a lower limit raises the source figure. Section 3 gives the effect of the limit.
 - The bias current of 10 uA is an ideal, silent source. The comparator's vb diode (2/4 um) is a copy of the integrator's vb_col diode.
-
-A check run with every device contribution listed (tt) showed positive, finite noise from the closed reset switch (3.7 nV/rtHz at the ramp_int node at 1 MHz), from the weak auto-zero switches, from rhigh (9.3 nV/rtHz) and from rppd.
+- The hold of the comparator gates is a bench device. Its switch noise is part of noise_comparator_lsb, at 0.004 to 0.007 LSB for each switch (section 3), which adds at most 0.0002 LSB to that figure.
 
 ## 3 Results
 
-The results for the present integrator are listed below (signoff sim adc_noise on the schematic, one run at tt and one at ss_hot). Each figure is in LSB rms after CDS at its worst code.
+The results for the present integrator are listed below. Each comes from one run of `signoff sim signoff/kloramp.toml adc_noise --corner C --schematic` at each corner, on the schematic netlists of every block. Each figure is in LSB rms after CDS at its worst code.
 
-| figure | tt | ss_hot | budget at ss_hot |
-|---|---|---|---|
-| noise_v0_lsb | 0.093 | 0.108 | 0.08 |
-| noise_buffer_lsb | 0.114 | 0.132 | 0.12 |
-| noise_source_lsb | 0.167 | 0.172 | 0.09 |
-| noise_comparator_lsb | 0.204 | 0.237 | 0.27 |
-| noise_lsb | 0.302 | 0.339 | 0.32 |
-| worst code | 1152 | 1152 | |
-| LSB (mV) | 0.973 | 0.877 | |
-| C_int = I / slope (pF) | 10.06 | 11.06 | |
-| comparator gain | 32.6 | 34.9 | |
+| figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | budget |
+|---|---|---|---|---|---|---|
+| noise_v0_lsb | 0.093 | 0.108 | 0.089 | 0.081 | 0.098 | 0.08 |
+| noise_buffer_lsb | 0.114 | 0.132 | 0.106 | 0.100 | 0.125 | 0.12 |
+| noise_source_lsb | 0.167 | 0.172 | 0.163 | 0.160 | 0.170 | 0.09 |
+| noise_comparator_lsb | 0.204 | 0.237 | 0.192 | 0.177 | 0.220 | 0.27 |
+| noise_lsb | 0.302 | 0.339 | 0.287 | 0.271 | 0.320 | 0.32 |
+| worst code | 1152 | 1152 | 1152 | 1152 | 1152 | |
+| LSB (mV) | 0.973 | 0.877 | 0.887 | 1.090 | 1.077 | |
+| C_int = I / slope (pF) | 10.06 | 11.06 | 11.05 | 9.06 | 9.06 | |
+| comparator gain | 32.6 | 34.9 | 36.1 | 29.8 | 28.5 | |
 
-The specification's stretch limit is 0.35 LSB, and both runs meet it. The ss_hot margin is small, and the ramp source and the V0 path are still above their budgets. The comparator is below its own.
+The specification's stretch limit is 0.35 LSB, and every corner meets it. The ss_hot margin is small. The ramp source and the V0 path are above their budgets at every corner, and the buffer at ss_hot and ff_hot. The comparator is below its own.
+
+Every operating point of these runs converged as a DC solution, and none used the transient fallback. The comparator's hold in the same runs is listed below.
+
+| operating point | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| az_h above the balance level (V) | 0.350 | 0.325 | 0.525 | 0.350 | 0.125 |
+| gain at 1 kHz over 100 kHz | 0.975 | 0.951 | 0.990 | 0.986 | 0.976 |
+| gate from its drain, worst (mV) | 0.344 | 0.154 | 0.086 | 0.086 | 0.269 |
+| drain from drain (mV) | 0.015 | 0.001 | 0.009 | 0.045 | 0.000 |
+
+The parts, each at the worst code of noise_lsb, are listed below. Every one was positive and finite at every frequency.
+
+| part (LSB) | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| ramp_reset_switch | 0.016 | 0.020 | 0.015 | 0.013 | 0.017 |
+| ramp_v0_rppd | 0.025 | 0.029 | 0.021 | 0.022 | 0.029 |
+| ramp_v0_rhigh | 0.047 | 0.053 | 0.046 | 0.041 | 0.046 |
+| source_reset_switch | 1.5e-8 | 8.8e-8 | 7.5e-11 | 3.6e-9 | 1.4e-6 |
+| source_v0_rppd | 5.1e-6 | 5.9e-6 | 4.5e-6 | 4.7e-6 | 5.2e-6 |
+| source_v0_rhigh | 9.9e-6 | 1.1e-5 | 9.7e-6 | 8.8e-6 | 8.4e-6 |
+| comparator_az1_switch | 0.0052 | 0.0069 | 0.0038 | 0.0040 | 0.0057 |
+| comparator_az2_switch | 0.0052 | 0.0069 | 0.0038 | 0.0040 | 0.0057 |
+
+The totals at tt, ss_hot and ss_cold agree within 0.0001 LSB with runs of the earlier testbench at the same corners (section 4.3), so its operating points had not moved them.
 
 The first integrator gave 0.518 LSB at tt and 0.551 LSB at ss_hot in the same testbench, with the source at 0.429 and 0.432 LSB. At ss_hot with that integrator, the effect of the lower frequency limit was as shown below. Only the source figure depends on it.
 
@@ -84,7 +124,7 @@ The first integrator gave 0.518 LSB at tt and 0.551 LSB at ss_hot in the same te
 | noise_source_lsb | 0.432 | 0.383 | 0.328 | 0.263 |
 | noise_lsb | 0.551 | 0.513 | 0.474 | 0.432 |
 
-One run of the testbench takes 20 s to 24 s of CPU.
+One run of the testbench, post script included, takes 26 s to 34 s of CPU (the five runs above).
 
 ## 4 Design failures met
 
@@ -98,10 +138,10 @@ With the first integrator the V0 path gave 0.205 LSB at ss_hot against 0.08. Its
 
 ### 4.3 Bench failures
 
-The DC solution with the auto-zero switches off failed in gmin and source stepping and left d1 at 0.31 V. az_h is now raised in steps from 0.15 V above the gate level until the preamp balances (section 1.2). At tt and ss_hot the first step balanced within 0.1 mV.
+The DC solution with the auto-zero switches off failed in gmin and source stepping and left d1 at 0.31 V. The first fix raised az_h in 50 mV steps from 0.15 V above the gate level and stopped when d1 and d2 agreed within 1 mV. That test could not see a gate away from balance, because the two sides are alike and d1 follows d2 wherever both gates sit. At tt and ss_cold the first steps failed in gmin and source stepping and were solved by ngspice's transient fallback, which the sign-off notes as a node that may float. At the step chosen, the gate stood 6.6 mV (tt), 11.2 mV (ss_hot) and 2.0 mV (ss_cold) from its drain. In runs of the comparator alone at tt and ss_cold, each switch gave 1e-16 S to 1e-13 S at such steps, below what the solver resolves against its current tolerance. The gates settled up to 0.36 V below their drains, and at one level their solution moved by 18 mV with the nodeset given to them. The transient fallback is now off, and az_h is lowered from a strong switch until the auto-zero loop corner is just below 300 Hz (section 1.2). Each switch then gives about 1e-11 S, and the gates sit within 0.35 mV of their drains. Each noise run keeps its own operating point, which the post script checks (section 1.4).
 
-The names of the noise plots in ngspice did not follow the order of the runs (the first was noise2). Each run now writes its spectra right after it from the previous plot.
+The names of the noise plots in ngspice did not follow the order of the runs (the first was noise2). The integrated noise is created last, so the deck reads the spectra one plot back and the operating point two plots back from each noise run.
 
 ## 5 Open items
 
-The figures come from the schematic at two corners. The flicker limit of 1 Hz is a choice and should be set against the specification's measurement of temporal noise. ngspice lists two contributions of each PSP device under the same name (NAME_flicker), so a sum of contributions by name counts one of them only. The totals used here come from onoise_spectrum and are not affected.
+The figures come from the schematic. The flicker limit of 1 Hz is a choice and should be set against the specification's measurement of temporal noise. ngspice lists two contributions of each PSP device under the same name (NAME_flicker), so a sum of contributions by name counts one of them only. The totals used here come from onoise_spectrum and are not affected, and the parts are the thermal contributions, which carry names of their own.
