@@ -10,9 +10,9 @@ CONFIG      := signoff/kloramp.toml
 CELLS       := ramp_integrator ramp_buffer comparator upshift test_switch
 NETLISTS    := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists cosim sim test pytest signoff
+.PHONY: all netlists cosim layout sim test pytest signoff
 
-all: netlists cosim
+all: netlists cosim layout
 
 # One conversion at typical
 sim: all
@@ -26,6 +26,7 @@ pytest:
 
 signoff:
 	signoff run $(CONFIG)
+	signoff run signoff/ramp_buffer.toml
 	@echo "--- signoff/pending"
 	@cat signoff/pending
 
@@ -37,6 +38,21 @@ build/xschem/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $<
 	@test -s $@
+
+# Drawn ramp buffer
+# Magic leaves EXTBlock off its rppd resistors, so extblock.py adds it.
+MAGICRC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE  ?= python3
+
+layout: build/layout/ramp_buffer.gds
+
+build/layout/ramp_buffer.gds: layout/ramp_buffer.tcl layout/extblock.py
+	@mkdir -p build/layout
+	rm -f build/layout/ramp_buffer_magic.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ramp_buffer.tcl </dev/null > build/layout/magic.log 2>&1 \
+	  || { cat build/layout/magic.log; exit 1; }
+	@test -s build/layout/ramp_buffer_magic.gds || { cat build/layout/magic.log; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py build/layout/ramp_buffer_magic.gds $@
 
 # Co-simulation libraries
 LOGIC_RTL   := rtl/kloramp_seq.sv rtl/kloramp_column.sv rtl/kloramp_ctrl.sv
@@ -61,3 +77,13 @@ logic-smoke:
 buf-loop-nosre: doc/runs/buf_loop_nosre.txt
 doc/runs/buf_loop_nosre.txt: build/xschem/ramp_buffer.spice benches/buf_loop.sp kloramp/post/buf_loop.py scripts/buf_loop_nosre.sh
 	bash scripts/buf_loop_nosre.sh
+
+# Block benches at crossed corners, recorded outside CI
+.PHONY: crossed-corners
+crossed-corners: all
+	python3 scripts/crossed_corners.py
+
+# Comparator offset over 200 mismatch samples, recorded outside CI
+.PHONY: comp-mismatch
+comp-mismatch: netlists
+	python3 scripts/comp_mismatch.py

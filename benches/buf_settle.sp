@@ -51,6 +51,7 @@ set wr_vecnames
 option method=gear reltol=1e-4
 run
 wrdata buf_settle.dat v(ramp) v(xramp.ramp_int) v(int_rst_h) v(vdd)
++ v(xramp.xbuf.gp) v(xramp.xbuf.zp) v(xramp.xbuf.gn) v(xramp.xbuf.zn)
 .endc
 
 .end

@@ -6,10 +6,13 @@
 Design review
 =============
 
-The plan was checked for faults before design work started. Each finding below came
-with a failing case worked through the plan, and the plan carries its fix.
-No limit of the specification was eased. The last column names the run that
-covers the finding in this project.
+The plan was checked for faults before design work started (R1 to R8), the
+first landed circuit was run outside the sign-off at crossed corners and
+with other stimuli (R9 to R12), and the plan for the drawn core and the
+model was checked again (R13 to R17). Each finding below came with a
+failing case, and the plan carries its fix. No limit of the specification
+was eased. The last column names the run that covers the finding in this
+project.
 
 .. list-table:: Review findings
    :header-rows: 1
@@ -98,3 +101,83 @@ covers the finding in this project.
        code and its fractional code, and the project's own row holds it
        to 1 LSB.
      - adc_inl, row code_agreement of the project's configuration.
+   * - R9
+     - tt, five adc_inl levels, test_mode raised during DRAMP. test_en
+       followed test_mode at the next clock, so 2 pF on test_out was shared
+       onto the ramp bus mid-ramp and the 0.46 V column read 467 against 473.
+     - high
+     - test_en is latched with start, as the multiplexer's test state is,
+       and changes only at the start of RST0.
+     - Logic testbench cases that raise and drop test_mode inside every
+       phase (make logic-smoke), and adc_mode at tt, row mode_change of the
+       project's configuration.
+   * - R10
+     - adc_noise at three corners. The comparator's operating point came
+       from ngspice's transient fallback, so the noise was not shown to be
+       taken at the balance point.
+     - medium
+     - Every .noise run starts from a converged DC operating point, the
+       deck prints an error when it does not, and each contributor is
+       checked for sane noise.
+     - adc_noise at every corner (doc/notes/noise.md).
+   * - R11
+     - adc_func and adc_test at tt. The rppd model of RZN prints that a
+       voltage exceeds its vmax, read as the resistor leaving its fitted
+       range during the 1.25 V return.
+     - low
+     - None needed. The warnings concern the voltage of a resistor end
+       against its substrate terminal (model default vmax 9.9e9 V) and
+       stand only in the Newton iterations of the first operating point.
+       The real peak is at most 0.49 V across the resistor and 3.2 V to
+       substrate over the corners, so the resistors were not resized.
+     - buf_settle printing rz_across_peak_v and rz_body_peak_v at every
+       corner on the extracted buffer (doc/notes/ramp_buffer.md, section 4).
+   * - R12
+     - buf_loop biased the follower at 1.0 V only, while the ramp spans
+       0.40 to 1.79 V. At ff_hot with 12 pF the margin at 0.4 V was 59.1
+       against 60.4 degrees at 1.0 V.
+     - low
+     - buf_loop prints the worst phase margin over inputs of 0.4, 1.0 and
+       1.75 V.
+     - buf_loop, row phase_margin, on the extracted buffer in both
+       configurations.
+   * - R13
+     - Interleaving MFOLA with MFOLB in one well shorts na to nb, so LVS
+       fails and the two followers fight.
+     - medium
+     - Each SRE half keeps its follower and SRE device in a well of its own
+       source net, split in two and placed A B B A about the input pair.
+     - LVS of signoff/ramp_buffer.toml, and its planted fault
+       layout_well_tie, which ties one part's ring to the wrong half.
+   * - R14
+     - Once the buffer is drawn, its benches simulate the extraction, so a
+       patch to its schematic is caught only by LVS.
+     - medium
+     - Circuit faults go into blocks that stay schematic: one in the
+       comparator, aimed at comp_delay, and one in the ramp source that
+       moves a figure of the model.
+     - The comparator fault of signoff/kloramp.toml. The ramp-source fault
+       comes with the model and stands in signoff/pending until then.
+   * - R15
+     - Transistor INL is 0.005 to 0.031 LSB, so a model with no error terms
+       passes both agreement rows.
+     - medium
+     - The model also prints its trip counts of both ramps before CDS
+       against the transistors', held to 0.5 LSB by a project row, and its
+       planted fault exceeds 1.5 LSB of INL.
+     - The model bench, not built yet. Its rows stand in signoff/pending.
+   * - R16
+     - The plan assumed 60 s a conversion. A five-column conversion takes
+       160 to 280 s, so CI would exceed its budget.
+     - medium
+     - The budget is restated from measured runs, about 125 CPU-minutes
+       once everything is built.
+     - The CPU time of each bench and the CI wall time in the datasheet,
+       section 6.
+   * - R17
+     - The buffer's port list dropped inn, so a layout closed as a follower
+       would fail LVS and the loop could not be opened.
+     - low
+     - inn is a port of its own, joined to out only in ramp_gen.spice.
+     - LVS of signoff/ramp_buffer.toml with inn labelled as a port, and
+       buf_loop opening the loop at inn on the extracted netlist.

@@ -110,12 +110,17 @@ def write_run(folder, columns):
 
 def test_whole_run(tmp_path, monkeypatch, capsys):
     out, long_settle, _ = output_wave()
+    nodes = {name: np.full_like(TIME, level) for name, level in
+             (("v(xramp.xbuf.gp)", 2.1), ("v(xramp.xbuf.zp)", 2.0),
+              ("v(xramp.xbuf.gn)", 0.7), ("v(xramp.xbuf.zn)", 0.9))}
     write_run(tmp_path, {"time": TIME, "v(ramp)": out, "v(ramp_int)": out,
-                         "v(int_rst_h)": reset_wave(), "v(vdd)": np.full_like(TIME, VDD)})
+                         "v(int_rst_h)": reset_wave(), "v(vdd)": np.full_like(TIME, VDD), **nodes})
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     buf_settle.main()
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["settle_1v25_ns"]) == pytest.approx(long_settle * 1e9, abs=1.0)
+    assert float(printed["rz_across_peak_v"]) == pytest.approx(0.2, abs=1e-6)
+    assert float(printed["rz_body_peak_v"]) == pytest.approx(2.1, abs=1e-6)
 
 
 def test_missing_vector_fails(tmp_path, monkeypatch):
@@ -141,3 +146,37 @@ def test_garbled_file_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(MeasureError):
         buf_settle.main()
+
+
+# ---------------------------------------------------------------------------
+# Nulling resistor stress
+# ---------------------------------------------------------------------------
+
+def stress_data(rzp_across, rzn_across):
+    ramp = np.linspace(0.0, 1.0, 200)
+    return {
+        "v(xramp.xbuf.gp)": 2.0 + rzp_across * ramp,
+        "v(xramp.xbuf.zp)": np.full(200, 2.0),
+        "v(xramp.xbuf.gn)": 0.8 - rzn_across * ramp,
+        "v(xramp.xbuf.zn)": np.full(200, 0.8),
+    }
+
+
+@pytest.mark.parametrize("rzp, rzn", [(0.3, 0.1), (0.1, 0.3)])
+def test_resistor_stress_takes_worst_of_both(rzp, rzn):
+    figures = buf_settle.resistor_stress(stress_data(rzp, rzn))
+    assert figures["rz_across_peak_v"] == pytest.approx(0.3, abs=1e-9)
+    assert figures["rz_body_peak_v"] == pytest.approx(2.0 + rzp, abs=1e-9)
+
+
+def test_resistor_stress_sign_does_not_matter():
+    data = stress_data(0.2, 0.0)
+    data["v(xramp.xbuf.gp)"] = 2.0 - (data["v(xramp.xbuf.gp)"] - 2.0)
+    assert buf_settle.resistor_stress(data)["rz_across_peak_v"] == pytest.approx(0.2, abs=1e-9)
+
+
+def test_resistor_stress_missing_node_fails():
+    data = stress_data(0.2, 0.1)
+    del data["v(xramp.xbuf.zn)"]
+    with pytest.raises(MeasureError):
+        buf_settle.resistor_stress(data)

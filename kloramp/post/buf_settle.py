@@ -13,6 +13,10 @@ BEFORE_RELEASE = 5e-9
 SLEW_HIGH = 0.8
 SLEW_LOW = 0.2
 
+# Nulling resistors as (name, end at the output-stage gate, end at the capacitor)
+NULLING = (("rzp", "v(xramp.xbuf.gp)", "v(xramp.xbuf.zp)"),
+           ("rzn", "v(xramp.xbuf.gn)", "v(xramp.xbuf.zn)"))
+
 
 def reset_windows(time, reset, vdd):
     """Rising and falling reset edges of the two returns, in pairs."""
@@ -56,6 +60,23 @@ def fall_slew(time, out, start, release):
     return (high - low) / (t_low[0] - t_high[0])
 
 
+def resistor_stress(data, resistors=NULLING):
+    """Largest voltage across any nulling resistor, and largest voltage of
+    either of its ends against its substrate terminal at ground."""
+    across = 0.0
+    to_body = 0.0
+    for _, gate_end, cap_end in resistors:
+        try:
+            a, b = np.asarray(data[gate_end]), np.asarray(data[cap_end])
+        except KeyError as error:
+            raise MeasureError(f"vector {error} missing") from None
+        if a.size == 0 or a.shape != b.shape:
+            raise MeasureError(f"{gate_end} and {cap_end} do not match")
+        across = max(across, float(np.max(np.abs(a - b))))
+        to_body = max(to_body, float(np.max(np.abs(a))), float(np.max(np.abs(b))))
+    return {"rz_across_peak_v": across, "rz_body_peak_v": to_body}
+
+
 def analyse(time, out, reset, vdd):
     (start_long, release_long), (start_short, release_short) = reset_windows(time, reset, vdd)
     return {
@@ -72,7 +93,9 @@ def main():
         vdd = float(np.median(data["v(vdd)"]))
     except KeyError as error:
         raise MeasureError(f"vector {error} missing") from None
-    for name, value in analyse(time, out, reset, vdd).items():
+    figures = analyse(time, out, reset, vdd)
+    figures.update(resistor_stress(data))
+    for name, value in figures.items():
         emit(name, value, digits=4)
 
 
