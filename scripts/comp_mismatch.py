@@ -10,9 +10,10 @@ import math
 import os
 import re
 import statistics
-import subprocess
 import sys
 import time
+
+from timed_run import timed_run
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = "signoff/kloramp.toml"
@@ -199,18 +200,10 @@ def simulate():
     line = ["signoff", "sim", CONFIG, BENCH, "--corner", CORNER, "--samples", str(SAMPLES),
             "-j", str(CORES), "--out", OUT]
     log = os.path.join(ROOT, os.path.dirname(OUT), "run.log")
-    os.makedirs(os.path.dirname(log), exist_ok=True)
     start = time.monotonic()
-    with open(log, "w") as handle:
-        process = subprocess.Popen(line, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
-
-        # wait4 gives the CPU time of this run and of the ngspice runs under it
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    with open(log) as handle:
-        output = handle.read()
-    return {"command": " ".join(line[:-2]), "returncode": process.returncode, "output": output,
-            "cpu_s": usage.ru_utime + usage.ru_stime, "wall_s": time.monotonic() - start}
+    returncode, output, cpu = timed_run(line, log, ROOT)
+    return {"command": " ".join(line[:-2]), "returncode": returncode, "output": output,
+            "cpu_s": cpu, "wall_s": time.monotonic() - start}
 
 
 def main(argv=None):

@@ -11,9 +11,10 @@ import itertools
 import json
 import os
 import re
-import subprocess
 import sys
 import tomllib
+
+from timed_run import timed_run
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PROJECT = "signoff/kloramp.toml"
@@ -213,17 +214,8 @@ def simulate(run):
     label = run_label(run)
     out = f"{FOLDER}/runs/{label}"
     log = os.path.join(ROOT, FOLDER, "logs", f"{label}.log")
-    os.makedirs(os.path.dirname(log), exist_ok=True)
     line = command(run, out)
-    with open(log, "w") as handle:
-        process = subprocess.Popen(line, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
-
-        # wait4 gives the CPU time of this run alone, with the ngspice runs
-        # and post scripts that signoff waited for.
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    with open(log) as handle:
-        output = handle.read()
+    returncode, output, cpu = timed_run(line, log, ROOT)
     values = []
     path = os.path.join(ROOT, out, "spec", "values.csv")
     if os.path.isfile(path):
@@ -231,8 +223,8 @@ def simulate(run):
             values = read_values(path)
         except RecordError as error:
             output += f"\n{error}\n"
-    return dict(run, label=label, command=" ".join(line), returncode=process.returncode,
-                cpu_s=usage.ru_utime + usage.ru_stime, output=output, values=values)
+    return dict(run, label=label, command=" ".join(line), returncode=returncode,
+                cpu_s=cpu, output=output, values=values)
 
 
 # ---------------------------------------------------------------------------
