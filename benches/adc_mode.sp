@@ -186,8 +186,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save int_rst test_mode code_valid code0 code1 code2 code3 code4
++ comp_out0 comp_out1 comp_out2 comp_out3 comp_out4
 tran 1n 37.4u 0 2n
 wrdata adc.dat v(int_rst) v(test_mode) v(code_valid) v(code0) v(code1) v(code2) v(code3) v(code4)
++ v(comp_out0) v(comp_out1) v(comp_out2) v(comp_out3) v(comp_out4)
 rusage totiter traniter time
 .endc
 

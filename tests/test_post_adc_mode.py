@@ -19,8 +19,13 @@ MODE_RISE = SECOND + (DRAMP + 594.5) * T
 MODE_FALL = SECOND + (RET2 + 14.5) * T
 
 
-def record(normal, changed, mode_rise=MODE_RISE, mode_fall=MODE_FALL, step=0.5e-9):
-    """Two synthetic conversions with their latched codes and a test_mode pulse."""
+RESET_TRIP = 128.3
+
+
+def record(normal, changed, mode_rise=MODE_RISE, mode_fall=MODE_FALL, step=0.5e-9,
+           frac_normal=None, frac_changed=None):
+    """Two synthetic conversions with their latched codes, comparator trips
+    and a test_mode pulse. The fractional codes default to the latched ones."""
     time = np.arange(0, SECOND + (END + 20) * T, step)
     ramp = np.zeros_like(time, dtype=bool)
     for start in (FIRST, SECOND):
@@ -33,9 +38,17 @@ def record(normal, changed, mode_rise=MODE_RISE, mode_fall=MODE_FALL, step=0.5e-
             "v(int_rst)": np.where(ramp, 0.0, VDDL),
             "v(code_valid)": np.where(first_valid | second_valid, VDDL, 0.0),
             "v(test_mode)": np.where((time >= mode_rise) & (time < mode_fall), VDDL, 0.0)}
+    fractions = (normal if frac_normal is None else frac_normal,
+                 changed if frac_changed is None else frac_changed)
     for column, (first, second) in enumerate(zip(normal, changed)):
         code = np.where(time >= FIRST + END * T, float(first), 0.0)
         data[f"v(code{column})"] = np.where(time >= SECOND + END * T, float(second), code)
+        high = np.zeros_like(time, dtype=bool)
+        for start, value in zip((FIRST, SECOND), (fractions[0][column], fractions[1][column])):
+            count = (time - start) / T
+            high |= (count >= PRAMP + RESET_TRIP) & (count < RET1)
+            high |= (count >= DRAMP + RESET_TRIP + value) & (count < RET2)
+        data[f"v(comp_out{column})"] = np.where(high, VDDL, 0.0)
     return data
 
 
@@ -49,6 +62,24 @@ def test_codes_of_both_conversions_and_their_difference():
     assert figures["code_mode2"] == 467
     assert [figures[f"code_mode{c}"] for c in (0, 1, 3, 4)] == [41, 256, 686, 901]
     assert figures["mode_rise_count"] == pytest.approx(594.5, abs=0.05)
+
+
+def test_fractional_codes_of_both_conversions():
+    frac_normal = [41.2, 256.4, 472.6, 686.0, 901.3]
+    frac_changed = [41.2, 256.4, 472.4, 686.0, 901.3]
+    figures = adc_mode.figures(record(LEVELS, LEVELS, frac_normal=frac_normal,
+                                      frac_changed=frac_changed), VDDL / 2)
+    # the record's 0.5 ns step resolves a trip to 0.05 counts
+    assert figures["frac_diff_lsb"] == pytest.approx(0.2, abs=0.06)
+    assert figures["frac_normal2"] == pytest.approx(472.6, abs=0.06)
+    assert figures["frac_mode2"] == pytest.approx(472.4, abs=0.06)
+
+
+@pytest.mark.parametrize("shift", [-0.7, 0.7])
+def test_fractional_difference_takes_magnitude_of_worst_column(shift):
+    frac_changed = [41.0, 256.0 + shift / 2, 473.0, 686.0 + shift, 901.0]
+    figures = adc_mode.figures(record(LEVELS, LEVELS, frac_changed=frac_changed), VDDL / 2)
+    assert figures["frac_diff_lsb"] == pytest.approx(0.7, abs=0.06)
 
 
 def test_equal_codes_give_no_difference():

@@ -4,10 +4,11 @@
 # ---------------------------------------------------------------------------
 
 from kloramp.measure import MeasureError, crossings, first_crossing
-from kloramp.post.adc import CLOCK_PERIOD, latched_code, main, ramp_windows
+from kloramp.post.adc import CLOCK_PERIOD, fractional_code, latched_code, main, ramp_windows
 
 COLUMNS = 5
-SIGNALS = ["v(int_rst)", "v(test_mode)", "v(code_valid)"] + [f"v(code{c})" for c in range(COLUMNS)]
+SIGNALS = (["v(int_rst)", "v(test_mode)", "v(code_valid)"] + [f"v(code{c})" for c in range(COLUMNS)]
+           + [f"v(comp_out{c})" for c in range(COLUMNS)])
 
 
 def conversion_codes(data, threshold, window, before):
@@ -44,11 +45,19 @@ def figures(data, threshold):
     normal = conversion_codes(data, threshold, windows[0], windows[1][0])
     changed = conversion_codes(data, threshold, windows[1], time[-1])
 
+    # Codes from trip times tell a real disturbance from a trip that lands
+    # near a clock edge and rounds apart in two conversions.
+    fractional = [[fractional_code(time, data[f"v(comp_out{column})"], threshold, window)
+                   for column in range(COLUMNS)] for window in windows]
+
     result = {"code_diff_lsb": float(max(abs(c - n) for c, n in zip(changed, normal))),
+              "frac_diff_lsb": float(max(abs(c - n) for c, n in zip(*reversed(fractional)))),
               "mode_rise_count": (rise - windows[1][2]) / CLOCK_PERIOD}
     for column in range(COLUMNS):
         result[f"code_normal{column}"] = normal[column]
         result[f"code_mode{column}"] = changed[column]
+        result[f"frac_normal{column}"] = fractional[0][column]
+        result[f"frac_mode{column}"] = fractional[1][column]
     return result
 
 

@@ -24,32 +24,33 @@ The analog side runs from vdd (3.0 to 3.6 V, sg13_hv devices) and the logic from
 
 ## 2 Results
 
-The figures below come from the last whole `signoff run` on the schematic (transistor level, kit junction areas, estimated wire loads) at the typical corner (tt, 3.3 V, 1.2 V, 27 C) unless the row says otherwise. The limits are the specification's. No block is drawn yet, so no figure comes from an extracted layout.
+The figures below come from the last whole sign-off, the run of .ci/run on a clean clone, at the typical corner (tt, 3.3 V, 1.2 V, 27 C) unless the row says otherwise. The ramp buffer is drawn, and every bench that holds it simulates its extracted layout (capacitance only). The other blocks are simulated from their schematics with kit junction areas and estimated wire loads. The limits are the specification's, except the rows marked own.
 
-| row | figure | tt result | limit | run |
-|---|---|---|---|---|
-| inl | INL after CDS, five levels, end-point line | 0.006 LSB | 1.5 LSB | adc_inl |
-| code_agreement | latched code against code from trip times | 0.58 LSB | 1 LSB | adc_inl |
-| reset_shift | code shift for a reset level moved by +-100 mV | 0.0015 LSB | 1 LSB | adc_cds |
-| function_typical | wrong codes among mid-scale, over-range, under-range | 0 | 0 | adc_func |
-| supply_current | vdd current over one conversion | 198 uA | 300 uA | adc_func |
-| function_corners | first mid-scale code after power-up over ideal | 1.002 | 0.85 to 1.15 | adc_startup |
-| test_mode | test-bus codes against normal codes | 0 LSB | 1 LSB | adc_test |
-| settle_1v25 | buffer within 1 mV after the 1.25 V return | 105 ns | 300 ns | buf_settle |
-| settle_0v25 | buffer within 1 mV after the 0.25 V return | 55 ns | 300 ns | buf_settle |
-| phase_margin | buffer as a follower, 1 pF and 12 pF | 98.8 and 66.9 deg | 50 deg | buf_loop |
-| comparator_offset | offset sigma after auto-zero, 30 seeds | 0.40 mV | 2 mV | comp_offset |
-| noise (stretch) | temporal noise after CDS, estimate from .noise | 0.30 LSB | 0.35 LSB | adc_noise |
-| recovery (stretch) | ramp recovery after the 1.25 V return | 105 ns | 150 ns | buf_settle |
+| row | figure | tt result | limit | run | netlist |
+|---|---|---|---|---|---|
+| inl | INL after CDS, five levels, end-point line | 0.005 LSB (0.028 worst, ff_hot) | 1.5 LSB | adc_inl | extracted buffer |
+| code_agreement (own) | latched code against code from trip times | 0.79 LSB | 1 LSB | adc_inl | extracted buffer |
+| reset_shift | code shift for a reset level moved by +-100 mV | 0.0006 LSB | 1 LSB | adc_cds | extracted buffer |
+| function_typical | wrong codes among mid-scale, over-range, under-range | 0 | 0 | adc_func | extracted buffer |
+| supply_current | vdd current over one conversion | 198 uA | 300 uA | adc_func | extracted buffer |
+| function_corners | first mid-scale code after power-up over ideal | 1.002 (0.895 to 1.112) | 0.85 to 1.15 | adc_startup | extracted buffer |
+| test_mode | test-bus codes against normal codes | 1 LSB | 1 LSB | adc_test | extracted buffer |
+| mode_change (own) | codes with test_mode raised inside the signal ramp | 1 LSB | 1 LSB | adc_mode | extracted buffer |
+| settle_1v25 | buffer within 1 mV after the 1.25 V return | 131 ns (163 worst, ss_hot) | 300 ns | buf_settle | extracted buffer |
+| settle_0v25 | buffer within 1 mV after the 0.25 V return | 81 ns (83 worst, ff_hot) | 300 ns | buf_settle | extracted buffer |
+| phase_margin | follower, worst of three inputs, 1 pF and 12 pF | 96.5 and 64.4 deg (58.2 worst, ff_hot) | 50 deg | buf_loop | extracted |
+| comparator_offset | offset sigma after auto-zero, 30 seeds | 0.40 mV | 2 mV | comp_offset | schematic |
+| noise (stretch) | temporal noise after CDS, estimate from .noise | 0.30 LSB (0.34 worst, ss_hot) | 0.35 LSB | adc_noise | extracted buffer |
+| recovery (stretch) | ramp recovery after the 1.25 V return | 131 ns | 150 ns | buf_settle | extracted buffer |
 
-Every row above also holds at the four other corners where the specification asks for it, in the same run (datasheet, section 4). The whole sign-off, with every row at every corner and the mismatch run, is made by `signoff run signoff/kloramp.toml`. The rows that are not met or not built yet (the model, the logic's own rows, the layout and the planted faults) are listed in signoff/pending, so the sign-off ends in SIGNOFF OPEN until they are done.
+Every row above holds at every corner where the specification asks for it, in the same run (datasheet, section 4). The two 1-LSB test-mode figures are a trip near a clock edge rounding apart in two conversions, and the codes from trip times agree within 0.003 LSB (datasheet, section 5). The whole sign-off is made by `signoff run signoff/kloramp.toml` and `signoff run signoff/ramp_buffer.toml`. The second holds the drawn buffer's DRC, LVS, extraction and phase margin, and ends in SIGNOFF PASS. The rows and parts not built yet (the model, the logic's own rows and two planted faults) are listed in signoff/pending, so the first ends in SIGNOFF OPEN until they are done.
 
 ## 3 Set-up
 
 Two commands set up and check the design on a fresh machine:
 
 ```
-make sim     # builds the netlists and the logic, then converts at typical
+make sim     # builds the netlists, the layout and the logic, then converts at typical
 make test    # everything CI runs: unit tests, the logic testbench, signoff run
 ```
 
@@ -67,7 +68,8 @@ The project needs the tools below on the PATH. They are part of the machine imag
 | Verilator | co-simulation libraries of the logic |
 | Icarus Verilog | logic testbench |
 | Yosys | synthesis check of the logic |
-| Python 3 with numpy, scipy, matplotlib, pytest | bench post scripts and their tests |
+| Magic | layout of the ramp buffer with the kit's device generators |
+| Python 3 with numpy, scipy, matplotlib, pytest, klayout | bench post scripts and their tests, the EXTBlock fix-up and the layout plot |
 
 The IHP SG13G2 kit is read from $PDK_ROOT.
 
@@ -78,11 +80,12 @@ The sources are laid out as below.
 | folder | content |
 |---|---|
 | cells | xschem leaf cells: ramp_integrator, ramp_buffer, comparator, upshift, test_switch |
+| layout | Magic script of the drawn ramp buffer and its GDS fix-up |
 | spice | hand-written levels above the leaves: ramp_gen, column, kloramp |
 | rtl | SystemVerilog control logic and its co-simulation tops |
 | benches | ngspice decks, one per bench |
 | kloramp | Python measurements and bench post scripts |
 | signoff | sign-off configuration, the locked limits and the pending list |
-| tests | unit tests of the measurements and the logic testbench |
+| tests | unit tests of the measurements, the logic testbench and the planted faults |
 | doc | design review, datasheet and design notes |
-| scripts | build and comparison scripts |
+| scripts | build, plot and recording scripts (make buf-loop-nosre, crossed-corners, comp-mismatch) |

@@ -29,7 +29,7 @@ The layout's figures are listed below (`signoff run signoff/ramp_buffer.toml` an
 | extracted devices (fingers apart) | 83 transistors, 2 rppd, 2 cap_cmim |
 | wiring capacitance | 0.70 pF in all, 46 fF on gp, 35 fF on gn |
 
-The extracted netlist replaces the schematic in every bench that holds the buffer. The schematic carried no estimated wire load inside the buffer. The four estimates in spice/ramp_gen.spice stand for the wires between the integrator and the buffer, which are not drawn, and stay.
+The extracted netlist replaces the schematic in every bench that holds the buffer. Against the schematic, the last sign-off on the extraction gave 131 ns against 105 ns for the 1.25 V return at tt, 163 ns worst at ss_hot, and a worst phase margin of 58.2 degrees against 59.1 degrees (ff_hot, 12 pF, 0.4 V input). The wiring on the output-stage gates and on the SRE mirror nodes slows the returns, and the margin is lowest at the 0.4 V input on both netlists. The schematic carried no estimated wire load inside the buffer. The four estimates in spice/ramp_gen.spice stand for the wires between the integrator and the buffer, which are not drawn, and stay.
 
 ## 3 Failures met
 
