@@ -118,13 +118,19 @@ proc paint_box {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# findlabel leaves the box where it was when a label is missing, so the box
+# is parked far away first and a miss stops the script.
 proc label_xy {name} {
-    if {[catch {findlabel $name}]} { return {} }
+    box values -9999 -9999 -9999 -9999
+    findlabel $name
     set b [box values]
+    if {[lindex $b 0] == -9999} { error "label $name missing in [cellname list self]" }
     return [list [lindex $b 0] [lindex $b 1]]
 }
 
-# Terminal offsets of a generated device, from its own labels
+# Terminal offsets of a generated device, from its own labels. The kit
+# generator puts the guard ring's left side 0.51 um left of the first
+# strip of a MOS device and 0.81 um left of the axis of an rppd.
 proc device_pins {cell kind nf} {
     load $cell
     select top cell
