@@ -220,4 +220,4 @@ Icarus pads a string chosen by ?: to the width of the longer one, so case names 
 
 ## 9 Open items
 
-The OpenROAD flow, static timing and a Verilator bench against the model are not built. The co-simulation has been run with PWL comparators only, not with the transistor comparator or ramp.
+The OpenROAD flow, static timing and a Verilator bench against the model are not built. The co-simulation runs in every whole-circuit bench with the transistor comparators and ramp generator (section 7.4).
