@@ -131,7 +131,7 @@ At tt, test-bus levels 0.25 V and 0.67 V above reset converted to 257 and 689, a
 
 ## 6 Verification status
 
-The last run of .ci/run on a clean clone of the final commit took 12 minutes 40 seconds of wall time on 8 cores and 56 minutes of CPU, with the unit tests, the logic testbench and both sign-off configurations. The CPU time of each bench is given below, from the run logs of that sign-off and from single runs with `signoff sim` on the same netlists where a log gives no time.
+The last run of .ci/run on a clean clone of the final commit took 12 minutes 51 seconds of wall time on 8 cores and 57 minutes of CPU, with the unit tests, the logic testbench and both sign-off configurations. The CPU time of each bench is given below, from the run logs of that sign-off and from single runs with `signoff sim` on the same netlists where a log gives no time.
 
 | bench | runs | longest run (s) | all runs (s) |
 |---|---|---|---|
