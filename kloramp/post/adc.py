@@ -86,15 +86,16 @@ def logic_threshold():
     return float(value) / 2
 
 
-def result_codes(data, threshold, columns, window):
-    """Latched codes of each column, read once code_valid rises after the conversion."""
+def result_codes(data, threshold, columns, window, before=np.inf):
+    """Latched codes of each column, read once code_valid rises after the
+    conversion and before the given time."""
     time = data["time"]
-    valid = first_crossing(time, data["v(code_valid)"], threshold, "rise", window[3])
+    valid = first_crossing(time, data["v(code_valid)"], threshold, "rise", window[3], before)
     return [latched_code(time, data[f"v(code{column})"], valid + 20e-9) for column in columns]
 
 
-def column_results(data, threshold, columns, window):
+def column_results(data, threshold, columns, window, before=np.inf):
     """Fractional and integer codes of each column for one conversion."""
     fractional = [fractional_code(data["time"], data[f"v(comp_out{column})"], threshold, window)
                   for column in columns]
-    return fractional, result_codes(data, threshold, columns, window)
+    return fractional, result_codes(data, threshold, columns, window, before)

@@ -4,19 +4,11 @@
 # ---------------------------------------------------------------------------
 
 from kloramp.measure import MeasureError, crossings, first_crossing
-from kloramp.post.adc import CLOCK_PERIOD, fractional_code, latched_code, main, ramp_windows
+from kloramp.post.adc import CLOCK_PERIOD, column_results, main, ramp_windows
 
 COLUMNS = 5
 SIGNALS = (["v(int_rst)", "v(test_mode)", "v(code_valid)"] + [f"v(code{c})" for c in range(COLUMNS)]
            + [f"v(comp_out{c})" for c in range(COLUMNS)])
-
-
-def conversion_codes(data, threshold, window, before):
-    """Latched codes of one conversion, from its own code_valid edge."""
-    time = data["time"]
-    valid = first_crossing(time, data["v(code_valid)"], threshold, "rise", window[3], before)
-    return [latched_code(time, data[f"v(code{column})"], valid + 20e-9)
-            for column in range(COLUMNS)]
 
 
 def mode_pulse(data, threshold, window):
@@ -42,13 +34,12 @@ def figures(data, threshold):
         raise MeasureError(f"{len(windows)} conversions, two expected")
     rise, _ = mode_pulse(data, threshold, windows[1])
 
-    normal = conversion_codes(data, threshold, windows[0], windows[1][0])
-    changed = conversion_codes(data, threshold, windows[1], time[-1])
-
-    # Codes from trip times tell a real disturbance from a trip that lands
-    # near a clock edge and rounds apart in two conversions.
-    fractional = [[fractional_code(time, data[f"v(comp_out{column})"], threshold, window)
-                   for column in range(COLUMNS)] for window in windows]
+    # Each conversion's codes are read from its own code_valid edge. Codes
+    # from trip times tell a real disturbance from a trip that lands near a
+    # clock edge and rounds apart in two conversions.
+    fractional, codes = zip(*(column_results(data, threshold, range(COLUMNS), window, before)
+                              for window, before in zip(windows, (windows[1][0], time[-1]))))
+    normal, changed = codes
 
     result = {"code_diff_lsb": float(max(abs(c - n) for c, n in zip(changed, normal))),
               "frac_diff_lsb": float(max(abs(c - n) for c, n in zip(*reversed(fractional)))),
