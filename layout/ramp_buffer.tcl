@@ -338,18 +338,19 @@ proc half_width {net} {
 
 set stubs [dict create]
 foreach {name kind w l nf drain gate source body} $devices {
-    foreach stub [device_stubs $name] {
+    set device_list [device_stubs $name]
+    foreach stub $device_list {
         dict lappend stubs [lindex $stub 0] [lrange $stub 1 end]
     }
 
     # body pad on the guard ring corner, wide enough for via1
-    lassign [lindex [device_stubs $name] 0] net c group x y
+    lassign [lindex $device_list 0] net c group x y
     paint_box metal1 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
     paint_box via1   [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
 
     # via1 at the middle of every source and drain strip
     if {$kind ne "r"} {
-        foreach stub [lrange [device_stubs $name] 1 end-1] {
+        foreach stub [lrange $device_list 1 end-1] {
             lassign $stub net c group x y
             paint_box via1 [expr {$x - 0.13}] [expr {$y - 0.2}] [expr {$x + 0.13}] [expr {$y + 0.2}]
         }
