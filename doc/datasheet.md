@@ -131,7 +131,7 @@ At tt, test-bus levels 0.25 V and 0.67 V above reset converted to 257 and 689, a
 
 ## 6 Verification status
 
-The last run of .ci/run on a clean clone of the final commit took 12 minutes 51 seconds of wall time on 8 cores and 57 minutes of CPU, with the unit tests, the logic testbench and both sign-off configurations. The CPU time of each bench is given below, from the run logs of that sign-off and from single runs with `signoff sim` on the same netlists where a log gives no time.
+The last two runs of .ci/run on a clean clone took 11 minutes 6 seconds and 12 minutes 51 seconds of wall time on 8 cores, and 49 and 57 minutes of CPU, on the same figures, with the unit tests, the logic testbench and both sign-off configurations. The CPU time of each bench is given below, from the run logs of that sign-off and from single runs with `signoff sim` on the same netlists where a log gives no time.
 
 | bench | runs | longest run (s) | all runs (s) |
 |---|---|---|---|
