@@ -72,6 +72,17 @@ logic-smoke:
 	vvp -n build/logic/kloramp_ctrl_tb
 	yosys -q -l build/logic/synth.log -p 'read_slang $(LOGIC_RTL) --top kloramp_ctrl; synth -top kloramp_ctrl; stat'
 
+# Logic placed, routed and timed at slow and fast
+.PHONY: logic-flow
+logic-flow:
+	bash scripts/logic_flow.sh
+
+# Logic testbench against the model, and reset test
+.PHONY: logic-tb
+logic-tb:
+	python3 -m kloramp.logic_tb
+	python3 -m kloramp.logic_reset
+
 # Ramp buffer loop without its SRE branch, recorded
 .PHONY: buf-loop-nosre
 buf-loop-nosre: doc/runs/buf_loop_nosre.txt
@@ -87,3 +98,9 @@ crossed-corners: all
 .PHONY: comp-mismatch
 comp-mismatch: netlists
 	python3 scripts/comp_mismatch.py
+
+# Model plots at typical, from a run of the model bench
+.PHONY: model-plots
+model-plots: all
+	signoff sim $(CONFIG) model --corner tt --out build/model/tt
+	python3 scripts/plot_model.py build/model/tt/spec/model/tt/model.json doc/img
