@@ -182,9 +182,22 @@ The row5 smoke deck converts the five cases below in one conversion, and all fiv
 
 The measured edges of int_rst, az and code_valid fell at E0 plus the counts of section 3, 0.16 ns to 0.22 ns late. One conversion of the row5 deck takes 4.5 s to 5.7 s of CPU.
 
-### 7.3 Synthesis
+### 7.3 Place and route
 
-Yosys with read_slang accepts the three files with kloramp_ctrl on top, and synth gives 273 generic cells, of which 59 are flip-flops (make logic-smoke). Mapped to sg13g2_stdcell at typical the earlier sequencer gave 272 cells and 4911 um2, and the mapping has not been rerun since test_en was latched with start. No timing was run.
+scripts/logic_flow.sh runs the kit's stock OpenROAD flow on kloramp_ctrl (make logic-flow, and the logic_flow bench of the sign-off). The settings are in flow/kloramp_ctrl. Synthesis reads the SystemVerilog through the flow's slang front end. The flow repairs at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners of the kit with 0.1 ns of setup and hold margin, and the SDC holds a 10 ns clock, 0.2 ns of setup uncertainty, input and output budgets of 2 ns and a derate of 5 % (early 0.95, late 1.05) on cell and net delays. The clock tree is built with clusters of 8 and a buffer every 50 um, because the kit's fanout limit of 8 binds the tree too. The routed design is then timed at each corner in its own OpenROAD session with the flow's OpenRCX extraction, and kloramp/logic_flow.py reads the reports.
+
+The results are given below (make logic-flow, 194 s of CPU). The same extraction serves both corners, so the fast corner is not timed with minimum RC. Hold checks on comp and rst_n are dropped in the SDC, because both are asynchronous and enter through synchronisers.
+
+| figure                                | value       |
+|---------------------------------------|-------------|
+| standard cells (flip-flops)           | 354 (59)    |
+| cell area                             | 5,940 um2   |
+| core                                  | 120.0 x 117.2 um |
+| violations after detailed routing     | 0           |
+| setup slack, slow corner              | 6.27 ns     |
+| hold slack, slow corner               | 0.37 ns     |
+| setup slack, fast corner              | 7.17 ns     |
+| hold slack, fast corner               | 0.13 ns     |
 
 ### 7.4 Mode change in the whole circuit
 
@@ -221,3 +234,11 @@ Icarus pads a string chosen by ?: to the width of the longer one, so case names 
 ## 9 Open items
 
 The OpenROAD flow, static timing and a Verilator bench against the model are not built. The co-simulation runs in every whole-circuit bench with the transistor comparators and ramp generator (section 7.4).
+
+### 7.5 Testbench against the model
+
+kloramp/logic_tb.py writes the cases of tests/logic/kloramp_model_tb.sv from the converter model (kloramp/model.py). For each conversion it gives the comparator edges, timed from the int_rst edges that the testbench sees, and the expected level of every output in every count, and the testbench checks them at each falling clock edge. The codes that the model's trip times give are computed by the model's own counter function, so the model and the logic are checked against one reference. The 82 cases cover mid-scale, sixteen levels across the range, over-range and under-range, trips in the first and last counts of both windows and past the ramp's last count, no trip, chatter, reset in five phases, back-to-back conversions and test_mode raised or dropped in every phase. All 6,412 checks pass (logic_tb, about 12 s). With the up window taken one stage early (tests/faults/logic_count_window.patch) 91 checks fail.
+
+### 7.6 Reset test
+
+tests/logic/kloramp_reset_tb.sv holds rst_n low from time zero on two instances, one with every input at 0 and one with every input at 1, and counts the output bits that are unknown three clock edges into reset and four edges after its release. Both counts are 0 (logic_reset).
