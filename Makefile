@@ -28,7 +28,7 @@ signoff:
 	signoff run $(CONFIG)
 	signoff run signoff/ramp_buffer.toml
 	@echo "--- signoff/pending"
-	@cat signoff/pending
+	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "(no row, cell or fault pending)"; fi
 
 # Leaf netlists
 netlists: $(NETLISTS)
@@ -83,11 +83,12 @@ logic-tb:
 	python3 -m kloramp.logic_tb
 	python3 -m kloramp.logic_reset
 
-# Ramp buffer loop without its SRE branch, recorded
-.PHONY: buf-loop-nosre
-buf-loop-nosre: doc/runs/buf_loop_nosre.txt
-doc/runs/buf_loop_nosre.txt: build/xschem/ramp_buffer.spice benches/buf_loop.sp kloramp/post/buf_loop.py scripts/buf_loop_nosre.sh
-	bash scripts/buf_loop_nosre.sh
+# Ramp buffer with and without its SRE branch, recorded
+.PHONY: buf-nosre
+buf-nosre: doc/runs/buf_nosre.txt
+doc/runs/buf_nosre.txt: $(NETLISTS) benches/buf_loop.sp benches/buf_settle.sp kloramp/post/buf_loop.py \
+                        kloramp/post/buf_settle.py scripts/buf_nosre.sh
+	bash scripts/buf_nosre.sh
 
 # Block benches at crossed corners, recorded outside CI
 .PHONY: crossed-corners

@@ -54,7 +54,7 @@ project.
        branch is given a dead band holding gm_SRE at 0.2 gm1 or less.
        buf_loop runs with the SRE branch biased.
      - buf_loop at 1 pF and 12 pF at every corner, and the recorded run
-       without the SRE branch (make buf-loop-nosre).
+       without the SRE branch (make buf-nosre).
    * - R4
      - V0 made by a bias current through rppd is either slow (about 170 ns
        time constant, 10 mV left at 300 ns) or noisy (about 0.2 LSB of row
@@ -154,10 +154,13 @@ project.
        patch to its schematic is caught only by LVS.
      - medium
      - Circuit faults go into blocks that stay schematic: one in the
-       comparator, aimed at comp_delay, and one in the ramp source that
-       moves a figure of the model.
-     - The comparator fault of signoff/kloramp.toml. The ramp-source fault
-       comes with the model and stands in signoff/pending until then.
+       comparator, aimed at comp_delay, and one that moves a figure of the
+       model. Slips in the ramp source moved the model INL by 0.55 LSB at
+       most, because the 10 um source device alone keeps its output
+       conductance low, so the model's fault is a select slip in the column
+       multiplexer (doc/notes/model.md, section 4).
+     - The faults comparator_band_limit_cap (comp_delay) and
+       column_test_select (model) of signoff/kloramp.toml.
    * - R15
      - Transistor INL is 0.005 to 0.031 LSB, so a model with no error terms
        passes both agreement rows.
@@ -165,7 +168,8 @@ project.
      - The model also prints its trip counts of both ramps before CDS
        against the transistors', held to 0.5 LSB by a project row, and its
        planted fault exceeds 1.5 LSB of INL.
-     - The model bench, not built yet. Its rows stand in signoff/pending.
+     - The model bench at every corner, rows model_inl, model_agreement and
+       trip_agreement, and the fault column_test_select.
    * - R16
      - The plan assumed 60 s a conversion. A five-column conversion takes
        160 to 280 s, so CI would exceed its budget.

@@ -43,7 +43,14 @@ The figures below come from the last whole sign-off, the run of .ci/run on a cle
 | noise (stretch) | temporal noise after CDS, estimate from .noise | 0.30 LSB (0.34 worst, ss_hot) | 0.35 LSB | adc_noise | extracted buffer |
 | recovery (stretch) | ramp recovery after the 1.25 V return | 131 ns | 150 ns | buf_settle | extracted buffer |
 
-Every row above holds at every corner where the specification asks for it, in the same run (datasheet, section 4). The two 1-LSB test-mode figures are a trip near a clock edge rounding apart in two conversions, and the codes from trip times agree within 0.003 LSB (datasheet, section 5). The whole sign-off is made by `signoff run signoff/kloramp.toml` and `signoff run signoff/ramp_buffer.toml`. The second holds the drawn buffer's DRC, LVS, extraction and phase margin, and ends in SIGNOFF PASS. The rows and parts not built yet (the model, the logic's own rows and two planted faults) are listed in signoff/pending, so the first ends in SIGNOFF OPEN until they are done.
+| model_inl | model INL over every code, fed by block runs at the corner | 0.085 LSB (0.097 worst, ss_cold) | 1.5 LSB | model | extracted buffer |
+| model_agreement | model against transistor INL, five levels | 0.011 LSB (0.021 worst, ff_hot) | 0.5 LSB | model | extracted buffer |
+| trip_agreement (own) | model against transistor trip counts, both ramps | 0.20 LSB (worst, tt) | 0.5 LSB | model | extracted buffer |
+| logic_bench | failed checks of the logic testbench against the model | 0 | 0 | logic_tb | RTL |
+| logic_reset | output bits unknown after reset in Icarus | 0 | 0 | logic_reset | RTL |
+| logic_routing | violations after detailed routing | 0 | 0 | logic_flow | routed logic |
+| logic slack | setup and hold slack at slow and fast, 5 % derate | 6.27 and 0.37 ns slow, 7.17 and 0.13 ns fast | 0 ns | logic_flow | routed logic |
+Every row above holds at every corner where the specification asks for it, in the same run (datasheet, section 4). The two 1-LSB test-mode figures are a trip near a clock edge rounding apart in two conversions, and the codes from trip times agree within 0.003 LSB (datasheet, section 5). The whole sign-off is made by `signoff run signoff/kloramp.toml` and `signoff run signoff/ramp_buffer.toml`. The second holds the drawn buffer's DRC, LVS, extraction and phase margin. Both end in SIGNOFF PASS, with all four planted faults caught and nothing left in signoff/pending.
 
 ## 3 Set-up
 
@@ -66,10 +73,11 @@ The project needs the tools below on the PATH. They are part of the machine imag
 | ngspice 45 | every bench, with d_cosim for the logic |
 | xschem | netlists of the leaf cells |
 | Verilator | co-simulation libraries of the logic |
-| Icarus Verilog | logic testbench |
+| Icarus Verilog | logic testbenches and the reset test |
 | Yosys | synthesis check of the logic |
 | Magic | layout of the ramp buffer with the kit's device generators |
-| Python 3 with numpy, scipy, matplotlib, pytest, klayout | bench post scripts and their tests, the EXTBlock fix-up and the layout plot |
+| OpenROAD flow scripts (at $FLOW_HOME), OpenROAD, KLayout | placement, routing and timing of the control logic |
+| Python 3 with numpy, scipy, matplotlib, pytest, klayout | the model of errors and noise, bench post scripts and their tests, the EXTBlock fix-up and the plots |
 
 The IHP SG13G2 kit is read from $PDK_ROOT.
 
@@ -84,8 +92,9 @@ The sources are laid out as below.
 | spice | hand-written levels above the leaves: ramp_gen, column, kloramp |
 | rtl | SystemVerilog control logic and its co-simulation tops |
 | benches | ngspice decks, one per bench |
-| kloramp | Python measurements and bench post scripts |
+| kloramp | the converter model, its bench, Python measurements and bench post scripts |
+| flow | OpenROAD flow settings and constraints of the control logic |
 | signoff | sign-off configuration, the locked limits and the pending list |
-| tests | unit tests of the measurements, the logic testbench and the planted faults |
+| tests | unit tests of the model and the measurements, the logic testbenches and the planted faults |
 | doc | design review, datasheet and design notes |
-| scripts | build, plot and recording scripts (make buf-loop-nosre, crossed-corners, comp-mismatch) |
+| scripts | build, plot and recording scripts (make buf-nosre, crossed-corners, comp-mismatch, model-plots) |

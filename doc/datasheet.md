@@ -13,6 +13,8 @@ kloramp converts a pixel column level to 10 bits by counting a 100 MHz clock whi
 
 Each column has an auto-zeroed comparator and an 11-bit up/down counter. The comparator is AC-coupled through two matched 200 fF MIM capacitors and is auto-zeroed at the column's reset level, so the absolute column level, the comparator offset and the ramp start level drop out. The counter counts down across the reset ramp and up across the signal ramp, and the difference is clipped to 10 bits (digital CDS).
 
+A Python model of errors and noise, fed at every corner by block runs of the same circuits, gives the full transfer curve, DNL and the fixed-pattern noise of 128 columns, and agrees with the transistors within 0.021 LSB of INL and 0.20 LSB of trip count. The control logic is placed and routed with the kit's standard cells and meets timing at 100 MHz with a 5 % derate at the slow and fast corners.
+
 ## 2 Conversion
 
 A conversion starts on a start pulse and takes 1,816 counts (18.16 us). The phases are given below. Counts are periods of the 100 MHz clock, from the clock edge at which start is first sampled high.
@@ -52,7 +54,7 @@ The ports of the IP (subcircuit kloramp with the logic kloramp_ctrl) are listed 
 
 ## 4 Characteristics
 
-The figures below come from the last whole sign-off, the run of .ci/run on a clean clone of the final commit (`signoff run signoff/kloramp.toml` and `signoff run signoff/ramp_buffer.toml`). The ramp buffer is simulated from its extracted layout (capacitance only) in every bench that holds it. Every other block is simulated from its schematic, with kit junction areas and estimated wire loads. The corners are tt (3.3 V, 1.2 V, 27 C), ss_hot (3.0 V, 1.08 V, 85 C), ss_cold (3.0 V, 1.08 V, -20 C), ff_cold (3.6 V, 1.32 V, -20 C) and ff_hot (3.6 V, 1.32 V, 85 C), with the kit's resistor and capacitor corners at the slow and fast ones.
+The figures below come from the last whole sign-off of the final sources (`make signoff`, which runs `signoff run signoff/kloramp.toml` and `signoff run signoff/ramp_buffer.toml`), unless a table names another run. The ramp buffer is simulated from its extracted layout (capacitance only) in every bench that holds it. Every other block is simulated from its schematic, with kit junction areas and estimated wire loads. The corners are tt (3.3 V, 1.2 V, 27 C), ss_hot (3.0 V, 1.08 V, 85 C), ss_cold (3.0 V, 1.08 V, -20 C), ff_cold (3.6 V, 1.32 V, -20 C) and ff_hot (3.6 V, 1.32 V, 85 C), with the kit's resistor and capacitor corners at the slow and fast ones.
 
 ### 4.1 Conversion
 
@@ -72,7 +74,31 @@ The whole-circuit rows are given below. The limits are the specification's, exce
 
 The mid-scale ratio follows the LSB, which moves with the kit's MIM capacitor corners (+10 % at the slow corners, -10 % at the fast ones), because the bias current is fixed by the bench. The two test-mode rows compare latched codes of two conversions of the same level, so a trip that lands near a clock edge can round apart by one code (section 5).
 
-### 4.2 Ramp buffer
+### 4.2 Supply current
+
+The vdd current at tt is split below by block. The total is the average over one conversion of the IP with its single column (adc_func). The buffer and comparator figures are their currents at rest in their own benches, and the rest is the difference.
+
+| consumer at tt | current (uA) | run |
+|---|---|---|
+| ramp buffer at rest, SRE branch included | 140.5 | buf_loop, extracted |
+| comparator, vdd part | 8.4 | comp_delay, schematic |
+| comparator, vddl part | 1.3 | comp_delay, schematic |
+| integrator, bias mirrors, V0 follower, ramp current and switching, by difference | 48.7 | |
+| total vdd over a conversion | 197.6 | adc_func, extracted buffer |
+
+### 4.3 Temporal noise
+
+The temporal noise after CDS is split below by contributor, each the worst over the codes. It is an estimate from .noise runs with the CDS sampling applied afterwards, because ngspice has no periodic noise analysis (adc_noise, extracted buffer, doc/notes/noise.md).
+
+| contributor (LSB rms) | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| V0 follower and its reference | 0.093 | 0.108 | 0.089 | 0.081 | 0.098 |
+| ramp buffer | 0.115 | 0.133 | 0.107 | 0.101 | 0.126 |
+| ramp source current | 0.167 | 0.172 | 0.162 | 0.160 | 0.170 |
+| comparator | 0.204 | 0.237 | 0.192 | 0.177 | 0.220 |
+| total, worst code | 0.303 | 0.340 | 0.288 | 0.271 | 0.321 |
+
+### 4.4 Ramp buffer
 
 The ramp buffer rows are given below, from the extracted layout. The settling rows hold the buffer with the integrator (schematic) driving it, so the sign-off table lists them as schematic runs.
 
@@ -92,15 +118,31 @@ Extraction costs the buffer some speed and a little margin. The same figures on 
 | phase margin at 1 pF, worst input (deg) | 98.1 | 99.0 | 105.2 | 95.8 | 91.1 |
 | phase margin at 12 pF, worst input (deg) | 65.4 | 68.2 | 70.8 | 61.4 | 59.1 |
 
-The worst input of the loop is 0.4 V at every corner and load. The figure below shows both returns at tt on the 10 pF bus (buf_settle run of the last sign-off, extracted buffer, drawn by scripts/plot_settle.py).
+The worst input of the loop is 0.4 V at every corner and load. The loop gain at tt with 12 pF is shown below for the three inputs (buf_loop run of the last sign-off, extracted buffer, drawn by scripts/plot_loop.py).
+
+![Loop gain of the buffer at 12 pF](img/buf_loop.png)
+
+The figure below shows both returns at tt on the 10 pF bus (buf_settle run of the last sign-off, extracted buffer, drawn by scripts/plot_settle.py).
 
 ![Ramp bus after the two returns](img/buf_settle.png)
 
-With the SRE injection devices removed, the phase margin at tt on the schematic is 101.1 and 70.5 degrees at 1 pF and 12 pF, against 98.1 and 65.4 degrees with them (make buf-loop-nosre, recorded in doc/runs/buf_loop_nosre.txt).
+The SRE branch is compared below with the buffer that has its four injection devices removed, as the reference paper compares its amplifier with and without the branch. Both are runs at tt on the schematic (make buf-nosre, recorded in doc/runs/buf_nosre.txt). The slew is the 80 % to 20 % fall of the 1.25 V return on the 10 pF bus, and the quiescent current is the buffer's vdd current at rest.
+
+| figure at tt, schematic | with SRE | without SRE |
+|---|---|---|
+| fall slew of the 1.25 V return (V/us) | 26.6 | 11.1 |
+| settling to 1 mV after the 1.25 V return (ns) | 105 | 147 |
+| settling to 1 mV after the 0.25 V return (ns) | 55 | 70 |
+| quiescent current (uA) | 140.4 | 139.6 |
+| phase margin at 1 pF, worst input (deg) | 98.1 | 101.1 |
+| phase margin at 12 pF, worst input (deg) | 65.4 | 70.5 |
+| unity-gain frequency at 12 pF (MHz) | 12.8 | 11.9 |
+
+The branch costs 0.8 uA of quiescent current and 5 degrees of margin at 12 pF, and more than doubles the slew. The gain of its injection mirror is 1, far below the tenfold slew of the reference paper, because a larger mirror gain left the injection lingering after the return, and linear settling then sets the return time.
 
 During both returns the voltage across either nulling resistor stays below 0.49 V and the resistor ends below 3.2 V at every corner (buf_settle, extracted). The kit model's vmax warnings seen in whole-circuit logs come only from the Newton iterations of the first operating point (doc/notes/ramp_buffer.md, section 4).
 
-### 4.3 Comparator
+### 4.5 Comparator
 
 The comparator rows are given below. The offset is the schematic mismatch run of 30 fixed seeds at tt, quoted before CDS.
 
@@ -113,13 +155,66 @@ The comparator rows are given below. The offset is the schematic mismatch run of
 
 Over 200 fixed seeds at tt the offset has a mean of 1.03 mV, a sigma of 0.37 mV and a largest sample of 2.20 mV, and no sample failed (make comp-mismatch, recorded in doc/runs/comp_mismatch_200.md, schematic). The mean comes from the trip level of the second stage and cancels in CDS.
 
-### 4.4 Layout
+### 4.6 Model of errors and noise
+
+The model (doc/notes/model.md) takes its parameters at each corner from block runs that its bench makes in the same sign-off: a run of the shared core with three columns on the 10 pF bus, a mismatch run of two comparators alone over six fixed seeds, and the .noise runs. It then runs the adc_inl deck and compares its trip counts and INL with the transistors'. Its figures at every corner are given below (bench model, extracted buffer, the other blocks on their schematics).
+
+| figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | limit |
+|---|---|---|---|---|---|---|
+| INL over every code, 0.1 LSB input steps (LSB) | 0.085 | 0.072 | 0.097 | 0.071 | 0.077 | 1.5 |
+| DNL over every code (LSB) | 0.100 | 0.100 | 0.100 | 0.100 | 0.099 | |
+| INL, model against transistors, five levels (LSB) | 0.011 | 0.009 | 0.012 | 0.013 | 0.021 | 0.5 |
+| trip counts, model against transistors, both ramps (LSB) | 0.200 | 0.047 | 0.150 | 0.012 | 0.098 | 0.5 (own) |
+| FPN over 128 columns at full scale (LSB rms) | 0.106 | 0.107 | 0.101 | 0.107 | 0.187 | |
+| FPN over 128 columns at mid-scale (LSB rms) | 0.053 | 0.054 | 0.051 | 0.054 | 0.093 | |
+| temporal noise after CDS (LSB rms) | 0.303 | 0.340 | 0.288 | 0.271 | 0.321 | 0.35 (stretch) |
+
+The fitted parameters are listed below. The droop is the loss of ramp current over the 1,280-count signal ramp from the source's output conductance. The delays are taken after the bus crosses the comparator's trip level at the corner's slope.
+
+| parameter | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| LSB, bus slope times 10 ns (mV) | 0.973 | 0.877 | 0.887 | 1.090 | 1.077 |
+| droop over the signal ramp (%) | 0.0011 | 0.0016 | 0.0019 | 0.0012 | 0.0002 |
+| buffer lag (ns) | 10.9 | 14.2 | 10.9 | 8.5 | 11.1 |
+| buffer offset (mV) | -0.62 | -0.42 | -0.46 | -0.84 | -0.78 |
+| buffer gain error (ppm) | -13 | -15 | -13 | -13 | -18 |
+| preamp time constant (ns) | 16.5 | 21.5 | 17.0 | 12.8 | 16.0 |
+| comparator delay at the reset trip (ns) | 31.9 | 45.0 | 32.7 | 21.0 | 32.2 |
+| comparator delay at full scale (ns) | 31.0 | 43.9 | 32.0 | 20.2 | 26.4 |
+| column gain sigma (%) | 0.011 | 0.011 | 0.011 | 0.011 | 0.020 |
+
+The model INL and DNL are quantised by the 0.1 LSB input grid, so a curve with no error reads up to 0.1 LSB, and the transistor INL of the same runs is 0.005 to 0.028 LSB. The CDS delay sigma came out as zero at every corner, because the spread of the six samples at 0.25 V was below what the column gain alone gives, and the model then takes the whole FPN from the gain sigma. The three figures below are drawn from the model at tt (make model-plots, scripts/plot_model.py on the model run of the last sign-off).
+
+![Transfer curve from the model at tt](img/model_transfer.png)
+
+![INL and DNL from the model at tt](img/model_inl_dnl.png)
+
+![Fixed-pattern noise from the model at tt](img/model_fpn.png)
+
+### 4.7 Control logic
+
+The control logic is placed and routed by the kit's stock OpenROAD flow (scripts/logic_flow.sh, bench logic_flow) and timed at each of the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate and the flow's extraction of the routed layout. The results are given below. The same extraction serves both corners.
+
+| figure | value | limit |
+|---|---|---|
+| standard cells (flip-flops) | 354 (59) | |
+| cell area (um2) | 5,940 | |
+| core (um) | 120.0 x 117.2 | |
+| violations after detailed routing | 0 | 0 |
+| setup slack, slow corner (ns) | 6.27 | 0 or more |
+| hold slack, slow corner (ns) | 0.37 | 0 or more |
+| setup slack, fast corner (ns) | 7.17 | 0 or more |
+| hold slack, fast corner (ns) | 0.13 | 0 or more |
+
+The testbench against the model (bench logic_tb) checks 6,412 output runs over 82 cases and finds no failure, and the reset test in Icarus (bench logic_reset) finds no unknown output bit (doc/notes/logic.md, section 7).
+
+### 4.8 Layout
 
 The ramp buffer is drawn in Magic by layout/ramp_buffer.tcl with the kit's device generators, and measures 149.4 um by 116.3 um. The kit's KLayout DRC deck finds no error in it, and LVS against the schematic matches (`signoff run signoff/ramp_buffer.toml`). The input pair is interdigitated with end dummies in one well, and each SRE half is split in two and placed A B B A about the pair in wells of its own source net. The figure below shows the layout (drawn by scripts/plot_layout.py).
 
 ![Ramp buffer layout](img/ramp_buffer_layout.png)
 
-### 4.5 Crossed corners
+### 4.9 Crossed corners
 
 Each block's shortest bench and adc_inl were also run outside CI at four crossings of the corners: ss at -20 C with 3.6 V and 1.32 V, ff at 85 C with 3.0 V and 1.08 V, ss with the fast passives at 85 C, and ff with the slow passives at -20 C (make crossed-corners, recorded in doc/runs/crossed_corners.md, extracted buffer). All 40 figures met their limits. The smallest margins were a phase margin of 56.4 degrees at 12 pF (ss with the fast passives), a mid-scale ratio of 0.911 and 1.094, and a code agreement of 0.72 LSB. The worst INL was 0.027 LSB.
 
@@ -131,28 +226,34 @@ At tt, test-bus levels 0.25 V and 0.67 V above reset converted to 257 and 689, a
 
 ## 6 Verification status
 
-The last two runs of .ci/run on a clean clone took 11 minutes 6 seconds and 12 minutes 51 seconds of wall time on 8 cores, and 49 and 57 minutes of CPU, on the same figures, with the unit tests, the logic testbench and both sign-off configurations. The CPU time of each bench is given below, from the run logs of that sign-off and from single runs with `signoff sim` on the same netlists where a log gives no time.
+Every row of the specification and every project row is met at every corner where it applies, and signoff/pending is empty. The whole sign-off of the final sources (`make signoff`) took 23 minutes of wall time and 121 minutes of CPU on 8 cores. Its spec check took 14 minutes and its planted faults 8, and both configurations ended in SIGNOFF PASS. The run of .ci/run on a clean clone is given in section 6.2.
+
+### 6.1 CPU time
+
+The CPU time of each bench is given below, from the analysis times in the ngspice logs of that sign-off, which ran many benches side by side, and from single runs where a log gives no time. The model's time is the sum of its own runs (its adc_inl copy, the block run, the noise runs and six mismatch seeds).
 
 | bench | runs | longest run (s) | all runs (s) |
 |---|---|---|---|
-| adc_inl | 5 | 160 | 768 |
-| adc_startup | 5 | 143 | 669 |
-| adc_mode | 1 | 262 | 262 |
-| adc_func | 1 | 243 | 243 |
-| adc_test | 1 | 241 | 241 |
-| adc_cds | 1 | 113 | 113 |
+| model | 5 | 314 | 1,550 |
+| adc_inl | 5 | 189 | 877 |
+| adc_startup | 5 | 154 | 680 |
+| adc_mode | 1 | 373 | 373 |
+| adc_test | 1 | 299 | 299 |
+| adc_func | 1 | 274 | 274 |
+| adc_cds | 1 | 140 | 140 |
 | adc_noise | 5 | 53 | about 240 |
 | buf_settle | 5 | 47 | about 200 |
+| logic_flow | 1 | about 200 | about 200 |
 | comp_offset | 30 | 5 | about 150 |
 | buf_loop | 20 | 11 | about 170 |
 | comp_delay | 5 | 8 | about 35 |
+| logic_tb | 1 | about 12 | about 12 |
+| logic_reset | 1 | below 1 | below 1 |
 
-buf_loop runs in both configurations. The planted faults add the comparator fault's comp_delay runs and one LVS of the layout fault.
+buf_loop runs in both configurations. The planted faults rerun their rows: column_test_select runs the model at five corners (about 1,550 s), comparator_band_limit_cap runs comp_delay at five corners, logic_count_window runs logic_tb once, and layout_well_tie runs one LVS of the buffer.
 
-The rows and parts listed below are not built yet and stand in signoff/pending:
+### 6.2 Continuous integration
 
-- the Python model of errors and noise and its agreement with the transistors,
-- the logic's bench against the model, its Icarus reset test and its OpenROAD flow with slack,
-- the planted circuit fault that moves a figure of the model, and the planted logic fault.
+CI_PLACEHOLDER
 
 The temporal noise is an estimate from .noise runs at fixed operating points that converge as DC solutions, with the CDS sampling applied afterwards, because ngspice has no periodic noise analysis (doc/notes/noise.md).

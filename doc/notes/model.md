@@ -48,4 +48,27 @@ The model computes its transfer curve at 0.1 LSB input steps from 2 LSB below ze
 | noise_lsb and its parts | temporal noise after CDS, an estimate from .noise |
 | lsb_mv, droop_pct, buffer_lag_ns, buffer_offset_mv, buffer_gain_error_ppm, band_time_ns, delay_reset_ns, delay_full_ns, gain_sigma_pct, delay_sigma_ns | the fitted parameters |
 
-The quantised INL and DNL carry up to 0.1 LSB from the input grid, so a model with no error terms prints about 0.1 LSB.
+The quantised INL and DNL carry up to 0.1 LSB from the input grid, so a model with no error terms prints about 0.1 LSB. The figures at every corner are in the datasheet, section 4.6.
+
+## 4 Planted fault
+
+The circuit fault aimed at the model is tests/faults/column_test_select.patch. It wires the PMOS gate of the column's test-bus switch to sel_col_b in place of sel_tst_b, a one-word slip in spice/column.spice. In a normal conversion the test-bus switch then conducts through its PMOS, and the column step reaches the comparator divided by two switch resistances that change with the level. Patched copies gave the model INL and transistor INL below (`signoff sim signoff/kloramp.toml model` on each copy).
+
+| slip | corner | model INL (LSB) | transistor INL (LSB) |
+|---|---|---|---|
+| test-bus switch PMOS on sel_col_b (the planted fault) | tt | 267 | 49.9 |
+| test-bus switch PMOS on sel_col_b (the planted fault) | ss_cold | 291 | 70.4 |
+
+A slip in the ramp source was tried first, as the plan had it, and none came near 1.5 LSB. The 2/10 um source device alone holds the output conductance low enough, so the cascode is a margin and not the whole linearity. Three slips were run through the model bench in patched copies, and the results are listed below.
+
+| slip | corner | droop over the signal ramp | model INL (LSB) | transistor INL (LSB) |
+|---|---|---|---|---|
+| cascode gate on vss (no cascode bias) | tt | 0.23 % | 0.27 | 0.11 |
+| cascode gate on vss (no cascode bias) | ss_hot | 0.22 % | 0.25 | 0.23 |
+| cascode gate on ramp_int | tt | 0.26 % | 0.32 | 0.17 |
+| cascode gate on ramp_int | ss_hot | 0.48 % | 0.55 | 0.35 |
+| cascode gate on ramp_int | ss_cold | 0.44 % | 0.52 | 0.33 |
+| column switch PMOS at 40 um in place of 0.4 um | ss_hot | 0.00 % | 1.24 | 1.43 |
+| column switch PMOS at 40 um in place of 0.4 um | ss_cold | 0.00 % | 1.19 | 1.86 |
+
+The model INL is quantised at 0.1 LSB input steps, so it reads about 0.1 LSB above the transistor INL of five levels when both are small. The 40 um column switch leaves the column unsettled only near the top of the range, between the block run's columns at 0.55 and 0.95 V, and the quadratic overdrive of the model follows it only in part. A column switch without any PMOS half left the column floating at the top of the range, and at ss_cold one block-run column never tripped, so the model bench stopped with an error. That slip was not used, because a fault that stops its bench is no catch.
