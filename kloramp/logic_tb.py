@@ -29,9 +29,8 @@ class BenchError(RuntimeError):
 
 PERIOD_PS = round(model.CLOCK_PERIOD * 1e12)
 GUARD_PS = 1000
-RST0_COUNTS = 32
 
-PHASES = (("RST0", RST0_COUNTS), ("PRE", model.PRE_COUNTS), ("RET0", model.RET_COUNTS),
+PHASES = (("RST0", model.RST0_COUNTS), ("PRE", model.PRE_COUNTS), ("RET0", model.RET_COUNTS),
           ("PRAMP", model.RESET_COUNTS), ("RET1", model.RET_COUNTS),
           ("DRAMP", model.SIGNAL_COUNTS), ("RET2", model.RET_COUNTS))
 FIRST = dict(zip([name for name, _ in PHASES] + ["idle"],

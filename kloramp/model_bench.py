@@ -404,8 +404,8 @@ def build(folder, header, netlist, vddl):
     stored, rows = trip_delays(block, threshold, spans, ramps, BLOCK_STEPS)
     comparator = fit_comparator(rows, band)
 
-    tpramp = SCHEDULE_START + (32 + 128 + 40) * model.CLOCK_PERIOD
-    tdramp = tpramp + (256 + 40) * model.CLOCK_PERIOD
+    tpramp = SCHEDULE_START + (model.RST0_COUNTS + model.PRE_COUNTS + model.RET_COUNTS) * model.CLOCK_PERIOD
+    tdramp = tpramp + (model.RESET_COUNTS + model.RET_COUNTS) * model.CLOCK_PERIOD
     samples = []
     for seed in MISMATCH_SEEDS:
         data = read_wrdata(runs[f"seed{seed}"].wait() / "model_mismatch.dat")
