@@ -254,6 +254,6 @@ buf_loop runs in both configurations. The planted faults rerun their rows: colum
 
 ### 6.2 Continuous integration
 
-.ci/run installs the Python packages, builds the netlists, layout and co-simulation libraries, runs the unit tests (251) and the Icarus smoke testbench, then both sign-off configurations with their faults. On a clean clone with an empty HOME it took 25 minutes 9 seconds of wall time and 130 minutes of CPU on 8 cores, ended in SIGNOFF PASS for both configurations with nothing pending, and gave the same figures as the run above. On a machine of 2 cores the same CPU time comes to about 65 minutes of wall time, inside the 120 minutes that CI allows.
+.ci/run installs the Python packages, builds the netlists, layout and co-simulation libraries, runs the unit tests (251) and the Icarus smoke testbench, then both sign-off configurations with their faults. On a clean clone with an empty HOME it took 25 minutes 9 seconds of wall time and 130 minutes of CPU on 8 cores, ended in SIGNOFF PASS for both configurations with nothing pending, and gave the same figures as the run above. On a machine of 2 cores the same CPU time would take at least 65 minutes, an estimate from the CPU time and not a run, inside the 120 minutes that CI allows.
 
 The temporal noise is an estimate from .noise runs at fixed operating points that converge as DC solutions, with the CDS sampling applied afterwards, because ngspice has no periodic noise analysis (doc/notes/noise.md).
