@@ -30,7 +30,7 @@ def load(path):
 
 
 def caption(record):
-    return f"model fed by block runs at {record['corner']} (ramp buffer extracted)"
+    return f"model fed by block runs at {record['corner']}, ramp buffer extracted (scripts/plot_model.py)"
 
 
 def transfer_plot(record, converter, steps, codes, out):
