@@ -76,7 +76,7 @@ The mid-scale ratio follows the LSB, which moves with the kit's MIM capacitor co
 
 ### 4.2 Supply current
 
-The vdd current at tt is split below by block. The total is the average over one conversion of the IP with its single column (adc_func). The buffer and comparator figures are their currents at rest in their own benches, and the rest is the difference.
+The vdd current at tt is split below by block, with the comparator's small vddl current on a line of its own. The total is the average over one conversion of the IP with its single column (adc_func). The buffer and comparator figures are their currents at rest in their own benches, and the rest is the difference.
 
 | consumer at tt | current (uA) | run |
 |---|---|---|
