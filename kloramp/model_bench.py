@@ -16,7 +16,7 @@ from scipy.optimize import curve_fit
 from kloramp import model
 from kloramp.measure import MeasureError, crossings, emit, first_crossing, read_wrdata
 from kloramp.post import adc_noise
-from kloramp.post.adc import column_results, ramp_windows
+from kloramp.post.adc import ramp_windows, result_codes
 from kloramp.post.adc_inl import LEVELS
 
 ROOT = Path.cwd()
@@ -128,10 +128,8 @@ class Run:
 
     def wait(self):
         code = self.process.wait()
-        text = self.log.read_text(errors="replace")
-        errors = ERROR_LINE.findall(text)
-        if code != 0 or errors:
-            found = ERROR_LINE.search(text)
+        found = ERROR_LINE.search(self.log.read_text(errors="replace"))
+        if code != 0 or found:
             reason = found.group(0) if found else f"exit {code}"
             raise BenchError(f"{self.folder.name}: {reason}")
         for name in self.data:
@@ -182,14 +180,14 @@ def fit_integrator(time, value, edge, end):
     slope, intercept = np.polyfit(t, v, 1)
     if slope <= 0:
         raise MeasureError("the integrator does not rise")
-    guess = (-(intercept - v0) / slope, slope, 0.0)
+    start_guess = -(intercept - v0) / slope
 
     def curve(t, start, slope, droop):
         return model.Ramp(v0=v0, start=start, slope=slope, droop=droop).integrator(t)
 
     scale = (1e-9, slope, 1e3)
     found, _ = curve_fit(lambda t, a, b, c: curve(t, a * scale[0], b * scale[1], c * scale[2]),
-                         t, v, p0=[guess[0] / scale[0], 1.0, 0.0])
+                         t, v, p0=[start_guess / scale[0], 1.0, 0.0])
     start, slope, droop = (value * factor for value, factor in zip(found, scale))
     return v0, float(start), float(slope), float(droop)
 
@@ -326,20 +324,22 @@ def spread(samples, steps, slope):
 # ---------------------------------------------------------------------------
 
 def transistor_trips(data, threshold):
-    """Reset and signal trip counts of each column, with its fractional code."""
+    """Reset and signal trip counts of each column, with its fractional code
+    (their difference) and its latched code."""
     time = data["time"]
     windows = ramp_windows(time, data["v(int_rst)"], threshold, after=0.5e-6)
     if len(windows) != 1:
         raise MeasureError(f"{len(windows)} conversions, one expected")
     pramp, pramp_end, dramp, dramp_end = windows[0]
-    fractional, codes = column_results(data, threshold, range(len(LEVELS)), windows[0])
+    codes = result_codes(data, threshold, range(len(LEVELS)), windows[0])
     trips = []
     for column in range(len(LEVELS)):
         comp = data[f"v(comp_out{column})"]
         reset = first_crossing(time, comp, threshold, "rise", pramp, pramp_end)
         signal = first_crossing(time, comp, threshold, "rise", dramp, dramp_end)
         trips.append(((reset - pramp) / model.CLOCK_PERIOD, (signal - dramp) / model.CLOCK_PERIOD))
-    return np.array(trips), np.array(fractional), np.array(codes)
+    trips = np.array(trips)
+    return trips, trips[:, 1] - trips[:, 0], np.array(codes)
 
 
 # ---------------------------------------------------------------------------
