@@ -45,11 +45,9 @@ ctest   test_out 0 2p
 
 * column 0: 0.5 V above reset, test bus 0.9 V below reset, both rising with vdd
 vpix0   pix0 0 pwl(0 0 2u {vreset} 13600n {vreset} 13650n {vreset+0.5} 26800n {vreset+0.5} 26850n {vreset})
-rpix0   pix0 col_in0 2k
-ccol0   col_in0 0 1p
+xsrc0   pix0 tbi0 col_in0 test_bus0 0 pixel_source
 vtb0    tb0 0 pwl(0 0 2u {vreset-0.9})
 vitb0   tb0 tbi0 0
-rtb0    tbi0 test_bus0 1k
 xcb0    comp_b0 comp_out0 vddl 0 sg13g2_buf_1
 
 
@@ -76,12 +74,7 @@ xlb_sel_tst  sel_tst  l_sel_tst  vddl 0 sg13g2_buf_1
 xlb_test_en  test_en  l_test_en  vddl 0 sg13g2_buf_1
 
 * codes as 1 V per LSB
-bcode0  code0 0 v =
-+ 1*(v(c0_0) > {vddl/2} ? 1 : 0) + 2*(v(c0_1) > {vddl/2} ? 1 : 0)
-+ + 4*(v(c0_2) > {vddl/2} ? 1 : 0) + 8*(v(c0_3) > {vddl/2} ? 1 : 0)
-+ + 16*(v(c0_4) > {vddl/2} ? 1 : 0) + 32*(v(c0_5) > {vddl/2} ? 1 : 0)
-+ + 64*(v(c0_6) > {vddl/2} ? 1 : 0) + 128*(v(c0_7) > {vddl/2} ? 1 : 0)
-+ + 256*(v(c0_8) > {vddl/2} ? 1 : 0) + 512*(v(c0_9) > {vddl/2} ? 1 : 0)
+xcode0  c0_9 c0_8 c0_7 c0_6 c0_5 c0_4 c0_3 c0_2 c0_1 c0_0 code0 0 code_reader
 
 * ---------------------------------------------------------------------------
 * Run

@@ -44,25 +44,15 @@ ctest   test_out 0 2p
 
 * column 0: 0.25 V, on col_in first and then on the test bus
 vpix0   pix0 0 pwl(0 {vreset} 5600n {vreset} 5650n {vreset+0.25} 18800n {vreset+0.25} 18850n {vreset})
-rpix0   pix0 col_in0 2k
-ccol0   col_in0 0 1p
 vtb0    tb0 0 pwl(0 {vreset+0.25})
-vitb0   tb0 tbi0 0
-rtb0    tbi0 test_bus0 1k
-xcol0   vdd vddl 0 col_in0 test_bus0 ramp az_h sel_col_h sel_col_b
-+       sel_tst_h sel_tst_b vb_col comp_out0 column
-xcb0    comp_b0 comp_out0 vddl 0 sg13g2_buf_1
+xpc0    vdd vddl 0 pix0 tb0 ramp az_h sel_col_h sel_col_b
++       sel_tst_h sel_tst_b vb_col comp_out0 comp_b0 pixel_column
 
 * column 1: 0.67 V, on col_in first and then on the test bus
 vpix1   pix1 0 pwl(0 {vreset} 5600n {vreset} 5650n {vreset+0.67} 18800n {vreset+0.67} 18850n {vreset})
-rpix1   pix1 col_in1 2k
-ccol1   col_in1 0 1p
 vtb1    tb1 0 pwl(0 {vreset+0.67})
-vitb1   tb1 tbi1 0
-rtb1    tbi1 test_bus1 1k
-xcol1   vdd vddl 0 col_in1 test_bus1 ramp az_h sel_col_h sel_col_b
-+       sel_tst_h sel_tst_b vb_col comp_out1 column
-xcb1    comp_b1 comp_out1 vddl 0 sg13g2_buf_1
+xpc1    vdd vddl 0 pix1 tb1 ramp az_h sel_col_h sel_col_b
++       sel_tst_h sel_tst_b vb_col comp_out1 comp_b1 pixel_column
 
 
 * ---------------------------------------------------------------------------
@@ -91,18 +81,8 @@ xlb_sel_tst  sel_tst  l_sel_tst  vddl 0 sg13g2_buf_1
 xlb_test_en  test_en  l_test_en  vddl 0 sg13g2_buf_1
 
 * codes as 1 V per LSB
-bcode0  code0 0 v =
-+ 1*(v(c0_0) > {vddl/2} ? 1 : 0) + 2*(v(c0_1) > {vddl/2} ? 1 : 0)
-+ + 4*(v(c0_2) > {vddl/2} ? 1 : 0) + 8*(v(c0_3) > {vddl/2} ? 1 : 0)
-+ + 16*(v(c0_4) > {vddl/2} ? 1 : 0) + 32*(v(c0_5) > {vddl/2} ? 1 : 0)
-+ + 64*(v(c0_6) > {vddl/2} ? 1 : 0) + 128*(v(c0_7) > {vddl/2} ? 1 : 0)
-+ + 256*(v(c0_8) > {vddl/2} ? 1 : 0) + 512*(v(c0_9) > {vddl/2} ? 1 : 0)
-bcode1  code1 0 v =
-+ 1*(v(c1_0) > {vddl/2} ? 1 : 0) + 2*(v(c1_1) > {vddl/2} ? 1 : 0)
-+ + 4*(v(c1_2) > {vddl/2} ? 1 : 0) + 8*(v(c1_3) > {vddl/2} ? 1 : 0)
-+ + 16*(v(c1_4) > {vddl/2} ? 1 : 0) + 32*(v(c1_5) > {vddl/2} ? 1 : 0)
-+ + 64*(v(c1_6) > {vddl/2} ? 1 : 0) + 128*(v(c1_7) > {vddl/2} ? 1 : 0)
-+ + 256*(v(c1_8) > {vddl/2} ? 1 : 0) + 512*(v(c1_9) > {vddl/2} ? 1 : 0)
+xcode0  c0_9 c0_8 c0_7 c0_6 c0_5 c0_4 c0_3 c0_2 c0_1 c0_0 code0 0 code_reader
+xcode1  c1_9 c1_8 c1_7 c1_6 c1_5 c1_4 c1_3 c1_2 c1_1 c1_0 code1 0 code_reader
 
 * ---------------------------------------------------------------------------
 * Run

@@ -23,8 +23,7 @@ kloramp model_block: ramp generator and three comparators on the bus
 .param step2  = 0.95
 
 .include spice/kloramp.spice
-
-.option rshunt=1e12
+.include benches/harness.inc
 
 * ---------------------------------------------------------------------------
 * Supplies and bias
@@ -69,28 +68,19 @@ ctest   test_out 0 2p
 * Columns at three steps above the reset level
 * ---------------------------------------------------------------------------
 vpix0   pix0 0 pwl(0 {vreset} {tstep} {vreset} {tstep + 50n} {vreset + step0})
-rpix0   pix0 col_in0 2k
-ccol0   col_in0 0 1p
 vtb0    test_bus0 0 {vreset}
-xcol0   vdd vddl 0 col_in0 test_bus0 ramp az_h sel_col_h sel_col_b
-+       sel_tst_h sel_tst_b vb_col comp_out0 column
-xcb0    comp_b0 comp_out0 vddl 0 sg13g2_buf_1
+xpc0    vdd vddl 0 pix0 test_bus0 ramp az_h sel_col_h sel_col_b
++       sel_tst_h sel_tst_b vb_col comp_out0 comp_b0 pixel_column
 
 vpix1   pix1 0 pwl(0 {vreset} {tstep} {vreset} {tstep + 50n} {vreset + step1})
-rpix1   pix1 col_in1 2k
-ccol1   col_in1 0 1p
 vtb1    test_bus1 0 {vreset}
-xcol1   vdd vddl 0 col_in1 test_bus1 ramp az_h sel_col_h sel_col_b
-+       sel_tst_h sel_tst_b vb_col comp_out1 column
-xcb1    comp_b1 comp_out1 vddl 0 sg13g2_buf_1
+xpc1    vdd vddl 0 pix1 test_bus1 ramp az_h sel_col_h sel_col_b
++       sel_tst_h sel_tst_b vb_col comp_out1 comp_b1 pixel_column
 
 vpix2   pix2 0 pwl(0 {vreset} {tstep} {vreset} {tstep + 50n} {vreset + step2})
-rpix2   pix2 col_in2 2k
-ccol2   col_in2 0 1p
 vtb2    test_bus2 0 {vreset}
-xcol2   vdd vddl 0 col_in2 test_bus2 ramp az_h sel_col_h sel_col_b
-+       sel_tst_h sel_tst_b vb_col comp_out2 column
-xcb2    comp_b2 comp_out2 vddl 0 sg13g2_buf_1
+xpc2    vdd vddl 0 pix2 test_bus2 ramp az_h sel_col_h sel_col_b
++       sel_tst_h sel_tst_b vb_col comp_out2 comp_b2 pixel_column
 
 * ---------------------------------------------------------------------------
 * Run
