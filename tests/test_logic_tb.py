@@ -9,7 +9,7 @@ import pytest
 
 from kloramp import logic_tb as bench
 from kloramp import model
-from kloramp.logic_reset import read_unknown
+from kloramp.logic_reset import read_report
 from kloramp.logic_tb import BenchError, at, reference_code
 
 PERIOD = bench.PERIOD_PS
@@ -62,22 +62,31 @@ def test_missing_or_garbled_results_fail(output):
         bench.read_results(output, 2)
 
 
+RESET_OK = ("unknown 0 reset 0 4", "unknown 1 reset 2 4", "unknown 0 released 0 8",
+            "unknown 1 released 1 8", "running unknown 0 wrong 5", "stopped unknown 3 wrong 2", "done")
+
+
 def test_reset_report_is_summed():
-    output = lines("unknown 0 reset 0", "unknown 1 reset 2", "unknown 0 released 0",
-                   "unknown 1 released 1", "done")
-    assert read_unknown(output) == 3
+    assert read_report(lines(*RESET_OK)) == (6, 2)
+
+
+def test_reset_report_in_any_order():
+    assert read_report(lines(*reversed(RESET_OK))) == (6, 2)
 
 
 @pytest.mark.parametrize("output", [
-    lines("unknown 0 reset 0", "unknown 1 reset 0", "unknown 0 released 0", "done"),
-    lines("unknown 0 reset 0", "unknown 1 reset 0", "unknown 0 released 0",
-          "unknown 1 released x", "done"),
-    lines("unknown 0 reset 0", "unknown 1 reset 0", "unknown 0 released 0",
-          "unknown 1 released 0"),
+    lines(*RESET_OK[:3], *RESET_OK[4:]),                                 # a check missing
+    lines(*RESET_OK[:3], "unknown 1 released x 8", *RESET_OK[4:]),      # garbled count
+    lines(*RESET_OK[:3], "unknown 1 released 0 0", *RESET_OK[4:]),      # no edge checked
+    lines(*RESET_OK[:-1]),                                               # cut short
+    lines(*RESET_OK[:5], *RESET_OK[6:]),                                 # no stopped-clock reset
+    lines(*RESET_OK[:4], "running unknown 0 wrong 0", *RESET_OK[5:]),   # taken while idle
+    lines(*RESET_OK[:5], "stopped unknown 0 wrong 0", *RESET_OK[5:]),   # repeated
+    "",
 ])
 def test_incomplete_reset_report_fails(output):
     with pytest.raises(BenchError):
-        read_unknown(output)
+        read_report(output)
 
 
 def test_a_bench_that_does_not_compile_fails(tmp_path):
