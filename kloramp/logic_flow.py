@@ -16,6 +16,9 @@ ROUTE_METRIC = "detailedroute__route__drc_errors"
 CORNERS = ("slow", "fast")
 SLACK_LINE = re.compile(r"^\s*(\S+)\s+slack \((MET|VIOLATED)\)\s*$")
 PATH_TYPE_LINE = re.compile(r"^Path Type:\s*(\S+)\s*$")
+FOUND_LINE = re.compile(r"^Found (\d+) (unannotated|partially unannotated) drivers\.$")
+LISTED_LINE = re.compile(r"^ (\S+)$")
+DRIVER_LINE = re.compile(r"^driver (\S+) net (\S+)$")
 
 
 # ---------------------------------------------------------------------------
@@ -103,11 +106,62 @@ def worst_slacks(path, corner):
 
 
 # ---------------------------------------------------------------------------
+# Parasitic annotation
+# ---------------------------------------------------------------------------
+
+def unannotated_nets(path):
+    """Check one corner's annotation report and return the number of
+    unannotated drivers that drive no net (clock-tree dummy loads). A signal
+    net that the extraction missed, wholly or partly, is an error."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"missing annotation report {path}")
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+
+    found = {}
+    listed = []
+    nets = {}
+    for number, line in enumerate(lines, start=1):
+        where = f"{path}:{number}"
+        if not line.strip():
+            continue
+        match = FOUND_LINE.match(line)
+        if match:
+            if match.group(2) in found:
+                raise MeasureError(f"{where}: repeated count")
+            found[match.group(2)] = int(match.group(1))
+            continue
+        match = LISTED_LINE.match(line)
+        if match:
+            listed.append(match.group(1))
+            continue
+        match = DRIVER_LINE.match(line)
+        if match:
+            if match.group(1) in nets:
+                raise MeasureError(f"{where}: driver listed twice")
+            nets[match.group(1)] = match.group(2)
+            continue
+        raise MeasureError(f"{where}: unreadable line")
+
+    if set(found) != {"unannotated", "partially unannotated"}:
+        raise MeasureError(f"{path}: no driver counts")
+    total = found["unannotated"] + found["partially unannotated"]
+    if len(listed) != total or sorted(listed) != sorted(nets):
+        raise MeasureError(f"{path}: {total} drivers counted, {len(listed)} listed, {len(nets)} traced to a net")
+    signal = sorted(net for net in nets.values() if net != "-")
+    if signal:
+        raise MeasureError(f"{path}: nets without parasitics: {' '.join(signal)}")
+    return len(nets)
+
+
+# ---------------------------------------------------------------------------
 # Figures
 # ---------------------------------------------------------------------------
 
-def figures(route_metrics, reports):
+def figures(route_metrics, reports, annotations=()):
     """The five figures in print order, every report read before any is given."""
+    for path in annotations:
+        unannotated_nets(path)
     result = [("route_violations", route_violations(route_metrics))]
     for corner in CORNERS:
         slacks = worst_slacks(reports[corner], corner)
@@ -121,9 +175,10 @@ def main(argv=None):
     parser.add_argument("--route", required=True, help="metrics file of the detailed routing step")
     parser.add_argument("--slow", required=True, help="timing report at the slow corner")
     parser.add_argument("--fast", required=True, help="timing report at the fast corner")
+    parser.add_argument("--annotation", required=True, nargs="+", help="parasitic annotation reports")
     options = parser.parse_args(argv)
     try:
-        values = figures(options.route, {"slow": options.slow, "fast": options.fast})
+        values = figures(options.route, {"slow": options.slow, "fast": options.fast}, options.annotation)
     except MeasureError as error:
         print(f"logic_flow: {error}", file=sys.stderr)
         return 1

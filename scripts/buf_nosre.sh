@@ -7,7 +7,7 @@
 set -euo pipefail
 
 ROOT=$(cd "$(dirname "$0")/.." && pwd)
-PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+: "${PDK_ROOT:?is not set: point it at the folder that holds ihp-sg13g2}"
 MODELS=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models
 OSDI=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi
 STDCELL=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice

@@ -9,7 +9,7 @@ set -euo pipefail
 cd "$(dirname "$0")/.."
 root=$(pwd)
 
-flow_home=${FLOW_HOME:-/opt/orfs/flow}
+flow_home=${FLOW_HOME:?is not set, point it at the flow folder of the OpenROAD flow scripts}
 config=$root/flow/kloramp_ctrl/config.mk
 sdc=$root/flow/kloramp_ctrl/constraint.sdc
 work=$(realpath -m "${SIGNOFF_DIR:-build/logic_flow}")
@@ -58,7 +58,24 @@ read_db $::env(TIMING_RESULTS)/6_final.odb
 read_sdc $::env(TIMING_SDC)
 set_propagated_clock [all_clocks]
 read_spef $::env(TIMING_RESULTS)/6_final.spef
-report_parasitic_annotation
+sta::redirect_file_begin $::env(TIMING_ANNOTATION)
+report_parasitic_annotation -report_unannotated
+sta::redirect_file_end
+
+# The net of each unannotated driver, "-" where its pin drives none
+set handle [open $::env(TIMING_ANNOTATION) r]
+set listing [split [read $handle] "\n"]
+close $handle
+set handle [open $::env(TIMING_ANNOTATION) a]
+foreach line $listing {
+  if {![regexp {^ (\S+)$} $line -> driver]} continue
+  set pin [get_pins -quiet $driver]
+  if {$pin eq ""} { set pin [get_ports -quiet $driver] }
+  if {$pin eq ""} { error "unannotated driver $driver not found" }
+  set net [get_nets -quiet -of_objects $pin]
+  puts $handle "driver $driver net [expr {$net in {"" NULL} ? "-" : [get_full_name $net]}]"
+}
+close $handle
 
 set report $::env(TIMING_REPORT)
 set handle [open $report w]
@@ -74,9 +91,9 @@ declare -A liberty=(
 )
 
 for corner in slow fast; do
-  rm -f "$work/timing_$corner.rpt"
+  rm -f "$work/timing_$corner.rpt" "$work/annotation_$corner.rpt"
   TIMING_CORNER=$corner TIMING_LIBERTY=${liberty[$corner]} TIMING_RESULTS=$results \
-  TIMING_SDC=$sdc TIMING_REPORT=$work/timing_$corner.rpt \
+  TIMING_SDC=$sdc TIMING_REPORT=$work/timing_$corner.rpt TIMING_ANNOTATION=$work/annotation_$corner.rpt \
     openroad -no_init -threads 1 -exit "$work/timing.tcl" > "$work/timing_$corner.log" 2>&1 \
     || { tail -n 20 "$work/timing_$corner.log" >&2; fail "timing at $corner failed"; }
 done
@@ -86,4 +103,5 @@ done
 # ---------------------------------------------------------------------------
 
 python3 -m kloramp.logic_flow --route "$logs/5_2_route.json" \
-  --slow "$work/timing_slow.rpt" --fast "$work/timing_fast.rpt"
+  --slow "$work/timing_slow.rpt" --fast "$work/timing_fast.rpt" \
+  --annotation "$work/annotation_slow.rpt" "$work/annotation_fast.rpt"

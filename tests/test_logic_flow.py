@@ -51,9 +51,25 @@ def write_metrics(folder, count=0):
     return str(path)
 
 
+ANNOTATION = """Found 2 unannotated drivers.
+ clkload0/Y
+ clkload1/Y
+Found 0 partially unannotated drivers.
+driver clkload0/Y net -
+driver clkload1/Y net -
+"""
+
+
+def write_annotation(folder, text=ANNOTATION, name="annotation.rpt"):
+    path = folder / name
+    path.write_text(text)
+    return str(path)
+
+
 @pytest.fixture
 def run(tmp_path):
     return {
+        "annotation": write_annotation(tmp_path),
         "route": write_metrics(tmp_path, 3),
         "slow": write_report(tmp_path, "slow", ["6.2996", "6.3041"], ["0.3695", "0.5761"]),
         "fast": write_report(tmp_path, "fast", ["7.1767"], ["0.1276", "0.2000"]),
@@ -76,7 +92,8 @@ def test_known_answer(run):
 
 
 def test_printed_figures(run, capsys):
-    assert logic_flow.main(["--route", run["route"], "--slow", run["slow"], "--fast", run["fast"]]) == 0
+    assert logic_flow.main(["--route", run["route"], "--slow", run["slow"], "--fast", run["fast"],
+                            "--annotation", run["annotation"], run["annotation"]]) == 0
     assert capsys.readouterr().out.splitlines() == [
         "route_violations = 3",
         "setup_slack_slow_ns = 6.2996",
@@ -136,7 +153,8 @@ def test_missing_files_fail(run, tmp_path, capsys):
         logic_flow.route_violations(str(tmp_path / "absent.json"))
     with pytest.raises(MeasureError):
         logic_flow.worst_slacks(str(tmp_path / "absent.rpt"), "slow")
-    missing = ["--route", run["route"], "--slow", run["slow"], "--fast", str(tmp_path / "absent.rpt")]
+    missing = ["--route", run["route"], "--slow", run["slow"], "--fast", str(tmp_path / "absent.rpt"),
+               "--annotation", run["annotation"]]
     assert logic_flow.main(missing) == 1
     assert capsys.readouterr().out == ""
 
@@ -193,3 +211,48 @@ def test_garbled_report_fails(tmp_path, old, new):
         handle.write(text.replace(old, new))
     with pytest.raises(MeasureError):
         logic_flow.worst_slacks(report, "slow")
+
+
+# ---------------------------------------------------------------------------
+# Parasitic annotation
+# ---------------------------------------------------------------------------
+
+def test_dummy_loads_pass(tmp_path):
+    assert logic_flow.unannotated_nets(write_annotation(tmp_path)) == 2
+
+
+def test_nothing_unannotated_passes(tmp_path):
+    text = "Found 0 unannotated drivers.\nFound 0 partially unannotated drivers.\n"
+    assert logic_flow.unannotated_nets(write_annotation(tmp_path, text)) == 0
+
+
+@pytest.mark.parametrize("text", [
+    ANNOTATION.replace("clkload1/Y net -", "clkload1/Y net code[3]"),
+    "Found 0 unannotated drivers.\nFound 1 partially unannotated drivers.\n _101_/X\n"
+    "driver _101_/X net _042_\n",
+])
+def test_signal_net_without_parasitics_fails(tmp_path, text):
+    with pytest.raises(MeasureError, match="without parasitics"):
+        logic_flow.unannotated_nets(write_annotation(tmp_path, text))
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    ANNOTATION.replace("Found 2", "Found 3"),
+    ANNOTATION.replace("driver clkload1/Y net -\n", ""),
+    ANNOTATION.replace("Found 0 partially unannotated drivers.\n", ""),
+    ANNOTATION + "driver clkload1/Y net -\n",
+    ANNOTATION + "Warning: something else\n",
+])
+def test_garbled_annotation_fails(tmp_path, text):
+    with pytest.raises(MeasureError):
+        logic_flow.unannotated_nets(write_annotation(tmp_path, text))
+
+
+def test_missing_annotation_fails(run, tmp_path, capsys):
+    with pytest.raises(MeasureError):
+        logic_flow.unannotated_nets(str(tmp_path / "absent.rpt"))
+    arguments = ["--route", run["route"], "--slow", run["slow"], "--fast", run["fast"],
+                 "--annotation", str(tmp_path / "absent.rpt")]
+    assert logic_flow.main(arguments) == 1
+    assert capsys.readouterr().out == ""
