@@ -9,11 +9,15 @@ kloramp adc_inl: five columns on one ramp, one conversion
 
 .param vreset = 1.2
 
+* supply ripple, off in sign-off (make supply-ripple sets it)
+.param ripple       = 0
+.param ripple_phase = 0
+
 * ---------------------------------------------------------------------------
 * Supplies, bias and start
 * ---------------------------------------------------------------------------
 
-vvdd    vdd_s  0 {vdd}
+vvdd    vdd_s  0 sin({vdd} {ripple} 1meg 0 0 {ripple_phase})
 rvdd    vdd_s  vdd 0.5
 vvddl   vddl_s 0 {vddl}
 rvddl   vddl_s vddl 0.5
@@ -44,58 +48,33 @@ ctest   test_out 0 2p
 
 * column 0: 0.04 V above reset
 vpix0   pix0 0 pwl(0 {vreset} 5600n {vreset} 5650n {vreset+0.04} 18800n {vreset+0.04} 18850n {vreset})
-rpix0   pix0 col_in0 2k
-ccol0   col_in0 0 1p
 vtb0    tb0 0 pwl(0 {vreset})
-vitb0   tb0 tbi0 0
-rtb0    tbi0 test_bus0 1k
-xcol0   vdd vddl 0 col_in0 test_bus0 ramp az_h sel_col_h sel_col_b
-+       sel_tst_h sel_tst_b vb_col comp_out0 column
-xcb0    comp_b0 comp_out0 vddl 0 sg13g2_buf_1
+xpc0    vdd vddl 0 pix0 tb0 ramp az_h sel_col_h sel_col_b
++       sel_tst_h sel_tst_b vb_col comp_out0 comp_b0 pixel_column
 
 * column 1: 0.25 V above reset
 vpix1   pix1 0 pwl(0 {vreset} 5600n {vreset} 5650n {vreset+0.25} 18800n {vreset+0.25} 18850n {vreset})
-rpix1   pix1 col_in1 2k
-ccol1   col_in1 0 1p
 vtb1    tb1 0 pwl(0 {vreset})
-vitb1   tb1 tbi1 0
-rtb1    tbi1 test_bus1 1k
-xcol1   vdd vddl 0 col_in1 test_bus1 ramp az_h sel_col_h sel_col_b
-+       sel_tst_h sel_tst_b vb_col comp_out1 column
-xcb1    comp_b1 comp_out1 vddl 0 sg13g2_buf_1
+xpc1    vdd vddl 0 pix1 tb1 ramp az_h sel_col_h sel_col_b
++       sel_tst_h sel_tst_b vb_col comp_out1 comp_b1 pixel_column
 
 * column 2: 0.46 V above reset
 vpix2   pix2 0 pwl(0 {vreset} 5600n {vreset} 5650n {vreset+0.46} 18800n {vreset+0.46} 18850n {vreset})
-rpix2   pix2 col_in2 2k
-ccol2   col_in2 0 1p
 vtb2    tb2 0 pwl(0 {vreset})
-vitb2   tb2 tbi2 0
-rtb2    tbi2 test_bus2 1k
-xcol2   vdd vddl 0 col_in2 test_bus2 ramp az_h sel_col_h sel_col_b
-+       sel_tst_h sel_tst_b vb_col comp_out2 column
-xcb2    comp_b2 comp_out2 vddl 0 sg13g2_buf_1
+xpc2    vdd vddl 0 pix2 tb2 ramp az_h sel_col_h sel_col_b
++       sel_tst_h sel_tst_b vb_col comp_out2 comp_b2 pixel_column
 
 * column 3: 0.67 V above reset
 vpix3   pix3 0 pwl(0 {vreset} 5600n {vreset} 5650n {vreset+0.67} 18800n {vreset+0.67} 18850n {vreset})
-rpix3   pix3 col_in3 2k
-ccol3   col_in3 0 1p
 vtb3    tb3 0 pwl(0 {vreset})
-vitb3   tb3 tbi3 0
-rtb3    tbi3 test_bus3 1k
-xcol3   vdd vddl 0 col_in3 test_bus3 ramp az_h sel_col_h sel_col_b
-+       sel_tst_h sel_tst_b vb_col comp_out3 column
-xcb3    comp_b3 comp_out3 vddl 0 sg13g2_buf_1
+xpc3    vdd vddl 0 pix3 tb3 ramp az_h sel_col_h sel_col_b
++       sel_tst_h sel_tst_b vb_col comp_out3 comp_b3 pixel_column
 
 * column 4: 0.88 V above reset
 vpix4   pix4 0 pwl(0 {vreset} 5600n {vreset} 5650n {vreset+0.88} 18800n {vreset+0.88} 18850n {vreset})
-rpix4   pix4 col_in4 2k
-ccol4   col_in4 0 1p
 vtb4    tb4 0 pwl(0 {vreset})
-vitb4   tb4 tbi4 0
-rtb4    tbi4 test_bus4 1k
-xcol4   vdd vddl 0 col_in4 test_bus4 ramp az_h sel_col_h sel_col_b
-+       sel_tst_h sel_tst_b vb_col comp_out4 column
-xcb4    comp_b4 comp_out4 vddl 0 sg13g2_buf_1
+xpc4    vdd vddl 0 pix4 tb4 ramp az_h sel_col_h sel_col_b
++       sel_tst_h sel_tst_b vb_col comp_out4 comp_b4 pixel_column
 
 
 * ---------------------------------------------------------------------------
@@ -134,36 +113,11 @@ xlb_sel_tst  sel_tst  l_sel_tst  vddl 0 sg13g2_buf_1
 xlb_test_en  test_en  l_test_en  vddl 0 sg13g2_buf_1
 
 * codes as 1 V per LSB
-bcode0  code0 0 v =
-+ 1*(v(c0_0) > {vddl/2} ? 1 : 0) + 2*(v(c0_1) > {vddl/2} ? 1 : 0)
-+ + 4*(v(c0_2) > {vddl/2} ? 1 : 0) + 8*(v(c0_3) > {vddl/2} ? 1 : 0)
-+ + 16*(v(c0_4) > {vddl/2} ? 1 : 0) + 32*(v(c0_5) > {vddl/2} ? 1 : 0)
-+ + 64*(v(c0_6) > {vddl/2} ? 1 : 0) + 128*(v(c0_7) > {vddl/2} ? 1 : 0)
-+ + 256*(v(c0_8) > {vddl/2} ? 1 : 0) + 512*(v(c0_9) > {vddl/2} ? 1 : 0)
-bcode1  code1 0 v =
-+ 1*(v(c1_0) > {vddl/2} ? 1 : 0) + 2*(v(c1_1) > {vddl/2} ? 1 : 0)
-+ + 4*(v(c1_2) > {vddl/2} ? 1 : 0) + 8*(v(c1_3) > {vddl/2} ? 1 : 0)
-+ + 16*(v(c1_4) > {vddl/2} ? 1 : 0) + 32*(v(c1_5) > {vddl/2} ? 1 : 0)
-+ + 64*(v(c1_6) > {vddl/2} ? 1 : 0) + 128*(v(c1_7) > {vddl/2} ? 1 : 0)
-+ + 256*(v(c1_8) > {vddl/2} ? 1 : 0) + 512*(v(c1_9) > {vddl/2} ? 1 : 0)
-bcode2  code2 0 v =
-+ 1*(v(c2_0) > {vddl/2} ? 1 : 0) + 2*(v(c2_1) > {vddl/2} ? 1 : 0)
-+ + 4*(v(c2_2) > {vddl/2} ? 1 : 0) + 8*(v(c2_3) > {vddl/2} ? 1 : 0)
-+ + 16*(v(c2_4) > {vddl/2} ? 1 : 0) + 32*(v(c2_5) > {vddl/2} ? 1 : 0)
-+ + 64*(v(c2_6) > {vddl/2} ? 1 : 0) + 128*(v(c2_7) > {vddl/2} ? 1 : 0)
-+ + 256*(v(c2_8) > {vddl/2} ? 1 : 0) + 512*(v(c2_9) > {vddl/2} ? 1 : 0)
-bcode3  code3 0 v =
-+ 1*(v(c3_0) > {vddl/2} ? 1 : 0) + 2*(v(c3_1) > {vddl/2} ? 1 : 0)
-+ + 4*(v(c3_2) > {vddl/2} ? 1 : 0) + 8*(v(c3_3) > {vddl/2} ? 1 : 0)
-+ + 16*(v(c3_4) > {vddl/2} ? 1 : 0) + 32*(v(c3_5) > {vddl/2} ? 1 : 0)
-+ + 64*(v(c3_6) > {vddl/2} ? 1 : 0) + 128*(v(c3_7) > {vddl/2} ? 1 : 0)
-+ + 256*(v(c3_8) > {vddl/2} ? 1 : 0) + 512*(v(c3_9) > {vddl/2} ? 1 : 0)
-bcode4  code4 0 v =
-+ 1*(v(c4_0) > {vddl/2} ? 1 : 0) + 2*(v(c4_1) > {vddl/2} ? 1 : 0)
-+ + 4*(v(c4_2) > {vddl/2} ? 1 : 0) + 8*(v(c4_3) > {vddl/2} ? 1 : 0)
-+ + 16*(v(c4_4) > {vddl/2} ? 1 : 0) + 32*(v(c4_5) > {vddl/2} ? 1 : 0)
-+ + 64*(v(c4_6) > {vddl/2} ? 1 : 0) + 128*(v(c4_7) > {vddl/2} ? 1 : 0)
-+ + 256*(v(c4_8) > {vddl/2} ? 1 : 0) + 512*(v(c4_9) > {vddl/2} ? 1 : 0)
+xcode0  c0_9 c0_8 c0_7 c0_6 c0_5 c0_4 c0_3 c0_2 c0_1 c0_0 code0 0 code_reader
+xcode1  c1_9 c1_8 c1_7 c1_6 c1_5 c1_4 c1_3 c1_2 c1_1 c1_0 code1 0 code_reader
+xcode2  c2_9 c2_8 c2_7 c2_6 c2_5 c2_4 c2_3 c2_2 c2_1 c2_0 code2 0 code_reader
+xcode3  c3_9 c3_8 c3_7 c3_6 c3_5 c3_4 c3_3 c3_2 c3_1 c3_0 code3 0 code_reader
+xcode4  c4_9 c4_8 c4_7 c4_6 c4_5 c4_4 c4_3 c4_2 c4_1 c4_0 code4 0 code_reader
 
 * ---------------------------------------------------------------------------
 * Run

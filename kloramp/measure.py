@@ -161,6 +161,20 @@ def endpoint_inl(level, code):
     return float(np.max(np.abs(code - line)))
 
 
+def full_scale(level, code, codes=1024):
+    """Input swing of the given number of codes, from the slope of the
+    end-point line, in the level's unit."""
+    level = np.asarray(level, dtype=float)
+    code = np.asarray(code, dtype=float)
+    if len(level) < 2 or len(level) != len(code) or not np.all(np.isfinite(code)):
+        raise MeasureError("full scale needs two or more matching finite points")
+    order = np.argsort(level)
+    level, code = level[order], code[order]
+    if level[-1] == level[0] or code[-1] <= code[0]:
+        raise MeasureError("no rising end-point line")
+    return float(codes * (level[-1] - level[0]) / (code[-1] - code[0]))
+
+
 def clip_code(raw):
     """Clip of the 11-bit CDS result to 10 bits, as the logic does it."""
     raw = int(raw) % 2048

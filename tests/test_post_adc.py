@@ -6,7 +6,7 @@
 import numpy as np
 import pytest
 
-from kloramp.measure import MeasureError
+from kloramp.measure import MeasureError, full_scale
 from kloramp.post import adc_inl
 from kloramp.post.adc import fractional_code, ramp_windows
 
@@ -54,6 +54,33 @@ def test_inl_of_a_straight_line_and_a_bowed_one():
     figures = adc_inl.figures(conversion(bowed), VDDL / 2,
                               levels=[s * 0.977e-3 for s in straight])
     assert figures["inl_lsb"] == pytest.approx(2.0, abs=0.05)
+
+
+def test_full_scale_from_the_end_point_slope():
+    straight = [41.0, 256.0, 471.0, 686.0, 901.0]
+    figures = adc_inl.figures(conversion(straight), VDDL / 2,
+                              levels=[s * 0.977e-3 for s in straight])
+    assert figures["full_scale_v"] == pytest.approx(1024 * 0.977e-3, rel=1e-3)
+
+
+@pytest.mark.parametrize("order", [slice(None), slice(None, None, -1)])
+def test_full_scale_in_either_order(order):
+    level = np.array([0.04, 0.46, 0.88])[order]
+    code = np.array([20.0, 230.0, 440.0])[order]
+    assert full_scale(level, code) == pytest.approx(2.048)
+    assert full_scale(level, 2 * code) == pytest.approx(1.024)
+
+
+@pytest.mark.parametrize("level, code", [
+    ([0.04], [41.0]),
+    ([0.04, 0.88], [41.0]),
+    ([0.04, 0.04], [41.0, 904.0]),
+    ([0.04, 0.88], [904.0, 41.0]),
+    ([0.04, 0.88], [41.0, float("nan")]),
+])
+def test_full_scale_of_garbled_points_fails(level, code):
+    with pytest.raises(MeasureError):
+        full_scale(level, code)
 
 
 def test_code_error_shows_a_late_counter():

@@ -3,7 +3,7 @@
 # INL of five columns from one conversion
 # ---------------------------------------------------------------------------
 
-from kloramp.measure import MeasureError, endpoint_inl
+from kloramp.measure import MeasureError, endpoint_inl, full_scale
 from kloramp.post.adc import code_errors, column_results, main, ramp_windows
 
 LEVELS = (0.04, 0.25, 0.46, 0.67, 0.88)
@@ -15,7 +15,8 @@ def figures(data, threshold, levels=LEVELS):
         raise MeasureError(f"{len(windows)} conversions, one expected")
     fractional, integer = column_results(data, threshold, range(len(levels)), windows[0])
     result = {"inl_lsb": endpoint_inl(levels, fractional),
-              "code_error_lsb": code_errors(integer, fractional)}
+              "code_error_lsb": code_errors(integer, fractional),
+              "full_scale_v": full_scale(levels, fractional)}
     for column, (frac, code) in enumerate(zip(fractional, integer)):
         result[f"frac_code{column}"] = frac
         result[f"code{column}"] = code
