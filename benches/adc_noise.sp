@@ -201,9 +201,7 @@ noise v(xcmp.d1) vramp dec 20 1 10g 1
 set status = ( $status $sim_status )
 if $sim_status = 0
   setplot previous
-  let part_az1_switch = onoise_n.xcmp.xmz1.nsg13_hv_nmos_idid
-  let part_az2_switch = onoise_n.xcmp.xmz2.nsg13_hv_nmos_idid
-  wrdata adc_noise_comparator.dat onoise_spectrum inoise_spectrum part_az1_switch part_az2_switch
+  wrdata adc_noise_comparator.dat onoise_spectrum inoise_spectrum
   setplot previous
   let gate_error = max(abs(v(xcmp.g1) - v(xcmp.d1)), abs(v(xcmp.g2) - v(xcmp.d2)))
   let drain_error = abs(v(xcmp.d1) - v(xcmp.d2))

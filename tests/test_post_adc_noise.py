@@ -153,10 +153,11 @@ def test_slope_follows_corner():
     assert figures["lsb_mv"] == pytest.approx(1.1 * LSB * 1e3, rel=1e-3)
 
 
-def test_part_figures():
+def test_part_figures(monkeypatch):
     # Each part is weighted as its own run at the worst code of the total:
     # the comparator band on the ramp bus, the preamp gain at the comparator
     # output, and the charge of the two ramps for the source current.
+    monkeypatch.setitem(adc_noise.PARTS, "comparator", ("az1_switch",))
     figures = adc_noise.analyse(synthetic(), slope_record(), op_record())
     assert figures["noise_worst_code"] == adc_noise.CODES[-1]
     bus = np.sqrt(PART * np.pi * POLE) / LSB
@@ -279,8 +280,8 @@ def test_silent_resistor_fails():
 
 def test_missing_part_fails():
     spectra = synthetic()
-    del spectra["comparator"]["part_az2_switch"]
-    with pytest.raises(MeasureError, match="az2_switch"):
+    del spectra["ramp"]["part_v0_rhigh"]
+    with pytest.raises(MeasureError, match="v0_rhigh"):
         adc_noise.analyse(spectra, slope_record(), op_record())
 
 

@@ -33,11 +33,13 @@ SPECTRA = ("ramp", "buffer", "source", "comparator")
 # Thermal noise of the kit switches and resistors, written by the deck for
 # each run. Every one must be positive, since a fully-on hv NMOS can give
 # negative or nan thermal noise and a resistor model can lose its noise.
+# The auto-zero switches are not read, because the drawn comparator is
+# simulated from its extraction, whose devices signoff renumbers.
 PARTS = {
     "ramp": ("reset_switch", "v0_rppd", "v0_rhigh"),
     "buffer": (),
     "source": ("reset_switch", "v0_rppd", "v0_rhigh"),
-    "comparator": ("az1_switch", "az2_switch"),
+    "comparator": (),
 }
 
 # Operating point of the noise runs: the auto-zero switches hold each

@@ -63,6 +63,8 @@ The spectra are written as power densities (sqrnoise), so a negative density kee
 | v0_rppd, v0_rhigh | xsrc.R0, xsrc.R1 | source | as in the ramp run |
 | az1_switch, az2_switch | xcmp.MZ1, xcmp.MZ2, hv NMOS | comparator | holding the gates |
 
+The comparator is drawn and simulated from its extraction, whose devices signoff renumbers, so the deck no longer reads the two auto-zero switches. Their figures in section 3 come from the schematic runs.
+
 The post script fails when a part is missing or is not positive at every frequency, which catches the negative or nan thermal noise that a fully-on hv NMOS can give and a resistor model that makes no noise. Each part is then weighted as its run and printed in LSB at the worst code of noise_lsb (RUN_PART_lsb). The buffer's nulling resistors are not among the parts, because the extracted netlist of the buffer names its devices differently from the schematic. They are the same rppd model as xint.R0.
 
 ## 2 Assumptions
