@@ -155,12 +155,12 @@ C {lab_pin.sym} 880 640 0 0 {name=l90 lab=gp}
 C {lab_pin.sym} 920 610 0 0 {name=l91 lab=vdd}
 C {lab_pin.sym} 920 640 0 0 {name=l92 lab=vdd}
 T {75 uA quiescent, output pole near 27 MHz at 12 pF} 840 690 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 640 0 0 {name=MOUTN l=0.5u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 640 0 0 {name=MOUTN l=0.5u w=60u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 610 0 0 {name=l93 lab=out}
 C {lab_pin.sym} 1180 640 0 0 {name=l94 lab=gn}
 C {lab_pin.sym} 1220 670 0 0 {name=l95 lab=vss}
 C {lab_pin.sym} 1220 640 0 0 {name=l96 lab=vss}
-T {75 uA quiescent, gm close to MOUTP} 1140 690 0 0 0.15 0.15 {}
+T {75 uA quiescent, gm close to MOUTP, 6 um fingers as MRN1} 1140 690 0 0 0.15 0.15 {}
 T {SRE half sensing a falling error} 200 840 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 960 0 0 {name=MFOLA l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 990 0 0 {name=l97 lab=xa}

@@ -16,7 +16,8 @@ file mkdir $out_dir
 # w is the total width, as in the schematic.
 # Kind p and n are hv MOS, r is rppd (drain is the top end, source the
 # bottom end). Split devices carry a letter suffix and are joined again
-# by LVS as parallel devices.
+# by LVS as parallel devices. Each class-AB replica stands beside the
+# device that it copies, with the same finger width.
 
 set devices {
     MBD     p 10   2   1  ib         ib         vdd   vdd
@@ -26,16 +27,16 @@ set devices {
     MFLA    p 2    2   1  ya         ib         vdd   vdd
     MFLB    p 2    2   1  yb         ib         vdd   vdd
     MTAIL   p 20   2   2  tail       ib         vdd   vdd
-    MRP1    p 15   0.5 1  rp         rp         vdd   vdd
-    MRP2    p 4    1   1  abp        abp        rp    vdd
     MTOP1   p 10   2   1  a1         a1         vdd   vdd
     MTOP2   p 10   2   1  gp         a1         vdd   vdd
-    MABP    p 4    1   1  gn         abp        gp    vdd
     MFVA    p 20   0.5 2  na         ya         vdd   vdd
     MFVB    p 20   0.5 2  nb         yb         vdd   vdd
     MPF     p 8    1   1  sre_fall_p sre_fall_p vdd   vdd
     MINJ1   p 8    1   1  gp         sre_fall_p vdd   vdd
     MINJ2   p 8    1   1  gn         sre_fall_p vdd   vdd
+    MABP    p 4    1   1  gn         abp        gp    vdd
+    MRP2    p 4    1   1  abp        abp        rp    vdd
+    MRP1    p 15   0.5 1  rp         rp         vdd   vdd
     MOUTP   p 150  0.5 10 out        gp         vdd   vdd
 
     MFOLAa  p 10   1   1  xa         inn        na    na
@@ -44,12 +45,6 @@ set devices {
     MFOLBa  p 10   1   1  xb         inp        nb    nb
     MSREBa  p 2    1   1  sre_rise   inn        nb    nb
     MFOLBb  p 10   1   1  xb         inp        nb    nb
-    MDUMa   p 15   1   1  tail       tail       tail  tail
-    MIN1a   p 30   1   2  f1         inn        tail  tail
-    MIN2a   p 30   1   2  f2         inp        tail  tail
-    MIN2b   p 30   1   2  f2         inp        tail  tail
-    MIN1b   p 30   1   2  f1         inn        tail  tail
-    MDUMb   p 15   1   1  tail       tail       tail  tail
     MFOLBc  p 10   1   1  xb         inp        nb    nb
     MSREBb  p 2    1   1  sre_rise   inn        nb    nb
     MFOLBd  p 10   1   1  xb         inp        nb    nb
@@ -60,8 +55,6 @@ set devices {
     MBN     n 4    2   1  bn         bn         vss   vss
     MBC     n 1    6   1  bc         bc         vss   vss
     MBA1    n 4    2   1  abp        bn         vss   vss
-    MRN1    n 6    0.5 1  rn         rn         vss   vss
-    MRN2    n 2    1   1  abn        abn        rn    vss
     MFKA    n 3.2  2   1  xa         bn         vss   vss
     MFKB    n 3.2  2   1  xb         bn         vss   vss
     MFCA    n 4    1   1  ya         bc         xa    vss
@@ -75,11 +68,23 @@ set devices {
     MDR     n 4    1   1  sre_rise   sre_rise   vss   vss
     MINJ3   n 4    1   1  gp         sre_rise   vss   vss
     MINJ4   n 4    1   1  gn         sre_rise   vss   vss
-    MABN    n 2    1   1  gp         abn        gn    vss
     RZP     r 0.5  16  1  gp         -          zp    vss
     RZN     r 0.5  16  1  gn         -          zn    vss
-    MOUTN   n 60   0.5 6  out        gn         vss   vss
+    MABN    n 2    1   1  gp         abn        gn    vss
+    MRN2    n 2    1   1  abn        abn        rn    vss
+    MRN1    n 6    0.5 1  rn         rn         vss   vss
+    MOUTN   n 60   0.5 10 out        gn         vss   vss
 }
+
+# The input pair is one array of ten 15 um fingers in one ring: a dummy,
+# MIN1 MIN1 MIN2 MIN2 MIN2 MIN2 MIN1 MIN1, a dummy. Its strips and gates
+# are listed from left to right.
+set pair_name   MPAIR
+set pair_width  15
+set pair_length 1
+set pair_body   tail
+set pair_strips {tail tail f1 tail f2 tail f2 tail f1 tail tail}
+set pair_gates  {tail inn inn inp inp inp inp inn inn tail}
 
 # ---------------------------------------------------------------------------
 # Placement
@@ -90,24 +95,13 @@ set devices {
 # A B B A about it.
 
 set rows {
-    {MBD MBN0 MBC0 MBA0 MFLA MFLB MTAIL MRP1 MRP2 MTOP1 MTOP2 MABP MFVA MFVB MPF MINJ1 MINJ2 MOUTP}
-    {MFOLAa MSREAa MFOLAb 2 MFOLBa MSREBa MFOLBb 2 MDUMa MIN1a MIN2a MIN2b MIN1b MDUMb 2
+    {MBD MBN0 MBC0 MBA0 MFLA MFLB MTAIL MTOP1 MTOP2 MFVA MFVB MPF MINJ1 MINJ2 MABP MRP2 MRP1 MOUTP}
+    {MFOLAa MSREAa MFOLAb 2 MFOLBa MSREBa MFOLBb 2 MPAIR 2
      MFOLBc MSREBb MFOLBd 2 MFOLAc MSREAb MFOLAd}
-    {MBN 0.4 MBC 0.4 MBA1 0.4 MRN1 0.4 MRN2 0.4 MFKA 0.4 MFKB 0.4 MFCA 0.4 MFCB 0.4
-     MSINK1 0.4 MSINK2 0.4 MCAS1 0.4 MCAS2 0.4 MDFA 0.4 MDFB 0.4 MDR 0.4 MINJ3 0.4
-     MINJ4 0.4 MABN 0.4 RZP 0.4 RZN 0.4 MOUTN}
+    {MBN 0.4 MBC 0.4 MBA1 0.4 MFKA 0.4 MFKB 0.4 MFCA 0.4 MFCB 0.4 MSINK1 0.4 MSINK2 0.4
+     MCAS1 0.4 MCAS2 0.4 MDFA 0.4 MDFB 0.4 MDR 0.4 MINJ3 0.4 MINJ4 0.4 RZP 0.4 RZN 0.4
+     MABN 0.4 MRN2 0.4 MRN1 0.4 MOUTN}
 }
-
-# Ports, and inner nets labelled for probing
-set ports    {vdd vss inp inn out ib}
-set probes   {gp gn zp zn}
-set wide     {vdd vss out}
-
-# Routing pitches (um)
-set track_pitch 0.8
-set wide_pitch  1.4
-set spine_pitch 1.0
-set margin      0.8
 
 # ---------------------------------------------------------------------------
 # Helpers
@@ -116,6 +110,24 @@ set margin      0.8
 proc paint_box {layer x1 y1 x2 y2} {
     box values $x1 $y1 $x2 $y2
     paint $layer
+}
+
+# Via cuts of one layer on a box; Magic fills the box with an array.
+proc via_box {layer x y half_width half_height} {
+    paint_box $layer [expr {$x - $half_width}] [expr {$y - $half_height}] \
+                     [expr {$x + $half_width}] [expr {$y + $half_height}]
+}
+
+# Horizontal strap of a metal from x1 to x2, centred on y
+proc strap_h {layer x1 x2 y width} {
+    paint_box $layer [expr {min($x1, $x2)}] [expr {$y - $width / 2.0}] \
+                     [expr {max($x1, $x2)}] [expr {$y + $width / 2.0}]
+}
+
+# Vertical strap of a metal from y1 to y2, centred on x
+proc strap_v {layer x y1 y2 width} {
+    paint_box $layer [expr {$x - $width / 2.0}] [expr {min($y1, $y2)}] \
+                     [expr {$x + $width / 2.0}] [expr {max($y1, $y2)}]
 }
 
 # findlabel leaves the box where it was when a label is missing, so the box
@@ -142,15 +154,20 @@ proc device_pins {cell kind nf} {
         set ring_x [expr {[lindex $bottom 0] - 0.81}]
         return [dict create bbox $bbox top $top bottom $bottom body $body ring_x $ring_x]
     }
-    if {$nf == 1} {
+    if {$kind eq "pair"} {
+        set first  [label_xy D0]
+        set second [label_xy S1]
+        set gate   [label_xy G0]
+    } elseif {$nf == 1} {
         set first  [label_xy D]
         set second [label_xy S]
+        set gate   [label_xy G]
     } else {
         set first  [label_xy D0]
         set second [label_xy S1]
+        set gate   [label_xy G]
     }
     set pitch  [expr {[lindex $second 0] - [lindex $first 0]}]
-    set gate   [label_xy G]
     set body   [label_xy B]
     set ring_x [expr {[lindex $first 0] - 0.51}]
     return [dict create bbox $bbox first $first pitch $pitch gate $gate body $body ring_x $ring_x]
@@ -180,13 +197,21 @@ foreach {name kind w l nf drain gate source body} $devices {
     }
 }
 
+# The pair's gates stay apart (conn_gates 0), each with its own via1 pad.
+set pair_nf [llength $pair_gates]
+set cell [magic::gencell_makecell sg13g2::sg13_hv_pmos w $pair_width l $pair_length nf $pair_nf \
+    {*}[dict replace $mos_options conn_gates 0]]
+set device($pair_name) [dict create cell $cell kind pair nf $pair_nf nets [list - - - $pair_body]]
+set pins($cell) [device_pins $cell pair $pair_nf]
+load ramp_buffer
+
 # ---------------------------------------------------------------------------
 # Rows
 # ---------------------------------------------------------------------------
-# Devices stand on a common bottom line. Gate stubs run up to the channel
-# above the row, drain, source and body stubs down to the channel below.
+# Devices stand on a common bottom line. Gate stubs run up on metal2 to
+# the channel above their row, drain, source and body stubs down to the
+# channel below.
 
-load ramp_buffer
 set row_heights {}
 foreach row $rows {
     set height 0
@@ -212,6 +237,7 @@ foreach row $rows {
         dict set device($item) origin [list [expr {$x - [lindex $bbox 0]}] [expr {-[lindex $bbox 1]}]]
         set x [expr {$x + [lindex $bbox 2] - [lindex $bbox 0]}]
     }
+    set row_right($row_index) $x
     set right_edge [expr {max($right_edge, $x)}]
     incr row_index
 }
@@ -222,18 +248,24 @@ set row_count $row_index
 # ---------------------------------------------------------------------------
 # Channel k lies above row k and below row k-1. A stub of group up runs
 # down from the row above its channel, one of group down runs up from the
-# row below. Each stub is {net channel group x y}.
+# row below. Each stub is {net channel group x y}. The output devices'
+# sources land on straps of their own (vdd_out, vss_out), which meet the
+# bias rails only at the supply feeds.
+
+set own_strap {MOUTP vdd_out MOUTN vss_out}
 
 proc device_stubs {name} {
-    global device pins
+    global device pins own_strap pair_strips pair_gates
     set info $pins([dict get $device($name) cell])
     set row  [dict get $device($name) row]
+    set kind [dict get $device($name) kind]
     lassign [dict get $device($name) origin] ox oy
     lassign [dict get $device($name) nets] drain gate source body
+    if {[dict exists $own_strap $name]} { set source [dict get $own_strap $name] }
     lassign [dict get $info body] kx ky
     set below [expr {$row + 1}]
     set stubs [list [list $body $below up [expr {$ox + [dict get $info ring_x]}] [expr {$oy + $ky}]]]
-    if {[dict get $device($name) kind] eq "r"} {
+    if {$kind eq "r"} {
         lassign [dict get $info top] tx ty
         lassign [dict get $info bottom] bx by
         lappend stubs [list $drain $row down [expr {$ox + $tx}] [expr {$oy + $ty}]]
@@ -241,54 +273,123 @@ proc device_stubs {name} {
         return $stubs
     }
     lassign [dict get $info first] fx fy
+    lassign [dict get $info gate] gx gy
     set pitch [dict get $info pitch]
-    for {set k 0} {$k <= [dict get $device($name) nf]} {incr k} {
-        set net [expr {$k % 2 == 0 ? $drain : $source}]
+    set nf [dict get $device($name) nf]
+    for {set k 0} {$k <= $nf} {incr k} {
+        if {$kind eq "pair"} {
+            set net [lindex $pair_strips $k]
+        } else {
+            set net [expr {$k % 2 == 0 ? $drain : $source}]
+        }
         lappend stubs [list $net $below up [expr {$ox + $fx + $k * $pitch}] [expr {$oy + $fy}]]
     }
-    lassign [dict get $info gate] gx gy
-    lappend stubs [list $gate $row down [expr {$ox + $gx}] [expr {$oy + $gy}]]
+    if {$kind eq "pair"} {
+        for {set k 0} {$k < $nf} {incr k} {
+            lappend stubs [list [lindex $pair_gates $k] $row down [expr {$ox + $gx + $k * $pitch}] [expr {$oy + $gy}]]
+        }
+    } else {
+        lappend stubs [list $gate $row down [expr {$ox + $gx}] [expr {$oy + $gy}]]
+    }
     return $stubs
 }
 
 # ---------------------------------------------------------------------------
-# Tracks per channel
+# Nets
+# ---------------------------------------------------------------------------
+# Tracks are metal3, 0.3 um wide unless listed. The output and supply
+# tracks carry the output current (1.3 mA peak at ff_cold), for which the
+# kit's 2 mA/um on Metal3 asks 0.65 um, and are drawn 2 um wide.
+
+set narrow_width 0.3
+set narrow_pitch 0.8
+set wide_pitch   2.8
+set track_width  {vdd 2.0  vdd_out 2.0  vss 2.0  vss_out 2.0  out 2.0}
+set margin       0.8
+
+# Channel tracks, listed by hand. Up tracks hang from the top of their
+# channel in the order given, down tracks stand on its bottom. The output
+# and supply tracks lie next to their rows, so the output devices' stubs
+# stay short, and the pair's own nets come first below it.
+
+set channel_up(0)   {}
+set channel_down(0) {ib a1 ya yb sre_fall_p abp rp gp}
+set channel_up(1)   {out vdd_out vdd ib bn bc abn ya yb tail a1 gp na nb sre_fall_p gn abp rp}
+set channel_down(1) {inp inn tail}
+set channel_up(2)   {tail f1 f2 na nb xa xb sre_fall sre_rise}
+set channel_down(2) {bn bc gn gp zp zn sre_fall sre_rise abn rn}
+set channel_up(3)   {out vss_out vss bn bc abp xa xb ya yb f1 f2 a1 gn sre_fall sre_fall_p sre_rise gp zp zn abn rn}
+set channel_down(3) {}
+
+# Metal4 spines (x in um) join one net's tracks across channels. tail
+# stands on the pair's axis (its origin, x = 35.82), f1 and f2, ya and yb
+# stand symmetric about it, and no other spine crosses the pair. out, zp
+# and zn run down to the capacitors right of the rows.
+
+set axis [lindex [dict get $device($pair_name) origin] 0]
+set spine_x [dict create \
+    ib          2.0 \
+    bn          5.0 \
+    bc          9.0 \
+    xa          21.0 \
+    ya          [expr {$axis - 11.5}] \
+    xb          27.0 \
+    f1          [expr {$axis - 2.0}] \
+    tail        $axis \
+    f2          [expr {$axis + 2.0}] \
+    yb          [expr {$axis + 11.5}] \
+    na          49.0 \
+    a1          50.0 \
+    nb          53.0 \
+    sre_fall_p  58.0 \
+    sre_fall    60.0 \
+    sre_rise    66.0 \
+    abp         70.0 \
+    gp          72.0 \
+    rp          75.5 \
+    gn          78.0 \
+    abn         84.0 \
+    rn          89.0 \
+]
+set narrow_spine 0.4
+set wide_spine   2.0
+
+# Supply feeds and the output spine, right of the rows. vdd enters at
+# the output stage and reaches the bias rail and MOUTP's own strap from
+# the same feed. vss likewise at MOUTN.
+set feed_x(vdd) [expr {$row_right(0) + 1.5}]
+set feed_x(vss) [expr {$row_right(2) + 1.5}]
+dict set spine_x out [expr {$right_edge + 4.5}]
+dict set spine_x zp  [expr {$right_edge + 7.0}]
+dict set spine_x zn  [expr {$right_edge + 8.0}]
+
+# Ports, and inner nets labelled for probing and for the well estimate
+set ports  {vdd vss inp inn out ib}
+set probes {gp gn zp zn tail na nb}
+
+# ---------------------------------------------------------------------------
+# Channel heights and track heights
 # ---------------------------------------------------------------------------
 
+proc width_of {net} {
+    global track_width narrow_width
+    if {[dict exists $track_width $net]} { return [dict get $track_width $net] }
+    return $narrow_width
+}
+
 proc pitch_of {net} {
-    global wide track_pitch wide_pitch
-    return [expr {$net in $wide ? $wide_pitch : $track_pitch}]
+    global track_width narrow_pitch wide_pitch
+    return [expr {[dict exists $track_width $net] ? $wide_pitch : $narrow_pitch}]
 }
 
-# order of nets in each channel group, and its height
-for {set c 0} {$c <= $row_count} {incr c} {
-    foreach group {up down} {
-        set group_nets($c,$group) {}
-    }
-}
-set all_nets {}
-foreach {name kind w l nf drain gate source body} $devices {
-    foreach stub [device_stubs $name] {
-        lassign $stub net c group
-        if {$net ni $group_nets($c,$group)} { lappend group_nets($c,$group) $net }
-        lappend all_nets $net
-    }
-}
-set all_nets [lsort -unique $all_nets]
-for {set c 0} {$c <= $row_count} {incr c} {
-    set channel_height($c) [expr {2 * $margin}]
-    foreach group {up down} {
-        foreach net [lsort $group_nets($c,$group)] {
-            set channel_height($c) [expr {$channel_height($c) + [pitch_of $net]}]
-        }
-    }
-}
-
-# Row and channel y positions from the top down. Row k stands on y_row(k).
 set y 0
 for {set c 0} {$c <= $row_count} {incr c} {
+    set height [expr {2 * $margin}]
+    foreach net [concat $channel_up($c) $channel_down($c)] {
+        set height [expr {$height + [pitch_of $net]}]
+    }
     set channel_top($c) $y
-    set y [expr {$y - $channel_height($c)}]
+    set y [expr {$y - $height}]
     set channel_bottom($c) $y
     if {$c < $row_count} {
         set y [expr {$y - [lindex $row_heights $c]}]
@@ -296,17 +397,15 @@ for {set c 0} {$c <= $row_count} {incr c} {
     }
 }
 
-# track y of each net in each group: up tracks hang from the channel top,
-# down tracks stand on the channel bottom
 for {set c 0} {$c <= $row_count} {incr c} {
     set y [expr {$channel_top($c) - $margin}]
-    foreach net [lsort $group_nets($c,up)] {
+    foreach net $channel_up($c) {
         set y [expr {$y - [pitch_of $net] / 2.0}]
         set track($c,up,$net) $y
         set y [expr {$y - [pitch_of $net] / 2.0}]
     }
     set y [expr {$channel_bottom($c) + $margin}]
-    foreach net [lsort $group_nets($c,down)] {
+    foreach net $channel_down($c) {
         set y [expr {$y + [pitch_of $net] / 2.0}]
         set track($c,down,$net) $y
         set y [expr {$y + [pitch_of $net] / 2.0}]
@@ -317,7 +416,7 @@ for {set c 0} {$c <= $row_count} {incr c} {
 # Instances
 # ---------------------------------------------------------------------------
 
-foreach {name kind w l nf drain gate source body} $devices {
+foreach name [array names device] {
     lassign [dict get $device($name) origin] ox oy
     set row [dict get $device($name) row]
     set oy [expr {$oy + $y_row($row)}]
@@ -328,102 +427,111 @@ foreach {name kind w l nf drain gate source body} $devices {
 }
 
 # ---------------------------------------------------------------------------
-# Wiring
+# Stubs
 # ---------------------------------------------------------------------------
+# Every terminal gets a metal2 stub to its net's track in the channel and
+# a via2 onto it. A stub whose net has no track there stops the script.
+# Output-device strips carry up to 0.26 mA each (two of ten fingers at
+# 1.3 mA): 0.26 um of Metal2 (0.6 mA) with via1 arrays of four cuts and
+# via2 pairs (0.4 mA a cut).
 
-proc half_width {net} {
-    global wide
-    return [expr {$net in $wide ? 0.3 : 0.15}]
-}
-
-set stubs [dict create]
-foreach {name kind w l nf drain gate source body} $devices {
-    set device_list [device_stubs $name]
-    foreach stub $device_list {
-        dict lappend stubs [lindex $stub 0] [lrange $stub 1 end]
-    }
+set output_devices {MOUTP MOUTN}
+foreach name [array names device] {
+    set kind [dict get $device($name) kind]
+    set stub_list [device_stubs $name]
+    set heavy [expr {$name in $output_devices}]
 
     # body pad on the guard ring corner, wide enough for via1
-    lassign [lindex $device_list 0] net c group x y
+    lassign [lindex $stub_list 0] net c group x y
     paint_box metal1 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
-    paint_box via1   [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    via_box via1 $x $y 0.15 0.15
 
     # via1 at the middle of every source and drain strip
     if {$kind ne "r"} {
-        foreach stub [lrange $device_list 1 end-1] {
+        set strips [expr {[dict get $device($name) nf] + 1}]
+        foreach stub [lrange $stub_list 1 $strips] {
             lassign $stub net c group x y
-            paint_box via1 [expr {$x - 0.13}] [expr {$y - 0.2}] [expr {$x + 0.13}] [expr {$y + 0.2}]
+            via_box via1 $x $y 0.13 [expr {$heavy ? 0.9 : 0.2}]
         }
     }
-}
 
-# metal2 stubs from the terminals to their tracks, via2 onto the tracks
-dict for {net list} $stubs {
-    foreach stub $list {
-        lassign $stub c group x y0
+    foreach stub $stub_list {
+        lassign $stub net c group x y0
+        if {![info exists track($c,$group,$net)]} {
+            error "$name: net $net has no $group track in channel $c"
+        }
         set y $track($c,$group,$net)
-        paint_box metal2 [expr {$x - 0.1}] [expr {min($y, $y0)}] [expr {$x + 0.1}] [expr {max($y, $y0)}]
-        paint_box via2   [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-        lappend track_xs($net,$c,$group) $x
-        lappend net_xs($net) $x
-    }
-}
-
-# ---------------------------------------------------------------------------
-# Spines
-# ---------------------------------------------------------------------------
-# A net on more than one track gets a metal4 spine near the middle of its
-# terminals, so every track stays short. Spines share a column only where
-# their heights do not overlap. out, zp and zn run down to the capacitors
-# on columns of their own right of the devices.
-
-set x [expr {$right_edge + 2.0}]
-foreach net {out zp zn} {
-    set spine_x($net) $x
-    set x [expr {$x + 2 * $spine_pitch}]
-}
-
-foreach net $all_nets {
-    set ys {}
-    foreach key [array names track_xs $net,*] {
-        lappend ys $track([string range $key [string length $net,] end],$net)
-    }
-    set spine_low($net)  [tcl::mathfunc::min {*}$ys]
-    set spine_high($net) [tcl::mathfunc::max {*}$ys]
-    if {[info exists spine_x($net)] || [llength $ys] < 2} continue
-
-    set xs $net_xs($net)
-    set want [expr {round(([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0 / $spine_pitch)}]
-    for {set step 0} {1} {incr step} {
-        set slot [expr {$want + ($step % 2 ? ($step + 1) / 2 : -$step / 2)}]
-        set free 1
-        if {![info exists column($slot)]} break
-        foreach used $column($slot) {
-            lassign $used low high
-            if {$spine_low($net) < $high + 1.0 && $spine_high($net) > $low - 1.0} { set free 0 }
+        strap_v metal2 $x $y0 $y [expr {$heavy ? 0.26 : 0.2}]
+        if {$heavy} {
+            via_box via2 $x $y 0.13 0.4
+        } else {
+            via_box via2 $x $y 0.15 0.15
         }
-        if {$free} break
+        lappend track_xs($c,$group,$net) $x
     }
-    lappend column($slot) [list $spine_low($net) $spine_high($net)]
-    set spine_x($net) [expr {$slot * $spine_pitch}]
 }
 
 # ---------------------------------------------------------------------------
-# Tracks
+# Tracks and spines
 # ---------------------------------------------------------------------------
 
 foreach key [array names track_xs] {
-    lassign [split $key ,] net c group
-    set y  $track($c,$group,$net)
-    set hw [half_width $net]
-    set xs $track_xs($key)
-    if {[info exists spine_x($net)]} {
-        lappend xs $spine_x($net)
-        set sx $spine_x($net)
-        paint_box via3 [expr {$sx - 0.15}] [expr {$y - 0.15}] [expr {$sx + 0.15}] [expr {$y + 0.15}]
+    lassign [split $key ,] c group net
+    lappend net_tracks($net) $key
+}
+
+# A net on two tracks needs a spine, and spines less than 0.5 um apart
+# must not share a height. Either slip stops the script.
+foreach net [array names net_tracks] {
+    if {[llength $net_tracks($net)] > 1 && ![dict exists $spine_x $net]} {
+        error "net $net is on [llength $net_tracks($net)] tracks and has no spine"
     }
-    paint_box metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$y - $hw}] \
-                     [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$y + $hw}]
+}
+
+foreach net [array names net_tracks] {
+    set ys {}
+    foreach key $net_tracks($net) {
+        lassign [split $key ,] c group
+        lappend ys $track($c,$group,$net)
+    }
+    set spine_low($net)  [tcl::mathfunc::min {*}$ys]
+    set spine_high($net) [tcl::mathfunc::max {*}$ys]
+}
+
+foreach key [array names track_xs] {
+    lassign [split $key ,] c group net
+    set y  $track($c,$group,$net)
+    set width [width_of $net]
+    set xs $track_xs($key)
+    if {[dict exists $spine_x $net]} {
+        set x [dict get $spine_x $net]
+        lappend xs $x
+        if {$net eq "out"} {
+            via_box via3 $x $y 0.8 0.8
+        } else {
+            via_box via3 $x $y 0.15 0.15
+        }
+    }
+    foreach supply {vdd vss} {
+        if {$net eq $supply || $net eq "${supply}_out"} { lappend xs $feed_x($supply) }
+    }
+    strap_h metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] $y $width
+}
+
+# ---------------------------------------------------------------------------
+# Supply feeds
+# ---------------------------------------------------------------------------
+# One metal4 strap per supply joins the bias rail and the output device's
+# own strap, through 3 x 3 via3 arrays (0.4 mA a cut).
+
+foreach {supply c} {vdd 1 vss 3} {
+    set x $feed_x($supply)
+    set y_rail  $track($c,up,$supply)
+    set y_strap $track($c,up,${supply}_out)
+    strap_v metal4 $x [expr {$y_rail - 1.0}] [expr {$y_strap + 1.0}] $wide_spine
+    via_box via3 $x $y_rail  0.8 0.8
+    via_box via3 $x $y_strap 0.8 0.8
+    set label_y($supply) $y_strap
 }
 
 # ---------------------------------------------------------------------------
@@ -438,7 +546,7 @@ load ramp_buffer
 set cap_size   24.7
 set cap_bottom [expr {$channel_top($row_count) + 2.0}]
 set cap_y      [expr {$cap_bottom + $cap_size / 2.0}]
-set cap_left   [expr {$spine_x(out) - 1.5}]
+set cap_left   [expr {[dict get $spine_x out] - 1.5}]
 set cap_x(CCP) [expr {$cap_left + $cap_size / 2.0}]
 set cap_x(CCN) [expr {$cap_left + 1.5 * $cap_size + 0.5}]
 foreach name {CCP CCN} {
@@ -449,8 +557,8 @@ foreach name {CCP CCN} {
 paint_box metal5 $cap_left $cap_bottom [expr {$cap_left + 2 * $cap_size + 0.5}] [expr {$cap_bottom + $cap_size}]
 
 # out spine onto the bottom plates
-set x $spine_x(out)
-paint_box via4 [expr {$x - 0.3}] [expr {$cap_y - 3.0}] [expr {$x + 0.3}] [expr {$cap_y + 3.0}]
+set x [dict get $spine_x out]
+paint_box via4 [expr {$x - 0.6}] [expr {$cap_y - 3.0}] [expr {$x + 0.6}] [expr {$cap_y + 3.0}]
 set spine_low(out)  [expr {min($spine_low(out), $cap_y - 3.5)}]
 set spine_high(out) [expr {max($spine_high(out), $cap_y + 3.5)}]
 
@@ -458,7 +566,7 @@ set spine_high(out) [expr {max($spine_high(out), $cap_y + 3.5)}]
 set lead_y(CCP) [expr {$cap_bottom - 2.5}]
 set lead_y(CCN) [expr {$cap_bottom - 7.0}]
 foreach {name net} {CCP zp CCN zn} {
-    set x  $spine_x($net)
+    set x  [dict get $spine_x $net]
     set cx $cap_x($name)
     set ly $lead_y($name)
     paint_box metal6 [expr {$cx - 1.0}] [expr {$ly - 1.0}] [expr {$cx + 1.0}] $cap_y
@@ -471,27 +579,51 @@ foreach {name net} {CCP zp CCN zn} {
 }
 
 # ---------------------------------------------------------------------------
-# Spines and labels
+# Spines
 # ---------------------------------------------------------------------------
 
-foreach net $all_nets {
-    if {[info exists spine_x($net)]} {
-        set hw [expr {[half_width $net] + 0.05}]
-        set x  $spine_x($net)
-        paint_box metal4 [expr {$x - $hw}] [expr {$spine_low($net) - 0.2}] [expr {$x + $hw}] [expr {$spine_high($net) + 0.2}]
-        set label_layer metal4
-        set y $spine_high($net)
-    } else {
-        set x [lindex $net_xs($net) 0]
-        set y $spine_high($net)
-        set label_layer metal3
-    }
-    if {$net in $ports || $net in $probes} {
-        box values [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-        label $net c $label_layer
-        if {$net in $ports} {
-            port make [expr {[lsearch $ports $net] + 1}]
+set drawn {}
+foreach net [dict keys $spine_x] {
+    if {![info exists spine_low($net)]} { error "spine of $net has no track" }
+    set x [dict get $spine_x $net]
+    set width [expr {$net eq "out" ? $wide_spine : $narrow_spine}]
+    set low  [expr {$spine_low($net) - 0.2}]
+    set high [expr {$spine_high($net) + 0.2}]
+    foreach other $drawn {
+        lassign $other other_net other_x other_low other_high other_width
+        set gap [expr {abs($x - $other_x) - ($width + $other_width) / 2.0}]
+        if {$gap < 0.5 && $low < $other_high && $high > $other_low} {
+            error "spines of $net and $other_net overlap"
         }
+    }
+    lappend drawn [list $net $x $low $high $width]
+    strap_v metal4 $x $low $high $width
+}
+
+# ---------------------------------------------------------------------------
+# Labels
+# ---------------------------------------------------------------------------
+
+foreach net [concat $ports $probes] {
+    if {$net in {vdd vss}} {
+        set x $feed_x($net)
+        set y $label_y($net)
+        set layer metal4
+    } elseif {[dict exists $spine_x $net]} {
+        set x [dict get $spine_x $net]
+        set y $spine_high($net)
+        set layer metal4
+    } else {
+        set key [lindex $net_tracks($net) 0]
+        lassign [split $key ,] c group
+        set x [tcl::mathfunc::min {*}$track_xs($key)]
+        set y $track($c,$group,$net)
+        set layer metal3
+    }
+    box values [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    label $net c $layer
+    if {$net in $ports} {
+        port make [expr {[lsearch $ports $net] + 1}]
     }
 }
 

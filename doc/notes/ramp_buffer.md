@@ -15,49 +15,162 @@ The SRE branch has two halves. In each half a flipped-voltage follower holds a l
 
 ## 2 Layout
 
-The core is drawn by layout/ramp_buffer.tcl in Magic with the kit's device generators, and `make layout` writes build/layout/ramp_buffer.gds. Devices stand in three rows, each on a common bottom line: the bias, cascode-load, class-AB and output PMOS devices, the matched PMOS row, and the NMOS devices with the two rppd nulling resistors. Every device has its own guard ring, tied to its body net. Gate stubs run up on metal2 to a routing channel above their row, and source, drain and body stubs run down to the channel below. Each net has one metal3 track a channel side, and a net on more than one track gets a metal4 spine near the middle of its terminals.
+### 2.1 Rows and matching
 
-The matched row is placed about the input pair's axis. MIN1 and MIN2 are each split into two halves of two 15 um fingers, placed MIN1 MIN2 MIN2 MIN1 in one n-well on tail, with a shorted dummy finger at each end. Each SRE half is split in two parts, and each part (follower finger, SRE device of 2 um, follower finger) sits in a well of its own source net (na or nb) with the SRE device at its centre. The parts are placed A B (pair) B A, so both SRE halves share the pair's centroid, and wells of different nets stand 2 um apart. RZP and RZN stand side by side, and CCP and CCN side by side right of the rows, with their bottom plates merged on out. The output devices are at the right ends of their rows, next to the out spine.
+The core is drawn by layout/ramp_buffer.tcl in Magic with the kit's device generators, and `make layout` writes build/layout/ramp_buffer.gds. Devices stand in three rows, each on a common bottom line: the bias, cascode-load, class-AB and output PMOS devices, the matched PMOS row, and the NMOS devices with the two rppd nulling resistors. Every device has its own guard ring, tied to its body net.
+
+The input pair is one generated device of ten 15 um fingers in one guard ring and one n-well on tail. Its fingers are placed dummy, MIN1 MIN1, MIN2 MIN2 MIN2 MIN2, MIN1 MIN1, dummy, so both halves share a centroid on the row's axis, and the dummies (gate, source and drain on tail) give the outer MIN1 fingers the same neighbours as the inner ones. The gates are drawn apart, each with its own via1 pad. Each SRE half is split in two parts, and each part (follower finger, SRE device of 2 um, follower finger) sits in an n-well of its own source net (na or nb) with the SRE device at its centre. The parts are placed A B, pair, B A, so both halves share the pair's centroid, and wells of different nets stand 2 um apart.
+
+The class-AB replicas stand beside the devices that they copy, in the same orientation and with the same finger width, so their Vgs follows the copied devices' through gradients. The pairs are listed below.
+
+| replica | copies | finger (um) | placed |
+|---|---|---|---|
+| MRP1 | MOUTP | 15 / 0.5 | next to MOUTP, right end of the PMOS row |
+| MRP2 | MABP | 4 / 1 | next to MABP |
+| MRN1 | MOUTN | 6 / 0.5 | next to MOUTN, right end of the NMOS row |
+| MRN2 | MABN | 2 / 1 | next to MABN |
+
+MOUTN was redrawn as ten fingers of 6 um (60 um in all, as before) so that its fingers match MRN1, and the schematic carries the same ng.
+
+### 2.2 Wiring
+
+Every net is drawn from tables in the script. Each terminal has a metal2 stub to its net's metal3 track in the channel above (gates) or below (sources, drains and bodies) its row. The order of the tracks in each channel, their widths and the x position of each net's metal4 spine are listed by hand. The script stops if a terminal has no track for its net, if a net on two tracks has no spine, or if two spines overlap. The output and supply tracks lie next to their rows, and the pair's nets (tail, f1, f2) take the first tracks below it. tail stands on the pair's axis, and f1 and f2, ya and yb stand symmetric about it. No other spine crosses the pair.
+
+The output devices carry the bus return current. vdd and vss are fed at the output stage. A metal4 feed right of MOUTP joins MOUTP's own source strap (vdd_out) and the bias rail, and one right of MOUTN joins MOUTN's strap (vss_out) and its rail, so the output current flows in the output devices' own straps and never along a rail that a mirror and its reference share. The ports vdd and vss are labelled on the feeds. The out tracks of both rows meet a 2 um metal4 spine, which runs on to the merged bottom plates of CCP and CCN right of the rows. RZP and RZN stand side by side in the NMOS row, and each capacitor's top plate leaves on TopMetal1 to a spine of its own (zp, zn).
+
+### 2.3 Current density
+
+The conductors of the output path are sized from the maximum current densities of the kit's process specification (SG13G2 Process Specification, section 2.15 Maximum Current Densities, 11 years at 105 C, above the 85 C of the hot corners). The values used are listed below.
+
+| layer | rule |
+|---|---|
+| Metal1, 0.16 to 0.36 um wide | 0.36 mA |
+| Metal2 to Metal5, 0.2 to 0.3 um wide | 0.6 mA |
+| Metal2 to Metal5, wider than 0.3 um | 2 mA/um |
+| Contact | 0.3 mA a cut |
+| Via1 to Via4 | 0.4 mA a cut |
+
+The design current is the peak return current of 1.3 mA (ff_cold, 1.25 V return). The average current of 0.6 mA (tt) is smaller, so a conductor that carries the peak also meets the average. Each output device has ten fingers, so an inner drain or source strip carries two tenths of the device current. The drawn conductors are listed below.
+
+| conductor | current (mA) | drawn | allowed (mA) |
+|---|---|---|---|
+| MOUTP and MOUTN strip, Metal1 (0.26 um, contacted along the finger) | 0.26 | 1 strip | 0.36 |
+| strip to stub, Via1 | 0.26 | 4 cuts | 1.6 |
+| stub, Metal2 (0.26 um) | 0.26 | 1 stub a strip | 0.6 |
+| stub to strap, Via2 | 0.26 | 2 cuts | 0.8 |
+| out, vdd_out, vss_out, vdd and vss straps, Metal3 (2 um) | 1.3 | 2 um | 4.0 |
+| strap to out spine or feed, Via3 | 1.3 | 9 cuts | 3.6 |
+| out spine and feeds, Metal4 (2 um) | 1.3 | 2 um | 4.0 |
+
+The extracted wiring with resistance shows no loss of settling from the drop in these conductors (section 4).
+
+### 2.4 Layout figures
 
 The layout's figures are listed below (`signoff run signoff/ramp_buffer.toml` and `signoff extract`, capacitance only).
 
 | figure | value |
 |---|---|
-| size | 149.4 x 116.3 um |
+| size | 155.5 x 129.3 um |
 | kit DRC deck | no error |
 | LVS against the schematic | match |
 | extracted devices (fingers apart) | 83 transistors, 2 rppd, 2 cap_cmim |
-| wiring capacitance | 0.70 pF in all, 46 fF on gp, 35 fF on gn |
+| wiring capacitance (Magic) | 0.65 pF in all |
+| n-well junction estimates | 0.22 pF on tail, na and nb |
 
-The extracted netlist replaces the schematic in every bench that holds the buffer. Against the schematic, the last sign-off on the extraction gave 131 ns against 105 ns for the 1.25 V return at tt, 163 ns worst at ss_hot, and a worst phase margin of 58.2 degrees against 59.1 degrees (ff_hot, 12 pF, 0.4 V input). The wiring on the output-stage gates and on the SRE mirror nodes slows the returns, and the margin is lowest at the 0.4 V input on both netlists. The schematic carried no estimated wire load inside the buffer. The four estimates in spice/ramp_gen.spice stand for the wires between the integrator and the buffer, which are not drawn, and stay.
+## 3 Signed-off netlist
 
-## 3 Failures met
+The kit's Magic rules extract no n-well to substrate capacitance, so three wells on signal nets (tail under the pair, na and nb under the SRE halves) would carry none. layout/well_caps.py traces every n-well of the GDS through its n+ taps to a labelled net, and adds a capacitor to vss for each well on a net other than vdd to a copy of Magic's extraction (build/extracted/ramp_buffer_wells.spice, written by `make layout`). That netlist is the one that is signed off (`extracted` on the ramp_buffer cell in both configurations) and simulated in every bench that holds the buffer.
 
-### 3.1 Output pole too low in the first cut
+The junction is the n-well to p-substrate diode of the kit's ngspice isolation-box model (subcircuit ddnwpsub, model doutcaparea_mod): 70.13 aF/um2 of area and 471.3 aF/um of perimeter at zero bias. The kit's process specification gives no n-well junction capacitance (its section 2.17, Parasitic Capacitances, lists metal layers only), so the model is the source. These wells sit 1 to 3 V above the substrate, where the junction holds roughly half of that, so the estimate is an upper bound. The estimates are listed below.
+
+| well net | area (um2) | perimeter (um) | estimate (fF) |
+|---|---|---|---|
+| tail | 309.0 | 70.5 | 54.9 |
+| na | 265.3 | 134.8 | 82.2 |
+| nb | 265.3 | 134.8 | 82.2 |
+
+## 4 Figures before and after the redraw
+
+The first drawn layout routed by net: it assigned channel tracks in sorted order of net name and searched metal4 spine columns with an overlap test. Its output devices reached the out spine through single via cuts and 0.2 um stubs, its supplies were single 0.6 um tracks fed from the far left, and the class-AB replicas stood 46 and 75 um from the output devices. The tables below give the phase margin and the settling of both layouts at every corner, from `signoff sim signoff/kloramp.toml` runs of buf_loop (at cload=1p and 12p, worst of three inputs) and buf_settle in build/work/buffer/before_* (first layout, capacitance-only extraction) and build/work/buffer/after_* (this layout, with the well estimates).
+
+### 4.1 Phase margin and settling
+
+The phase margin is listed below (degrees, worst of the inputs 0.4, 1.0 and 1.75 V, which is 0.4 V in every run).
+
+| corner | 1 pF, before | 1 pF, after | 12 pF, before | 12 pF, after |
+|---|---|---|---|---|
+| tt | 96.5 | 97.0 | 64.3 | 65.2 |
+| ss_hot | 97.3 | 97.8 | 67.0 | 67.6 |
+| ss_cold | 103.3 | 104.1 | 69.6 | 70.9 |
+| ff_cold | 94.3 | 95.0 | 60.4 | 61.5 |
+| ff_hot | 89.7 | 90.1 | 58.2 | 58.6 |
+
+The margin rose by 0.4 to 1.3 degrees at every corner, and the worst stays at ff_hot, 12 pF (58.6 degrees). The after runs carry the 0.22 pF of well estimates, which the before runs lacked.
+
+The settling after the two returns is listed below (ns, to within 1 mV). The recovery rows of the specification hold the same figures to 150 ns at tt.
+
+| corner | 1.25 V, before | 1.25 V, after | 0.25 V, before | 0.25 V, after |
+|---|---|---|---|---|
+| tt | 130.9 | 123.3 | 81.4 | 74.9 |
+| ss_hot | 163.2 | 155.2 | 77.5 | 80.4 |
+| ss_cold | 135.2 | 120.2 | 62.8 | 65.3 |
+| ff_cold | 113.7 | 107.2 | 63.5 | 68.2 |
+| ff_hot | 124.6 | 114.9 | 83.0 | 80.9 |
+
+The 1.25 V return settles 6.5 to 15 ns sooner at every corner. The 0.25 V return moves by -6.5 to +4.7 ns and stays under 81 ns, against the specification's 300 ns.
+
+### 4.2 Wire resistance
+
+The record doc/runs/ramp_buffer_rc.md (`make ramp-buffer-rc`) runs buf_settle at ff_cold, where the bus return draws 1.3 mA, on Magic's extraction of the buffer with wire resistance and with capacitance only. On the first layout the 1.25 V return settled in 112.1 ns with resistance against 113.7 ns without. On this layout it settles in 100.5 ns against 100.2 ns, and the 0.25 V return in 63.0 ns either way, so the drop in the output path costs 0.3 ns. Both runs leave the well estimates out, and those add 7.0 ns to the 1.25 V return at ff_cold (107.2 ns in the table above).
+
+### 4.3 Phase margin under mismatch
+
+The row phase_margin_mismatch of signoff/ramp_buffer.toml runs benches/buf_loop_low.sp, one AC run at 0.4 V input and 12 pF, for 30 fixed mismatch seeds at tt. Every sample holds the specification's 50 degrees. The margins are listed below (`signoff run signoff/ramp_buffer.toml`).
+
+| figure | value (degrees) |
+|---|---|
+| least | 62.9 |
+| greatest | 69.4 |
+| mean | 65.5 |
+| sigma | 1.5 |
+
+On the nominal netlist the deck gives 65.23 degrees at tt, the same as buf_loop at 0.4 V and 12 pF.
+
+## 5 Failures met
+
+### 5.1 Output pole too low in the first cut
 
 The first output stage (48 uA, MOUTP 60u/0.6u, MOUTN 20u/0.6u, 2.5 pF of Miller capacitance) gave 7.1 MHz and 51 degrees at 10 pF in the first loop-gain run at tt. Its output gm was 1.0 mS, so the output pole sat near 13 MHz at 10 pF. The output devices were widened at L = 0.5 um (gm 2.05 mS at 75 uA), the Miller capacitance was cut to 2 x 0.83 pF, and the nulling resistors were lengthened to 8.4 kOhm to place a left-half-plane zero near 25 MHz. buf_loop then gave 67 degrees at 12 pF and 13 MHz at tt.
 
-### 3.2 SRE injection lingering after the 0.25 V return
+### 5.2 SRE injection lingering after the 0.25 V return
 
 With k = 4 and 0.1 uA per SRE device at balance, the stand-in settling run at tt (PWL ramp through 1 kOhm, 10 pF) took 121 ns for the 0.25 V return against 58 ns with the injection devices removed. The SRE mirror diodes, idling at 0.1 uA in weak inversion, took about 50 ns to turn off after a return, so the injected current ran on past the target and the output undershot by 12 mV (0.25 V return) and 23 mV (1.25 V return). The mirror gain was lowered to k = 1 and the SRE devices were widened to carry 0.2 uA at balance, which speeds the recovery of the mirror nodes. The same stand-in run then gave 87 ns and 57 ns, and buf_settle with the integrator gives 98 ns and 54 ns at tt.
 
-### 3.3 Layout: gate ends too close to the guard ring
+### 5.3 Layout: gate ends too close to the guard ring
 
 The first GDS from the kit's Magic generator failed 158 checks of the kit's KLayout deck (pSD.i, pSD.i1, pSD.j, pSD.j1). With its default guard ring and no bottom gate contact, the generator leaves the gate end of an hv device 0.22 um from the ring's implant, where the rules ask 0.40 um. The ring is now moved out with the generator's set_y_to_guard parameter (0.9 um).
 
-### 3.4 Layout: metal2 of the strips against the gate bar
+### 5.4 Layout: metal2 of the strips against the gate bar
 
 In the same run, 135 Metal2 spacing errors (M2.b) came from the generator's own via1 and metal2 on the source and drain strips, which end 0.15 um below the metal2 gate bar of the L = 0.5 um devices. The strips now get their via1 from the layout script at their middle, and the generator draws via1 on the gate bar only.
 
-### 3.5 Layout: rppd without EXTBlock
+### 5.5 Layout: rppd without EXTBlock
 
 LVS found no rppd in the first GDS, because Magic writes the resistor without the EXTBlock marker (111/0) that the kit's extraction needs. layout/extblock.py adds the marker over each resistor's poly strip, grown as in the kit's own rppd cell, and the Makefile runs it after Magic.
 
-### 3.6 Layout: long tracks slowed the returns
+### 5.6 Layout: long tracks slowed the returns
 
-The first clean layout routed every net to a column of metal4 spines right of the devices. Its extraction put 1.04 pF of wiring on the buffer (57 fF on each SRE mirror node, 60 to 73 fF on the follower nodes and the output-stage gates), and buf_settle at tt took 163 ns for the 1.25 V return and 96 ns for the 0.25 V return, against 105 ns and 55 ns on the schematic. Each net's spine now stands near the middle of its own terminals, and spines share a column where their heights do not overlap. The wiring fell to 0.70 pF, and the returns to 131 ns and 81 ns.
+The first clean layout routed every net to a column of metal4 spines right of the devices. Its extraction put 1.04 pF of wiring on the buffer (57 fF on each SRE mirror node, 60 to 73 fF on the follower nodes and the output-stage gates), and buf_settle at tt took 163 ns for the 1.25 V return and 96 ns for the 0.25 V return, against 105 ns and 55 ns on the schematic. Spines were then moved near the middle of each net's terminals, which brought the wiring to 0.70 pF and the returns to 131 ns and 81 ns.
 
-## 4 Nulling resistors in their model range
+### 5.7 Layout: wiring that knew no current or matching
+
+The routing of section 5.6 chose tracks and spine columns by net name and by a search, so it knew neither current nor matching. The output current ran through single via cuts and minimum stubs with no check against the kit's current-density rules, the replicas stood far from the devices that they copy, and spines crossed the input pair asymmetrically. The wiring is now drawn from hand-written tables (section 2.2), the output path is sized from the kit's rules (section 2.3), and the replicas stand beside the copied devices (section 2.1).
+
+### 5.8 Well estimates added twice
+
+Once the ramp_buffer cell named its own netlist (`extracted`), `signoff extract signoff/ramp_buffer.toml` wrote that netlist instead of Magic's, so the next `make layout` added the estimates to a netlist that already held them, and every mismatch sample stopped on ngspice's "device already exists". The Makefile now extracts with `-D wells=`, which leaves the cell without a netlist of the project's, and layout/well_caps.py refuses a netlist that already holds well estimates.
+
+## 6 Nulling resistors in their model range
 
 In the whole-circuit runs adc_func and adc_test, the kit's r3_cmc model of RZP and RZN (and of the integrator's rppd resistors) prints that V(i1,c) and V(i2,c) exceed vmax. Those are the voltages of the resistor ends against its substrate terminal, not across the resistor, and the kit leaves vmax at the model default of 9.9e9 V. The warnings stand before and during ngspice's dynamic gmin stepping, ahead of the "Initial Transient Solution" line of the run log, and never during the transient. They come from Newton iterations of the first operating point, not from the returns.
 
@@ -65,10 +178,10 @@ buf_settle records the real stress during both returns at every corner (extracte
 
 | corner | peak across RZP or RZN (V) | peak of either end to substrate (V) |
 |---|---|---|
-| tt | 0.32 | 2.76 |
-| ss_hot | 0.20 | 2.43 |
-| ss_cold | 0.26 | 2.32 |
-| ff_cold | 0.49 | 3.11 |
-| ff_hot | 0.36 | 3.20 |
+| tt | 0.31 | 2.75 |
+| ss_hot | 0.20 | 2.42 |
+| ss_cold | 0.25 | 2.31 |
+| ff_cold | 0.47 | 3.09 |
+| ff_hot | 0.35 | 3.19 |
 
-At most 0.49 V across 16 um of rppd is far inside the model's range, and the ends never leave the supply range, so the resistors were not resized.
+At most 0.47 V across 16 um of rppd is far inside the model's range, and the ends never leave the supply range, so the resistors were not resized.
