@@ -131,7 +131,9 @@ def record(results, netlist, cpu):
         f"of a {AMPLITUDE * 1e3:g} mV (amplitude) 1 MHz sine on vdd, the sine starting at the beginning of the run "
         f"({BENCH} deck with its ripple parameters, `signoff sim {CONFIG} {BENCH} --corner {CORNER} --at ripple=...`). "
         f"The ripple is common to every column of a row, so it moves a whole row's codes together. "
-        f"{netlist or 'The netlist line of the run was not found'}. The runs took {cpu:.0f} s of CPU.",
+        f"The blocks simulated from their schematics, as signoff names them: "
+        f"{netlist.removeprefix('Schematic of ') if netlist else 'not found in the run'}. "
+        f"The other blocks are simulated from their extracted layouts. The runs took {cpu:.0f} s of CPU.",
         "",
         "The fractional codes (trip times in clock periods after CDS) and their moves are listed below.",
         "",
