@@ -184,6 +184,9 @@ def test_test_mode_difference_in_both_orders():
         data["v(test_out)"] = data["v(ramp)"] - 0.5e-3
         figures = adc_test.figures(data, VDDL / 2)
         assert figures["code_diff_lsb"] == pytest.approx(expected)
+        assert figures["frac_diff_lsb"] == pytest.approx(expected, abs=0.05)
+        assert figures["frac_normal0"] == pytest.approx(first[0], abs=0.05)
+        assert figures["frac_test0"] == pytest.approx(second[0], abs=0.05)
         assert figures["test_out_error_mv"] == pytest.approx(0.5, abs=1e-6)
     data = join(normal, normal, span)
     data["v(ramp)"] = np.linspace(0.4, 1.7, len(data["time"]))
