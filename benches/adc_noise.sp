@@ -120,6 +120,30 @@ repeat 30
   let next = $offset - $step
   set offset = $&next
 end
+
+* The strongest level that still holds lies within the last step. Four
+* halvings of it take the switch no weaker than needed, because a weaker
+* switch leaves the gates further from their drains. The halving is kept
+* out of if blocks, and each value is kept as a variable, because every
+* ac run opens a plot that holds none of the vectors before it.
+let upper = $offset + $step
+set upper = $&upper
+repeat 4
+  let middle = ($offset + $upper) / 2
+  set middle = $&middle
+  let level = $gate + $middle
+  alter vaz dc = level
+  ac dec 1 1k 100k
+  let holds = abs(v(xcmp.d1)[0]) / abs(v(xcmp.d1)[2]) gt 0.95
+  let lower = holds * $middle + (1 - holds) * $offset
+  let higher = holds * $upper + (1 - holds) * $middle
+  set offset = $&lower
+  set upper = $&higher
+end
+let level = $gate + $offset
+alter vaz dc = level
+ac dec 1 1k 100k
+let flat = abs(v(xcmp.d1)[0]) / abs(v(xcmp.d1)[2])
 echo az_h $offset V above the gate level after $tries steps with gain at 1 kHz over 100 kHz $&flat
 if $held = 0
   echo Error: no az_h level holds the comparator gates at balance
