@@ -1,17 +1,18 @@
-kloramp model_mismatch: two comparators alone, one mismatch sample
+kloramp model_mismatch: one column, three conversions, one mismatch sample
 * ---------------------------------------------------------------------------
 * model_mismatch.sp
-* Column gain and delay spread of the comparator
+* Column offset and gain spread after CDS
 * ---------------------------------------------------------------------------
 
-* vstart and slope are the bus start level and slope of the corner, taken
-* from the model's own ramp run. Each comparator is its own instance, so
-* the two draw their mismatch independently.
+* The ramp is a source on the conversion schedule with the design slope, so
+* every sample sees the same bus and only the column's own devices differ.
+* The column converts dark, mid-scale and near full scale in turn.
 .param vstart = 0.45
 .param slope  = 0.0977e6
-.param vcol   = 1.0
-.param step0  = 0.25
-.param step1  = 0.88
+.param vreset = 1.2
+.param level0 = 0.0
+.param level1 = 0.45
+.param level2 = 0.88
 .param count  = 10n
 .param t0     = 500n
 .param tpre   = {t0 + 32 * count}
@@ -19,9 +20,13 @@ kloramp model_mismatch: two comparators alone, one mismatch sample
 .param tpramp = {tret0 + 40 * count}
 .param tret1  = {tpramp + 256 * count}
 .param tdramp = {tret1 + 40 * count}
+.param tret2  = {tdramp + 1280 * count}
 .param tstep  = {tret1 + 4 * count}
-.param tstop  = 17.5u
+.param period = {t0 + 1816 * count}
 .param tfall  = 50n
+.param tedge  = 2n
+
+.include spice/column.spice
 
 * ---------------------------------------------------------------------------
 * Supplies and bias
@@ -34,40 +39,58 @@ ibias  vb 0 2.5u
 xbias  vb vb vdd_bias vdd_bias sg13_hv_pmos w=2u l=4u ng=1 m=1
 
 * ---------------------------------------------------------------------------
-* Stimulus on the conversion schedule
+* Schedule, repeated every conversion
 * ---------------------------------------------------------------------------
-vaz   az_src 0 pwl(0 {vdd} {tret0} {vdd} {tret0 + 2n} 0)
+* az is held from the start, so the coupled gates have a DC level at the
+* operating point.
+vaz   az_src 0 pwl(0 {vdd} {tret0} {vdd} {tret0 + tedge} 0 {period - tedge} 0 {period} {vdd}) r=0
 raz   az_src az_h 100
 
 vramp ramp_src 0 pwl(0 {vstart} {tpre} {vstart}
 +                    {tret0} {vstart + slope * (tret0 - tpre)} {tret0 + tfall} {vstart}
 +                    {tpramp} {vstart} {tret1} {vstart + slope * (tret1 - tpramp)}
 +                    {tret1 + tfall} {vstart} {tdramp} {vstart}
-+                    {tstop} {vstart + slope * (tstop - tdramp)})
++                    {tret2} {vstart + slope * (tret2 - tdramp)} {tret2 + tfall} {vstart}
++                    {period} {vstart}) r=0
 rramp ramp_src ramp 200
 cbus  ramp 0 10p
 
-vcol0 col_src0 0 pwl(0 {vcol} {tstep} {vcol} {tstep + 50n} {vcol + step0})
-rcol0 col_src0 col0 2k
-vcol1 col_src1 0 pwl(0 {vcol} {tstep} {vcol} {tstep + 50n} {vcol + step1})
-rcol1 col_src1 col1 2k
+* ---------------------------------------------------------------------------
+* Column input: reset level, then one level a conversion
+* ---------------------------------------------------------------------------
+vpix  pix_src 0 pwl(0 {vreset}
++                   {tstep} {vreset} {tstep + tfall} {vreset + level0}
++                   {tret2} {vreset + level0} {tret2 + tfall} {vreset}
++                   {period + tstep} {vreset} {period + tstep + tfall} {vreset + level1}
++                   {period + tret2} {vreset + level1} {period + tret2 + tfall} {vreset}
++                   {2 * period + tstep} {vreset} {2 * period + tstep + tfall} {vreset + level2}
++                   {2 * period + tret2} {vreset + level2} {2 * period + tret2 + tfall} {vreset})
+rpix  pix_src col_in 2k
+ccol  col_in 0 1p
+vtb   tb_src 0 {vreset}
+rtb   tb_src test_bus 1k
+
+vselh selh_src 0 {vdd}
+rselh selh_src sel_col_h 1k
+vsell sell_src 0 0
+rsell sell_src sel_col_b 1k
+rtsth sell_src sel_tst_h 1k
+rtstb selh_src sel_tst_b 1k
 
 * ---------------------------------------------------------------------------
-* Comparators and their loads
+* Column and its load
 * ---------------------------------------------------------------------------
-xdut0  vdd vddl 0 col0 ramp az_h vb comp_out0 comparator
-xload0 nc0 comp_out0 vddl_buf 0 sg13g2_buf_1
-xdut1  vdd vddl 0 col1 ramp az_h vb comp_out1 comparator
-xload1 nc1 comp_out1 vddl_buf 0 sg13g2_buf_1
+xcol  vdd vddl 0 col_in test_bus ramp az_h sel_col_h sel_col_b sel_tst_h sel_tst_b vb comp_out column
+xload nc comp_out vddl_buf 0 sg13g2_buf_1
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=gear reltol=1e-4
-save ramp comp_out0 comp_out1 vddl
-tran 1n 17.5u 0 2n
-wrdata model_mismatch.dat v(ramp) v(comp_out0) v(comp_out1) v(vddl)
+save ramp pix_src comp_out vddl
+tran 1n 56.5u 0 2n
+wrdata model_mismatch.dat v(ramp) v(pix_src) v(comp_out) v(vddl)
 .endc
 
 .end

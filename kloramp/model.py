@@ -24,8 +24,16 @@ WRAP         = 2048
 
 # Comparator output to the first synchroniser stage, less int_rst from its
 # register to the bench's int_rst node: the kit buffer on comp_out and the
-# bridges. It only moves the integer codes by their quantisation phase.
+# bridges. It only moves the integer codes by their quantisation phase. The
+# model bench fits its own from the latched codes, and this value serves the
+# design converter and the logic testbench.
 LOGIC_SKEW   = 0.3e-9
+
+# Transfer sweep, in LSB of the fitted slope
+SWEEP_BELOW  = 16.0
+SWEEP_ABOVE  = 1.25 * CODES
+BRACKETS     = 4097
+BISECTIONS   = 64
 
 
 class ModelError(RuntimeError):
@@ -115,16 +123,16 @@ class Comparator:
 
 @dataclasses.dataclass(frozen=True)
 class Converter:
-    """The three ramps of a conversion, the comparator and the column noise."""
+    """The three ramps of a conversion, the comparator, the counter's skew
+    and the temporal noise after CDS."""
 
     pre:        Ramp
     reset:      Ramp
     signal:     Ramp
     comparator: Comparator
     lsb:        float
+    skew:       float = LOGIC_SKEW
     noise_lsb:  float = 0.0
-    gain_sigma: float = 0.0
-    delay_sigma: float = 0.0
 
     def balance(self):
         """Bus level stored by auto-zero as the return after PRE begins."""
@@ -151,9 +159,42 @@ class Converter:
         reset, signal = self.trip_counts(step, **column)
         return signal - reset
 
+    def reset_count(self):
+        reset, _ = self.trip_times(0.0)
+        return int(window_count(reset, RESET_COUNTS, self.skew))
+
+    def signal_position(self, step):
+        """Continuous count of the signal window at a trip: the signal count
+        is the next integer below it, so code k begins where it passes
+        k plus the reset count."""
+        _, signal = self.trip_times(step)
+        return (signal + self.skew) / CLOCK_PERIOD
+
     def code(self, step, **column):
         reset, signal = self.trip_times(step, **column)
-        return cds_code(window_count(reset, RESET_COUNTS), window_count(signal, SIGNAL_COUNTS))
+        return cds_code(window_count(reset, RESET_COUNTS, self.skew),
+                        window_count(signal, SIGNAL_COUNTS, self.skew))
+
+    def noisy_code(self, step, generator):
+        """Codes with independent trip noise on both ramps, so that their
+        difference carries noise_lsb rms."""
+        reset, signal = self.trip_times(step)
+        shape = np.shape(signal)
+        sigma = self.noise_lsb / math.sqrt(2) * CLOCK_PERIOD
+        reset = reset + sigma * generator.standard_normal(shape)
+        signal = signal + sigma * generator.standard_normal(shape)
+        return cds_code(window_count(reset, RESET_COUNTS, self.skew),
+                        window_count(signal, SIGNAL_COUNTS, self.skew))
+
+
+def ideal_converter(converter):
+    """Same LSB, counter, skew and noise, with straight ramps from the reset
+    ramp's start level and a comparator that trips on the crossing."""
+    slope = converter.lsb / CLOCK_PERIOD
+    v0 = float(converter.reset.bus(0.0))
+    ramp = Ramp(v0=v0, start=0.0, slope=slope)
+    return Converter(pre=ramp, reset=ramp, signal=ramp, comparator=Comparator(band_time=0.0, overdrive=(0.0,)),
+                     lsb=converter.lsb, skew=converter.skew, noise_lsb=converter.noise_lsb)
 
 
 # ---------------------------------------------------------------------------
@@ -187,29 +228,98 @@ def cds_code(reset_count, signal_count):
 # Transfer curve
 # ---------------------------------------------------------------------------
 
+@dataclasses.dataclass(frozen=True)
+class Transfer:
+    """Transitions of codes 1 to 1023 (input in volts, nan where the sweep
+    never reaches the code) and the linearity over the codes reached."""
+
+    levels:  np.ndarray
+    low:     int
+    high:    int
+    missing: int
+    dnl:     np.ndarray
+    inl:     np.ndarray
+
+    @property
+    def full_scale(self):
+        """Input of the last transition reached."""
+        return float(self.levels[self.high - 1])
+
+
 def transfer(converter, steps, **column):
+    """Sampled curve, for plots."""
     return np.asarray(converter.code(steps, **column))
 
 
-def transitions(steps, codes):
-    """Input level of each code transition 1 to 1023 (first step whose code
-    reaches it), from a curve taken on a fine, rising grid of steps.
-
-    A code that the curve never reaches is placed at the last step, and one
-    already passed at the first step, so a clipped curve shows in DNL and
-    INL rather than hiding."""
-    steps = np.asarray(steps, dtype=float)
-    codes = np.asarray(codes)
-    if steps.size < 2 or steps.size != codes.size or np.any(np.diff(steps) <= 0):
-        raise ModelError("steps must rise, one for each code")
-    reached = np.maximum.accumulate(codes)
-    index = np.searchsorted(reached, np.arange(1, CODES), side="left")
-    return steps[np.minimum(index, steps.size - 1)]
+def sweep(converter):
+    return -SWEEP_BELOW * converter.lsb, SWEEP_ABOVE * converter.lsb
 
 
-def missing_codes(codes):
-    """Codes 1 to 1023 that a transfer curve never shows."""
-    return int(np.count_nonzero(~np.isin(np.arange(1, CODES), np.asarray(codes))))
+def exact_transitions(converter, low=None, high=None):
+    """Input at which each code 1 to 1023 begins, solved on the continuous
+    signal count.
+
+    A coarse grid brackets the first input at which the count passes each
+    target, and bisection closes the bracket to the float resolution, so
+    the transitions carry no grid error. A code already passed at the
+    lowest input or never reached by the highest is nan."""
+    if low is None or high is None:
+        low, high = sweep(converter)
+    targets = np.arange(1, CODES) + converter.reset_count()
+    grid = np.linspace(low, high, BRACKETS)
+    reached = np.maximum.accumulate(converter.signal_position(grid))
+    index = np.searchsorted(reached, targets, side="right")
+    found = (index > 0) & (index < BRACKETS) & (targets <= SIGNAL_COUNTS)
+    lower = grid[np.clip(index - 1, 0, BRACKETS - 1)]
+    upper = grid[np.clip(index, 0, BRACKETS - 1)]
+    for _ in range(BISECTIONS):
+        middle = 0.5 * (lower + upper)
+        above = converter.signal_position(middle) > targets
+        upper = np.where(above, middle, upper)
+        lower = np.where(above, lower, middle)
+    return np.where(found, upper, np.nan)
+
+
+def density_transitions(converter, low=None, high=None, per_lsb=64, seed=1):
+    """Transitions of a noisy converter from a seeded code-density run: a
+    fine, even ramp of inputs, each converted once with trip noise, and
+    each transition placed after the samples that read below it."""
+    if low is None or high is None:
+        low, high = sweep(converter)
+    spacing = converter.lsb / per_lsb
+    count = int(math.ceil((high - low) / spacing))
+    steps = low + (np.arange(count) + 0.5) * spacing
+    codes = converter.noisy_code(steps, np.random.default_rng(seed))
+    below = np.cumsum(np.bincount(codes, minlength=CODES))[:-1]
+    levels = low + spacing * below
+    shown = np.arange(1, CODES)
+    levels[(shown <= codes.min()) | (shown > codes.max())] = np.nan
+    return levels
+
+
+def summarise(levels):
+    """Range and linearity of a set of transitions. The codes reached run
+    from the code below the first transition to the code of the last, and
+    DNL and INL are taken over them alone, so lost range shows in the range
+    and not in INL."""
+    levels = np.asarray(levels, dtype=float)
+    if levels.size != CODES - 1:
+        raise ModelError(f"{levels.size} transitions, {CODES - 1} expected")
+    reached = np.nonzero(np.isfinite(levels))[0]
+    if reached.size < 3:
+        raise ModelError("fewer than three code transitions reached")
+    low, high = int(reached[0]), int(reached[-1]) + 1
+    inside = levels[low:high]
+    if not np.all(np.isfinite(inside)):
+        raise ModelError("a code inside the range has no transition")
+    missing = int(np.count_nonzero(~(np.diff(inside) > 0)))
+    dnl, inl = linearity(inside)
+    return Transfer(levels=levels, low=low, high=high, missing=missing, dnl=dnl, inl=inl)
+
+
+def missing_codes(codes, low=1, high=CODES - 1):
+    """Codes low to high that a sampled curve never shows."""
+    return int(np.count_nonzero(~np.isin(np.arange(low, high + 1), np.asarray(codes))))
 
 
 def linearity(levels):
@@ -217,7 +327,7 @@ def linearity(levels):
     line through the first and last transition, in LSB of that line."""
     levels = np.asarray(levels, dtype=float)
     width = (levels[-1] - levels[0]) / (levels.size - 1)
-    if width <= 0:
+    if not width > 0:
         raise ModelError("the transfer curve does not rise")
     dnl = np.diff(levels) / width - 1
     inl = (levels - (levels[0] + width * np.arange(levels.size))) / width
@@ -238,23 +348,36 @@ def endpoint_deviation(levels, codes):
     return deviation
 
 
+def code_position(converter, step):
+    """Continuous code at a step: the signal count less the reset count,
+    whose integer crossings are the exact transitions."""
+    return converter.signal_position(step) - converter.reset_count()
+
+
 # ---------------------------------------------------------------------------
 # Fixed-pattern noise
 # ---------------------------------------------------------------------------
 
-def column_draws(converter, columns=128, seed=1):
-    """Gain and CDS delay of each column, drawn with a fixed seed."""
+def column_draws(offset_sigma, gain_sigma, correlation=0.0, columns=128, seed=1):
+    """Offset after CDS (LSB) and relative gain error of each column, drawn
+    with a fixed seed from their sigmas and correlation."""
+    if offset_sigma < 0 or gain_sigma < 0 or not -1 <= correlation <= 1:
+        raise ModelError("column sigmas must not be negative, and the correlation lies in -1 to 1")
     generator = np.random.default_rng(seed)
-    gains = converter.comparator.gain * (1 + converter.gain_sigma * generator.standard_normal(columns))
-    delays = converter.delay_sigma * generator.standard_normal(columns)
-    return gains, delays
+    first, second = generator.standard_normal((2, columns))
+    offsets = offset_sigma * first
+    gains = gain_sigma * (correlation * first + math.sqrt(1 - correlation ** 2) * second)
+    return offsets, gains
 
 
-def fixed_pattern(converter, step, columns=128, seed=1):
-    """Spread over the columns of their fractional codes at one step (LSB)."""
-    gains, delays = column_draws(converter, columns, seed)
-    codes = [converter.fractional_code(step, gain=gain, delay=delay) for gain, delay in zip(gains, delays)]
-    return float(np.std(codes, ddof=1))
+def fixed_pattern(offsets, gains, code):
+    """Spread over the columns of their codes at one code of the mean
+    column (LSB rms)."""
+    offsets = np.asarray(offsets, dtype=float)
+    gains = np.asarray(gains, dtype=float)
+    if offsets.size < 2 or offsets.shape != gains.shape:
+        raise ModelError("fixed-pattern noise needs two or more columns with an offset and a gain each")
+    return float(np.std(offsets + gains * code, ddof=1))
 
 
 # ---------------------------------------------------------------------------
@@ -297,7 +420,7 @@ def from_record(record):
         comparator = Comparator(band_time=record["comparator"]["band_time"],
                                 overdrive=tuple(record["comparator"]["overdrive"]),
                                 gain=record["comparator"]["gain"])
-        others = {name: record[name] for name in ("lsb", "noise_lsb", "gain_sigma", "delay_sigma")}
+        others = {name: record[name] for name in ("lsb", "skew", "noise_lsb")}
     except (KeyError, TypeError) as error:
         raise ModelError(f"converter record: {error}") from None
     return Converter(comparator=comparator, **ramps, **others)

@@ -8,6 +8,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -23,24 +24,19 @@ ROOT = Path.cwd()
 
 # Block runs
 BLOCK_DECK    = "benches/model_block.sp"
-MISMATCH_DECK = "benches/model_mismatch.sp"
 INL_DECK      = "benches/adc_inl.sp"
 NOISE_DECK    = "benches/adc_noise.sp"
 BLOCK_STEPS   = (0.20, 0.55, 0.95)
-MISMATCH_STEPS = (0.25, 0.88)
-MISMATCH_SEEDS = (11, 12, 13, 14, 15, 16)
-SCHEDULE_START = 500e-9
+POLL          = 0.2
 
 # Fit windows after each ramp's int_rst edge
 FIT_FROM  = 100e-9
 FIT_GUARD = 10e-9
 HELD      = 2e-9
 
-# Transfer curve
-STEP_LSB  = 0.1
-SWEEP     = 1.2         # of full scale, so a compressed curve still ends
-FPN_COLUMNS = 128
-FPN_SEED  = 1
+# Code-density run of the noisy transfer
+DENSITY_PER_LSB = 256
+DENSITY_SEED    = 1
 
 ERROR_LINE = re.compile(r"(?m)^(Error|ERROR)\b.*$|Timestep too small|simulation\(s\) aborted")
 INCLUDE = re.compile(r"(?im)^\s*\.include\s+\"?([^\"\s]+)\"?\s*$")
@@ -103,9 +99,12 @@ def mismatch_header(text, seed):
 
 
 class Run:
-    """One ngspice run in a folder of its own, on one thread."""
+    """One ngspice run in a folder of its own, on one thread. Runs wait in a
+    queue and start while fewer are running than the cores this process
+    may use."""
 
     started = []
+    queued = []
 
     def __init__(self, folder, text, data):
         self.folder = Path(folder)
@@ -113,21 +112,40 @@ class Run:
         (self.folder / "run.sp").write_text(text)
         self.data = data
         self.log = self.folder / "run.log"
+        self.process = None
+        Run.queued.append(self)
+        Run.pump()
+
+    @staticmethod
+    def cores():
+        return max(1, len(os.sched_getaffinity(0)))
+
+    @classmethod
+    def pump(cls):
+        while cls.queued and sum(run.process.poll() is None for run in cls.started) < cls.cores():
+            cls.queued.pop(0).start()
+
+    def start(self):
         with open(self.log, "w") as log:
             self.process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=self.folder,
                                             stdout=log, stderr=subprocess.STDOUT,
                                             stdin=subprocess.DEVNULL)
-        Run.started.append(self.process)
+        Run.started.append(self)
 
     @classmethod
     def stop_all(cls):
-        for process in cls.started:
-            if process.poll() is None:
-                process.kill()
-                process.wait()
+        cls.queued.clear()
+        for run in cls.started:
+            if run.process.poll() is None:
+                run.process.kill()
+                run.process.wait()
 
     def wait(self):
+        while self.process is None or self.process.poll() is None:
+            Run.pump()
+            time.sleep(POLL)
         code = self.process.wait()
+        Run.pump()
         found = ERROR_LINE.search(self.log.read_text(errors="replace"))
         if code != 0 or found:
             reason = found.group(0) if found else f"exit {code}"
@@ -289,37 +307,6 @@ def fit_comparator(rows, band):
 
 
 # ---------------------------------------------------------------------------
-# Mismatch
-# ---------------------------------------------------------------------------
-
-def cds_times(data, threshold, tpramp, tdramp, columns):
-    """Signal trip less reset trip of each comparator, in seconds."""
-    require(data, ["time"] + [f"v(comp_out{column})" for column in range(columns)])
-    time = data["time"]
-    result = []
-    for column in range(columns):
-        comp = data[f"v(comp_out{column})"]
-        reset = first_crossing(time, comp, threshold, "rise", tpramp, tdramp)
-        signal = first_crossing(time, comp, threshold, "rise", tdramp)
-        result.append((signal - tdramp) - (reset - tpramp))
-    return result
-
-
-def spread(samples, steps, slope):
-    """Column gain sigma (relative) and CDS delay sigma (s) from the spread
-    of the CDS times at two steps: sigma_t(L)^2 = sigma_d^2 + (sigma_g L / s)^2.
-    A negative variance from so few samples is taken as zero."""
-    samples = np.asarray(samples, dtype=float)
-    if samples.ndim != 2 or samples.shape[0] < 3 or samples.shape[1] != 2:
-        raise MeasureError("the mismatch run needs three or more samples of two steps")
-    low, high = np.var(samples, axis=0, ddof=1)
-    first, second = steps
-    gain = max((high - low) / (second ** 2 - first ** 2), 0.0) * slope ** 2
-    delay = max(low - gain * first ** 2 / slope ** 2, 0.0)
-    return float(np.sqrt(gain)), float(np.sqrt(delay))
-
-
-# ---------------------------------------------------------------------------
 # Transistor conversion
 # ---------------------------------------------------------------------------
 
@@ -343,17 +330,49 @@ def transistor_trips(data, threshold):
 
 
 # ---------------------------------------------------------------------------
+# Logic skew
+# ---------------------------------------------------------------------------
+
+def fit_skew(trips, codes, period=model.CLOCK_PERIOD):
+    """Skew between comp_out and the counter, from the latched codes.
+
+    Each count steps where a trip plus the skew crosses a clock edge, so the
+    codes are constant between those marks. The skew is the middle of the
+    widest interval that matches the most codes. Returns the skew (s), the
+    number of codes matched and the interval's width (s). A skew is only
+    known modulo one period, so it is given between -T/2 and T/2."""
+    trips = np.asarray(trips, dtype=float)
+    codes = np.asarray(codes)
+    if trips.ndim != 2 or trips.shape[1] != 2 or trips.shape[0] != codes.size or codes.size == 0:
+        raise MeasureError("the skew fit needs a reset and a signal trip for each latched code")
+    marks = np.unique(np.mod(-trips.ravel(), 1.0))
+    edges = np.append(marks, marks[0] + 1.0)
+    best = None
+    for left, right in zip(edges[:-1], edges[1:]):
+        skew = 0.5 * (left + right) * period
+        found = model.cds_code(model.window_count(trips[:, 0] * period, model.RESET_COUNTS, skew),
+                               model.window_count(trips[:, 1] * period, model.SIGNAL_COUNTS, skew))
+        key = (int(np.count_nonzero(found == codes)), right - left)
+        if best is None or key > best[0]:
+            best = (key, (skew + period / 2) % period - period / 2)
+    (matched, width), skew = best
+    return float(skew), matched, float(width * period)
+
+
+# ---------------------------------------------------------------------------
 # Figures
 # ---------------------------------------------------------------------------
 
 def agreement(converter, trips, fractional, levels=LEVELS):
     """Largest differences between model and transistors: trip counts of
-    both ramps, and end-point INL at the given levels (LSB)."""
+    both ramps, and end-point INL at the given levels (LSB). The model's
+    code at a level is its continuous code, whose integer crossings are the
+    exact transitions that its INL is taken from."""
     predicted = np.array([converter.trip_counts(level) for level in levels])
     trips = np.asarray(trips, dtype=float)
     if predicted.shape != trips.shape:
         raise MeasureError("model and transistor trips do not pair up")
-    model_inl = model.endpoint_deviation(levels, predicted[:, 1] - predicted[:, 0])
+    model_inl = model.endpoint_deviation(levels, model.code_position(converter, np.asarray(levels)))
     transistor_inl = model.endpoint_deviation(levels, fractional)
     return {
         "trip_diff_lsb": float(np.max(np.abs(predicted - trips))),
@@ -363,37 +382,39 @@ def agreement(converter, trips, fractional, levels=LEVELS):
     }
 
 
-def transfer_figures(converter):
-    """INL and DNL of the whole transfer curve, at 0.1 LSB input steps."""
-    steps = np.arange(-2.0, SWEEP * model.CODES, STEP_LSB) * converter.lsb
-    codes = model.transfer(converter, steps)
-    levels = model.transitions(steps, codes)
-    dnl, inl = model.linearity(levels)
-    return steps, codes, levels, dnl, inl
+def transfer_figures(converter, prefix=""):
+    """Range, INL and DNL of the exact transfer and of a noisy code-density
+    run of it."""
+    exact = model.summarise(model.exact_transitions(converter))
+    noisy = model.summarise(model.density_transitions(converter, per_lsb=DENSITY_PER_LSB, seed=DENSITY_SEED))
+    return {
+        f"{prefix}inl_lsb": float(np.max(np.abs(exact.inl))),
+        f"{prefix}dnl_lsb": float(np.max(np.abs(exact.dnl))),
+        f"{prefix}code_low": exact.low,
+        f"{prefix}code_high": exact.high,
+        f"{prefix}missing_codes": exact.missing,
+        f"{prefix}full_scale_mv": exact.full_scale * 1e3,
+        f"{prefix}inl_noisy_lsb": float(np.max(np.abs(noisy.inl))),
+        f"{prefix}dnl_noisy_lsb": float(np.max(np.abs(noisy.dnl))),
+        f"{prefix}missing_noisy_codes": noisy.missing,
+    }, exact
 
 
 def build(folder, header, netlist, vddl):
     """Run the blocks, fit the model and return its figures and record."""
     threshold = vddl / 2
-    header_text = Path(header).read_text()
+
+    # Longest run first
     runs = {
-        "block": Run(folder / "block", deck_text(BLOCK_DECK, header, netlist), ["model_block.dat"]),
         "adc_inl": Run(folder / "adc_inl", deck_text(INL_DECK, header, netlist), ["adc.dat"]),
+        "block": Run(folder / "block", deck_text(BLOCK_DECK, header, netlist), ["model_block.dat"]),
         "noise": Run(folder / "noise", deck_text(NOISE_DECK, header, netlist),
                      [f"adc_noise_{name}.dat" for name in adc_noise.SPECTRA]),
     }
 
-    # Ramp first, so the mismatch runs see this corner's bus
     block = read_wrdata(runs["block"].wait() / "model_block.dat")
     ramps, spans = fit_ramps(block, threshold)
     slope = float(ramps[2].bus_slope(ramps[2].start + ramps[2].lag + FIT_FROM))
-    params = {"vstart": float(ramps[1].bus(0.0)), "slope": slope}
-    for seed in MISMATCH_SEEDS:
-        seed_header = folder / f"header_seed{seed}.spice"
-        seed_header.write_text(mismatch_header(header_text, seed))
-        runs[f"seed{seed}"] = Run(folder / f"seed{seed}",
-                                  deck_text(MISMATCH_DECK, seed_header, netlist, params),
-                                  ["model_mismatch.dat"])
 
     noise_folder = runs["noise"].wait()
     op = read_wrdata(noise_folder / "adc_noise_op.dat")
@@ -404,31 +425,25 @@ def build(folder, header, netlist, vddl):
     stored, rows = trip_delays(block, threshold, spans, ramps, BLOCK_STEPS)
     comparator = fit_comparator(rows, band)
 
-    tpramp = SCHEDULE_START + (model.RST0_COUNTS + model.PRE_COUNTS + model.RET_COUNTS) * model.CLOCK_PERIOD
-    tdramp = tpramp + (model.RESET_COUNTS + model.RET_COUNTS) * model.CLOCK_PERIOD
-    samples = []
-    for seed in MISMATCH_SEEDS:
-        data = read_wrdata(runs[f"seed{seed}"].wait() / "model_mismatch.dat")
-        samples.append(cds_times(data, threshold, tpramp, tdramp, len(MISMATCH_STEPS)))
-    gain_sigma, delay_sigma = spread(samples, MISMATCH_STEPS, slope)
-
-    converter = model.Converter(pre=ramps[0], reset=ramps[1], signal=ramps[2], comparator=comparator,
-                                lsb=slope * model.CLOCK_PERIOD, noise_lsb=noise["noise_lsb"],
-                                gain_sigma=gain_sigma, delay_sigma=delay_sigma)
-
     trips, fractional, codes = transistor_trips(read_wrdata(runs["adc_inl"].wait() / "adc.dat"), threshold)
+    skew, matched, skew_width = fit_skew(trips, codes)
+    converter = model.Converter(pre=ramps[0], reset=ramps[1], signal=ramps[2], comparator=comparator,
+                                lsb=slope * model.CLOCK_PERIOD, skew=skew, noise_lsb=noise["noise_lsb"])
+    ideal = model.ideal_converter(converter)
+
     agree = agreement(converter, trips, fractional)
-    steps, curve, levels, dnl, inl = transfer_figures(converter)
+    agree_ideal = agreement(ideal, trips, fractional)
+    own, exact = transfer_figures(converter)
+    reference, _ = transfer_figures(ideal, "ideal_")
     full = (model.CODES - 1) * converter.lsb
     figures = {
-        "inl_lsb": float(np.max(np.abs(inl))),
-        "dnl_lsb": float(np.max(np.abs(dnl))),
-        "missing_codes": model.missing_codes(curve),
+        **own,
         "inl_diff_lsb": agree["inl_diff_lsb"],
         "trip_diff_lsb": agree["trip_diff_lsb"],
         "transistor_inl_lsb": agree["transistor_inl_lsb"],
-        "fpn_lsb": model.fixed_pattern(converter, full, FPN_COLUMNS, FPN_SEED),
-        "fpn_mid_lsb": model.fixed_pattern(converter, full / 2, FPN_COLUMNS, FPN_SEED),
+        **reference,
+        "ideal_inl_diff_lsb": agree_ideal["inl_diff_lsb"],
+        "ideal_trip_diff_lsb": agree_ideal["trip_diff_lsb"],
         "noise_lsb": noise["noise_lsb"],
         "noise_v0_lsb": noise["noise_v0_lsb"],
         "noise_buffer_lsb": noise["noise_buffer_lsb"],
@@ -442,16 +457,18 @@ def build(folder, header, netlist, vddl):
         "band_time_ns": band * 1e9,
         "delay_reset_ns": float(comparator.delay(0.0, slope) * 1e9),
         "delay_full_ns": float(comparator.delay(full, slope) * 1e9),
-        "gain_sigma_pct": gain_sigma * 100,
-        "delay_sigma_ns": delay_sigma * 1e9,
+        "logic_skew_ns": skew * 1e9,
+        "logic_skew_window_ns": skew_width * 1e9,
+        "skew_codes_matched": matched,
     }
     record = {
         "corner": os.environ.get("SIGNOFF_CORNER", ""),
         "converter": model.to_record(converter),
         "stored": stored, "delay_rows": rows,
         "levels": list(LEVELS), "transistor_trips": trips.tolist(),
-        "model_trips": agree["predicted"].tolist(), "transistor_fractional": fractional.tolist(),
-        "transistor_codes": codes.tolist(), "mismatch_samples": samples,
+        "model_trips": agree["predicted"].tolist(), "ideal_trips": agree_ideal["predicted"].tolist(),
+        "transistor_fractional": fractional.tolist(), "transistor_codes": codes.tolist(),
+        "transitions": [None if not np.isfinite(level) else float(level) for level in exact.levels],
         "figures": figures,
     }
     return figures, record

@@ -17,32 +17,35 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from kloramp import model  # noqa: E402
+from kloramp import model_bench  # noqa: E402
+from kloramp import model_fpn  # noqa: E402
 
 SIZE = (6.4, 3.4)
 DPI = 90
-FPN_STEPS = 21
+FPN_CODES = 33
 
 
 def load(path):
     with open(path) as handle:
-        record = json.load(handle)
-    return record, model.from_record(record["converter"])
+        return json.load(handle)
 
 
-def caption(record):
-    return f"model fed by block runs at {record['corner']}, ramp buffer extracted (scripts/plot_model.py)"
+def caption(record, bench):
+    return f"bench {bench} at {record['corner']} (scripts/plot_model.py)"
 
 
-def transfer_plot(record, converter, steps, codes, out):
+def transfer_plot(record, converter, out):
+    low, high = model.sweep(converter)
+    steps = np.linspace(low, high, 4001)
+    noisy = converter.noisy_code(steps, np.random.default_rng(model_bench.DENSITY_SEED))
     figure, axes = plt.subplots(figsize=SIZE)
-    fractional = np.array([converter.fractional_code(step) for step in steps[::50]])
-    axes.plot(steps * 1e3, codes, lw=0.8, label="code")
-    axes.plot(steps[::50] * 1e3, fractional, lw=0.6, ls="--", label="trip-time code")
+    axes.plot(steps * 1e3, noisy, lw=0.4, color="0.6", label="code with temporal noise")
+    axes.plot(steps * 1e3, model.transfer(converter, steps), lw=0.8, label="code")
     levels = np.array(record["levels"])
-    axes.plot(levels * 1e3, record["transistor_fractional"], "o", ms=4, label="transistors (adc_inl)")
+    axes.plot(levels * 1e3, record["transistor_fractional"], "o", ms=4, label="transistors, trip-time code (adc_inl)")
     axes.set_xlabel("column step above reset level (mV)")
     axes.set_ylabel("code")
-    axes.set_title("Transfer curve, " + caption(record), fontsize=8)
+    axes.set_title("Transfer curve, " + caption(record, "model"), fontsize=8)
     axes.legend(fontsize=7)
     axes.grid(alpha=0.3)
     figure.tight_layout()
@@ -50,32 +53,46 @@ def transfer_plot(record, converter, steps, codes, out):
     plt.close(figure)
 
 
-def linearity_plot(record, converter, levels, out):
-    dnl, inl = model.linearity(levels)
+def linearity_plot(record, converter, out):
+    exact = model.summarise(model.exact_transitions(converter))
+    noisy = model.summarise(model.density_transitions(converter, per_lsb=model_bench.DENSITY_PER_LSB,
+                                                       seed=model_bench.DENSITY_SEED))
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(SIZE[0], SIZE[1] * 1.3), sharex=True)
-    upper.plot(np.arange(1, model.CODES), inl, lw=0.6)
+    for found, label, style in ((noisy, "with temporal noise, code density", dict(lw=0.4, color="0.6")),
+                                (exact, "exact transitions", dict(lw=0.8))):
+        codes = np.arange(found.low + 1, found.high + 1)
+        upper.plot(codes, found.inl, label=label, **style)
+        lower.plot(codes[:-1], found.dnl, label=label, **style)
     upper.set_ylabel("INL (LSB)")
-    upper.set_title("INL and DNL at 0.1 LSB input steps, " + caption(record), fontsize=8)
-    lower.plot(np.arange(1, model.CODES - 1), dnl, lw=0.6)
+    upper.set_title("INL and DNL, " + caption(record, "model"), fontsize=8)
     lower.set_ylabel("DNL (LSB)")
     lower.set_xlabel("code")
+    upper.legend(fontsize=7)
     for axes in (upper, lower):
-        axes.set_ylim(-0.5, 0.5)
         axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(os.path.join(out, "model_inl_dnl.png"), dpi=DPI)
     plt.close(figure)
 
 
-def fpn_plot(record, converter, out):
-    steps = np.linspace(0, (model.CODES - 1) * converter.lsb, FPN_STEPS)
-    spread = [model.fixed_pattern(converter, step) for step in steps]
+def fpn_plot(record, out):
+    figures = record["figures"]
+    codes = np.array([[np.nan if code is None else code for code in row] for row in record["codes"]])
+    good = np.all(np.isfinite(codes), axis=1)
+    offsets, slopes, _ = model_fpn.line_fit(codes[good], record["levels"], record["lsb"])
+    gains = slopes / np.mean(slopes) - 1
+    correlation = figures["offset_gain_correlation"]
+    drawn = model.column_draws(figures["offset_sigma_lsb"], figures["gain_sigma_pct"] / 100, correlation)
+    grid = np.linspace(0, model.CODES - 1, FPN_CODES)
     figure, axes = plt.subplots(figsize=SIZE)
-    axes.plot(steps * 1e3, spread, "o-", ms=3)
-    axes.set_xlabel("column step above reset level (mV)")
-    axes.set_ylabel("FPN over 128 columns (LSB rms)")
-    axes.set_title("Column fixed-pattern noise, " + caption(record), fontsize=8)
+    axes.plot(grid, [np.std(offsets + gains * code, ddof=1) for code in grid], "o", ms=3,
+              label=f"{int(np.count_nonzero(good))} seeded columns")
+    axes.plot(grid, [model.fixed_pattern(*drawn, code) for code in grid], lw=0.8, label="128 columns drawn from their sigmas")
+    axes.set_xlabel("code")
+    axes.set_ylabel("FPN (LSB rms)")
+    axes.set_title("Column fixed-pattern noise, 30 seeds on a source ramp, " + caption(record, "model_fpn"), fontsize=8)
     axes.set_ylim(bottom=0)
+    axes.legend(fontsize=7)
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(os.path.join(out, "model_fpn.png"), dpi=DPI)
@@ -84,18 +101,17 @@ def fpn_plot(record, converter, out):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("record")
+    parser.add_argument("record", help="model.json of a model run")
+    parser.add_argument("fpn", help="model_fpn.json of a model_fpn run")
     parser.add_argument("out")
     arguments = parser.parse_args()
 
-    record, converter = load(arguments.record)
+    record = load(arguments.record)
+    converter = model.from_record(record["converter"])
     os.makedirs(arguments.out, exist_ok=True)
-    steps = np.arange(-2.0, model.CODES + 4.0, 0.1) * converter.lsb
-    codes = model.transfer(converter, steps)
-    levels = model.transitions(steps, codes)
-    transfer_plot(record, converter, steps, codes, arguments.out)
-    linearity_plot(record, converter, levels, arguments.out)
-    fpn_plot(record, converter, arguments.out)
+    transfer_plot(record, converter, arguments.out)
+    linearity_plot(record, converter, arguments.out)
+    fpn_plot(load(arguments.fpn), arguments.out)
 
 
 if __name__ == "__main__":

@@ -32,11 +32,26 @@ def test_ideal_ramp_gives_exact_codes():
 
 def test_ideal_ramp_gives_zero_inl_and_dnl():
     converter = model.design_converter(lsb=LSB)
-    steps = np.arange(-2.0, 1030.0, 0.1) * LSB
-    levels = model.transitions(steps, model.transfer(converter, steps))
-    dnl, inl = model.linearity(levels)
-    assert np.max(np.abs(inl)) < 1e-6
-    assert np.max(np.abs(dnl)) < 1e-6
+    found = model.summarise(model.exact_transitions(converter))
+    assert (found.low, found.high, found.missing) == (0, 1023, 0)
+    assert np.max(np.abs(found.inl)) < 1e-9
+    assert np.max(np.abs(found.dnl)) < 1e-9
+
+
+def test_transitions_fall_where_the_count_steps_on_no_grid():
+    """An LSB that no input grid divides: each transition lies exactly one
+    fitted LSB after the last, with the offset that the comparator delay
+    and the skew give."""
+    lsb = 0.9813719e-3
+    converter = dataclasses.replace(model.design_converter(lsb=lsb), skew=0.37e-9)
+    levels = model.exact_transitions(converter)
+    delay = converter.comparator.band_time + converter.skew
+    reset = model.window_count(128 * model.CLOCK_PERIOD + converter.comparator.band_time, 256, converter.skew)
+    codes = np.arange(1, 1024)
+    expected = ((codes + reset) * model.CLOCK_PERIOD - 128 * model.CLOCK_PERIOD - delay) / model.CLOCK_PERIOD * lsb
+    assert levels == pytest.approx(expected, abs=1e-9 * lsb)
+    assert converter.code(levels[499] * (1 + 1e-12)) == 500
+    assert converter.code(levels[499] * (1 - 1e-9)) == 499
 
 
 def test_trip_counts_carry_the_comparator_delay():
@@ -59,15 +74,25 @@ def test_output_conductance_gives_its_parabolic_inl():
     droop = expected * 8 * slope ** 2 * model.CLOCK_PERIOD / full ** 2
     converter = with_droop(model.design_converter(lsb=LSB), droop)
 
-    steps = np.arange(-2.0, 1030.0, 0.1) * LSB
-    levels = model.transitions(steps, model.transfer(converter, steps))
-    _, inl = model.linearity(levels)
-    assert np.max(np.abs(inl)) == pytest.approx(expected, abs=0.15)
-    assert abs(inl[511]) == pytest.approx(expected, abs=0.15)
+    found = model.summarise(model.exact_transitions(converter))
+    assert found.high == 1023
+    assert np.max(np.abs(found.inl)) == pytest.approx(expected, rel=0.03)
+    assert found.inl[511] == pytest.approx(expected, rel=0.03)
 
     fractional = [converter.fractional_code(step) for step in np.linspace(0, full, 5)]
     bow = model.endpoint_deviation(np.linspace(0, full, 5), fractional)
     assert bow[2] == pytest.approx(-expected, rel=0.05)
+
+
+def test_continuous_code_runs_through_the_exact_transitions():
+    """The agreement rows read the continuous code at a level, and INL reads
+    the transitions: both must be one curve."""
+    converter = with_droop(model.design_converter(lsb=LSB), 3000.0)
+    levels = model.exact_transitions(converter)
+    codes = np.arange(1, 1024)
+    assert model.code_position(converter, levels[[0, 200, 700, 1022]]) == pytest.approx(codes[[0, 200, 700, 1022]], abs=1e-6)
+    between = np.array([0.04, 0.25, 0.46, 0.67, 0.88])
+    assert model.code_position(converter, between) == pytest.approx(np.interp(between, levels, codes), abs=1e-3)
 
 
 def test_crossing_inverts_the_bus():
@@ -111,21 +136,46 @@ def test_cds_code_keeps_order_of_ramps():
 # Transfer and linearity
 # ---------------------------------------------------------------------------
 
-def test_transitions_need_a_rising_grid():
-    with pytest.raises(model.ModelError):
-        model.transitions(np.array([0.0, 0.0, 1.0]), np.array([0, 1, 2]))
-
-
-def test_unreached_codes_sit_at_the_last_step():
+def test_lost_range_stays_out_of_inl():
+    """A column gain of 0.6 reaches about 0.6 of the codes over the sweep:
+    the range shows it and the INL over the codes reached stays zero."""
     converter = model.design_converter(lsb=LSB)
-    steps = np.arange(-2.0, 900.0, 0.1) * LSB
-    codes = model.transfer(converter, steps)
-    levels = model.transitions(steps, codes)
-    assert levels[898] == pytest.approx(899 * LSB, abs=0.1 * LSB)
-    assert np.all(levels[899:] == steps[-1])
-    assert model.missing_codes(codes) == 1023 - 900 + 1
-    _, inl = model.linearity(levels)
-    assert np.max(np.abs(inl)) > 50
+    converter = dataclasses.replace(converter, comparator=dataclasses.replace(converter.comparator, gain=0.6))
+    found = model.summarise(model.exact_transitions(converter))
+    assert found.low == 0
+    assert found.high == int(model.SWEEP_ABOVE * 0.6)
+    assert found.missing == 0
+    assert np.max(np.abs(found.inl)) < 1e-9
+    assert found.full_scale == pytest.approx(found.high / 0.6 * LSB, abs=3 * LSB)
+
+
+def test_a_bend_shows_in_inl_with_lost_range():
+    """Lost range and a bend together: INL over the codes reached keeps the
+    bend of a quadratic overdrive and nothing of the range."""
+    converter = model.design_converter(lsb=LSB)
+    bend = 8.0
+    top = 0.6 * model.SWEEP_ABOVE * LSB       # largest column step at the comparator
+    curvature = 4 * bend * LSB / top ** 2
+    comparator = dataclasses.replace(converter.comparator, gain=0.6, overdrive=(curvature, 0.0, 0.0))
+    converter = dataclasses.replace(converter, comparator=comparator)
+    found = model.summarise(model.exact_transitions(converter))
+    assert found.high < 1023
+    assert np.max(np.abs(found.inl)) == pytest.approx(bend, rel=0.05)
+
+
+def test_summary_needs_every_transition_slot():
+    with pytest.raises(model.ModelError):
+        model.summarise(np.arange(1.0, 100.0))
+    with pytest.raises(model.ModelError):
+        model.summarise(np.full(1023, np.nan))
+
+
+def test_missing_code_inside_the_range():
+    levels = np.arange(1, 1024, dtype=float)
+    levels[500] = levels[499]
+    found = model.summarise(levels)
+    assert (found.low, found.high, found.missing) == (0, 1023, 1)
+    assert found.dnl[499] == pytest.approx(-1, abs=0.01)
 
 
 def test_linearity_of_one_wide_code():
@@ -140,20 +190,70 @@ def test_linearity_of_one_wide_code():
 
 
 # ---------------------------------------------------------------------------
+# Noisy transfer
+# ---------------------------------------------------------------------------
+
+def test_noisy_codes_carry_the_fitted_rms():
+    converter = dataclasses.replace(model.design_converter(lsb=LSB), noise_lsb=0.8)
+    steps = np.full(20000, 400.5 * LSB)
+    codes = converter.noisy_code(steps, np.random.default_rng(3))
+    assert np.std(codes) == pytest.approx(np.hypot(0.8, 1 / np.sqrt(6)), rel=0.08)
+    assert np.mean(codes) == pytest.approx(converter.fractional_code(400.5 * LSB), abs=0.05)
+    again = converter.noisy_code(steps, np.random.default_rng(3))
+    assert np.array_equal(codes, again)
+
+
+def test_density_of_a_noiseless_converter_matches_the_exact_transitions():
+    converter = model.design_converter(lsb=LSB)
+    exact = model.exact_transitions(converter)
+    density = model.density_transitions(converter, per_lsb=64)
+    reached = np.isfinite(density)
+    assert np.max(np.abs(density[reached] - exact[reached])) < LSB / 64 + 1e-12
+
+
+def test_noise_widens_the_density_dnl():
+    quiet = model.design_converter(lsb=LSB)
+    noisy = dataclasses.replace(quiet, noise_lsb=0.5)
+    dnl_quiet = model.summarise(model.density_transitions(quiet, per_lsb=64)).dnl
+    dnl_noisy = model.summarise(model.density_transitions(noisy, per_lsb=64)).dnl
+    assert np.max(np.abs(dnl_quiet)) < 0.02
+    assert 0.1 < np.max(np.abs(dnl_noisy)) < 0.8
+
+
+# ---------------------------------------------------------------------------
+# Ideal converter
+# ---------------------------------------------------------------------------
+
+def test_ideal_converter_keeps_lsb_and_counter():
+    converter = dataclasses.replace(with_droop(model.design_converter(lsb=LSB), 500.0), skew=0.41e-9, noise_lsb=0.3)
+    ideal = model.ideal_converter(converter)
+    assert (ideal.lsb, ideal.skew, ideal.noise_lsb) == (converter.lsb, converter.skew, converter.noise_lsb)
+    reset, signal = ideal.trip_counts(300 * LSB)
+    assert reset == pytest.approx(128.0)
+    assert signal == pytest.approx(428.0)
+    assert np.max(np.abs(model.summarise(model.exact_transitions(ideal)).inl)) < 1e-9
+
+
+# ---------------------------------------------------------------------------
 # Fixed-pattern and temporal noise
 # ---------------------------------------------------------------------------
 
-def test_fixed_pattern_scales_with_gain_sigma():
-    converter = dataclasses.replace(model.design_converter(lsb=LSB), gain_sigma=1e-3)
-    full = 1000 * LSB
-    spread = model.fixed_pattern(converter, full, 128, seed=1)
-    assert spread == pytest.approx(1.0, rel=0.2)
-    assert model.fixed_pattern(converter, full / 2, 128, seed=1) == pytest.approx(spread / 2, rel=1e-6)
+def test_fixed_pattern_of_offset_and_gain():
+    offsets, gains = model.column_draws(0.5, 0.0, columns=128, seed=1)
+    assert model.fixed_pattern(offsets, gains, 0) == pytest.approx(0.5, rel=0.2)
+    assert model.fixed_pattern(offsets, gains, 1023) == pytest.approx(model.fixed_pattern(offsets, gains, 0))
+    offsets, gains = model.column_draws(0.0, 1e-3, columns=128, seed=1)
+    assert model.fixed_pattern(offsets, gains, 0) == 0
+    assert model.fixed_pattern(offsets, gains, 1000) == pytest.approx(1.0, rel=0.2)
 
 
-def test_fixed_pattern_adds_delay_sigma():
-    converter = dataclasses.replace(model.design_converter(lsb=LSB), delay_sigma=2 * model.CLOCK_PERIOD)
-    assert model.fixed_pattern(converter, 0.0, 128, seed=1) == pytest.approx(2.0, rel=0.2)
+def test_column_draws_follow_their_correlation():
+    offsets, gains = model.column_draws(1.0, 1.0, correlation=-0.8, columns=20000, seed=2)
+    assert np.corrcoef(offsets, gains)[0, 1] == pytest.approx(-0.8, abs=0.02)
+    with pytest.raises(model.ModelError):
+        model.column_draws(-0.1, 1e-3)
+    with pytest.raises(model.ModelError):
+        model.fixed_pattern([0.1], [0.0], 10)
 
 
 def test_temporal_noise_adds_in_power():
@@ -165,7 +265,7 @@ def test_temporal_noise_adds_in_power():
 
 
 def test_record_gives_the_same_converter():
-    converter = dataclasses.replace(model.design_converter(), gain_sigma=1e-4)
+    converter = dataclasses.replace(model.design_converter(), skew=0.5e-9, noise_lsb=0.3)
     assert model.from_record(model.to_record(converter)) == converter
 
 

@@ -24,7 +24,13 @@ RETURN = 15e-9                          # bus still rising after int_rst
 # Synthetic block run
 # ---------------------------------------------------------------------------
 
-def block_data(steps=bench.BLOCK_STEPS, delay=DELAY):
+def quadratic_delay(level):
+    """Comparator delay that grows with the column step, 32 ns at the reset
+    level and 47 ns at 1 V."""
+    return DELAY + 3e-9 * level + 12e-9 * level ** 2
+
+
+def block_data(steps=bench.BLOCK_STEPS, delay=lambda level: DELAY):
     time = np.arange(0.0, 18.3e-6, 1e-9)
     corners = [0.0, VDDL]
     for edge, end in zip(EDGES, ENDS):
@@ -42,8 +48,8 @@ def block_data(steps=bench.BLOCK_STEPS, delay=DELAY):
     stored = float(TRUE.bus(ENDS[0] - EDGES[0]))
     for column, step in enumerate(steps):
         comp = np.zeros_like(time)
-        for edge, end, level in ((EDGES[1], ENDS[1], stored), (EDGES[2], ENDS[2], stored + step)):
-            trip = edge + TRUE.crossing(level) + delay
+        for edge, end, level, rise in ((EDGES[1], ENDS[1], stored, 0.0), (EDGES[2], ENDS[2], stored + step, step)):
+            trip = edge + TRUE.crossing(level) + delay(rise)
             comp[(time >= trip) & (time < end)] = VDDL
         data[f"v(comp_out{column})"] = comp
         data[f"v(pix{column})"] = np.where(time > 4.6e-6, 1.2 + step, 1.2)
@@ -86,6 +92,23 @@ def test_model_from_fit_repeats_the_trips():
     assert signal == pytest.approx(TRUE.crossing(stored + 0.55) + DELAY, abs=1e-9)
 
 
+def test_model_from_fit_follows_a_quadratic_delay():
+    """The fit sees the delay at 0, 0.20, 0.55 and 0.95 V only, and must
+    give it at 0.75 V, where the bus slope hardly differs."""
+    data = block_data(delay=quadratic_delay)
+    ramps, spans = bench.fit_ramps(data, VDDL / 2)
+    _, rows = bench.trip_delays(data, VDDL / 2, spans, ramps, bench.BLOCK_STEPS)
+    converter = model.Converter(pre=ramps[0], reset=ramps[1], signal=ramps[2],
+                                comparator=bench.fit_comparator(rows, 20e-9), lsb=TRUE.slope * PERIOD)
+    stored = float(TRUE.bus(ENDS[0] - EDGES[0]))
+    for level in (0.0, 0.75):
+        _, signal = converter.trip_times(level)
+        assert signal == pytest.approx(TRUE.crossing(stored + level) + quadratic_delay(level), abs=1e-9)
+    constant = model.Converter(pre=ramps[0], reset=ramps[1], signal=ramps[2],
+                               comparator=model.Comparator(band_time=DELAY, overdrive=(0.0,)), lsb=TRUE.slope * PERIOD)
+    assert abs(constant.trip_times(0.75)[1] - converter.trip_times(0.75)[1]) > 7e-9
+
+
 def test_a_column_with_the_wrong_step_fails():
     data = block_data()
     data["v(pix1)"] = np.where(data["time"] > 4.6e-6, 1.2 + 0.50, 1.2)
@@ -110,26 +133,8 @@ def test_band_time_of_one_pole():
     corner = 10e6
     gain = 40 / np.sqrt(1 + (frequency / corner) ** 2)
     referred = np.full_like(frequency, 1e-16)
-    data = {"frequency": frequency, "onoise_spectrum": referred * gain ** 2,
-            "inoise_spectrum": referred, "part_az1_switch": referred, "part_az2_switch": referred}
+    data = {"frequency": frequency, "onoise_spectrum": referred * gain ** 2, "inoise_spectrum": referred}
     assert bench.band_time({"comparator": data}) == pytest.approx(1 / (2 * np.pi * corner), rel=0.02)
-
-
-def test_spread_separates_gain_and_delay():
-    slope = 0.1e6
-    gain_sigma, delay_sigma = 2e-3, 1e-9
-    steps = (0.25, 0.88)
-    unit = np.array([-1.5, -0.5, 0.0, 0.5, 1.5])
-    samples = np.column_stack([unit * np.hypot(delay_sigma, gain_sigma * step / slope) for step in steps])
-    gain, delay = bench.spread(samples, steps, slope)
-    scale = np.std(unit, ddof=1)
-    assert gain == pytest.approx(gain_sigma * scale, rel=1e-6)
-    assert delay == pytest.approx(delay_sigma * scale, rel=1e-6)
-
-
-def test_spread_needs_samples():
-    with pytest.raises(MeasureError):
-        bench.spread([[1e-9, 2e-9], [1.1e-9, 2.2e-9]], (0.25, 0.88), 0.1e6)
 
 
 # ---------------------------------------------------------------------------
@@ -159,11 +164,75 @@ def test_agreement_takes_the_largest_difference(errors, trip, inl):
     assert found["inl_diff_lsb"] == pytest.approx(inl, abs=1e-9)
 
 
+def test_ideal_converter_fails_the_trip_row_and_not_the_inl_row():
+    converter = model.design_converter()
+    trips, fractional = transistor_like(converter, np.zeros((5, 2)))
+    ideal = bench.agreement(model.ideal_converter(converter), trips, fractional, LEVELS)
+    assert ideal["trip_diff_lsb"] == pytest.approx(3.0, abs=1e-6)
+    assert ideal["inl_diff_lsb"] == pytest.approx(0.0, abs=1e-6)
+
+
 def test_agreement_needs_every_level():
     converter = model.design_converter()
     trips, fractional = transistor_like(converter, np.zeros((5, 2)))
     with pytest.raises(MeasureError):
         bench.agreement(converter, trips[:4], fractional[:4], LEVELS)
+
+
+# ---------------------------------------------------------------------------
+# Logic skew
+# ---------------------------------------------------------------------------
+
+def codes_at(trips, skew):
+    trips = np.asarray(trips)
+    return model.cds_code(model.window_count(trips[:, 0] * PERIOD, 256, skew),
+                          model.window_count(trips[:, 1] * PERIOD, 1280, skew))
+
+
+TRIPS = np.array([[131.20, 172.05], [131.20, 387.45], [131.20, 602.90], [131.20, 817.62], [131.20, 1033.71]])
+
+
+@pytest.mark.parametrize("skew", [0.1e-9, 0.3e-9, 0.65e-9, 0.9e-9, 9.8e-9, -0.2e-9])
+def test_skew_fit_lands_in_the_window_that_repeats_the_codes(skew):
+    found, matched, width = bench.fit_skew(TRIPS, codes_at(TRIPS, skew))
+    assert matched == 5
+    assert np.array_equal(codes_at(TRIPS, found), codes_at(TRIPS, skew))
+    assert 0 < width < PERIOD
+    assert -PERIOD / 2 <= found < PERIOD / 2
+
+
+def test_skew_fit_takes_the_most_codes_in_either_order():
+    codes = codes_at(TRIPS, 0.3e-9)
+    wrong = codes.copy()
+    wrong[0] += 7
+    for order in (slice(None), slice(None, None, -1)):
+        found, matched, _ = bench.fit_skew(TRIPS[order], wrong[order])
+        assert matched == 4
+        assert np.array_equal(codes_at(TRIPS, found)[1:], codes[1:])
+
+
+def test_skew_fit_needs_pairs():
+    with pytest.raises(MeasureError):
+        bench.fit_skew(TRIPS[:, 0], codes_at(TRIPS, 0.3e-9))
+    with pytest.raises(MeasureError):
+        bench.fit_skew(TRIPS, codes_at(TRIPS, 0.3e-9)[:3])
+
+
+# ---------------------------------------------------------------------------
+# Side-by-side runs
+# ---------------------------------------------------------------------------
+
+def test_runs_wait_for_a_free_core(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench.Run, "cores", staticmethod(lambda: 1))
+    monkeypatch.setattr(bench.Run, "started", [])
+    monkeypatch.setattr(bench.Run, "queued", [])
+    deck = "queued run\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nwrdata out.dat v(a)\n.endc\n.end\n"
+    first = bench.Run(tmp_path / "first", deck, ["out.dat"])
+    second = bench.Run(tmp_path / "second", deck, ["out.dat"])
+    assert first.process is not None and second.process is None
+    second.wait()
+    assert first.process.poll() is not None
+    assert (tmp_path / "second" / "out.dat").is_file()
 
 
 # ---------------------------------------------------------------------------

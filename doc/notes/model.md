@@ -1,3 +1,10 @@
+<!--
+  ---------------------------------------------------------------------------
+  model.md
+  Converter model design notes
+  ---------------------------------------------------------------------------
+-->
+
 # Converter model notes
 
 ## 1 Design
@@ -16,59 +23,191 @@ Auto-zero stores the bus level at the int_rst edge that ends PRE (128 counts), V
 
     t_trip = t_cross + tau_p + V_x(L) / s
 
-V_x(L), the overdrive, is a quadratic in L. It holds the trip overdrive of the preamp, its systematic offset after auto-zero and the gain of the two coupling dividers, and s is the bus slope at the crossing, so the delay follows both the slope of the corner and the droop along the ramp. G is the gain of one column against the mean, drawn from the mismatch run.
+V_x(L), the overdrive, is a quadratic in L. It holds the trip overdrive of the preamp, its systematic offset after auto-zero and the gain of the two coupling dividers, and s is the bus slope at the crossing, so the delay follows both the slope of the corner and the droop along the ramp.
 
-The counter counts the periods begun before the trip, less one, because the trip reaches the counter two edges after the first edge that sees it and each window opens two periods after its ramp. The count of the reset window is at most 256, that of the signal window at most 1280. The code is the difference modulo 2048, clipped as the logic clips it. The model's counter is the reference of the logic testbench too.
+The counter counts the periods begun before the trip plus a logic skew, less one, because the trip reaches the counter two edges after the first edge that sees it and each window opens two periods after its ramp. The skew is the time from comp_out to the first synchroniser stage less the time from the int_rst register to the int_rst node. The count of the reset window is at most 256, that of the signal window at most 1280. The code is the difference modulo 2048, clipped as the logic clips it. The model's counter is the reference of the logic testbench too, which drives its trips with the design skew of 0.3 ns.
 
-## 2 Parameters from block runs
+Temporal noise enters as a normal draw on each trip time, of sigma noise_lsb / sqrt(2) clock periods, so the CDS difference of the two trips carries the rms of the noise estimate. Draws come from a seeded generator.
 
-The model bench (kloramp/model_bench.py, bench model of the sign-off) runs four decks at the corner of the sign-off, side by side and each on one thread, through the sign-off's model header and cell netlist. The extracted ramp buffer stands in every deck that holds it.
+## 2 Transfer, range and linearity
+
+The code changes where the continuous signal count, (t_sig + skew) / T, passes the reset count plus the code. Every transition of codes 1 to 1023 is solved for on that function. A grid of 4,097 inputs from 16 LSB below the reset level to 1,280 LSB above it brackets the first input at which the count passes each target, and 64 bisections close each bracket to the float resolution. The transitions therefore carry no grid error, and a test holds them to an LSB of 0.9813719 mV, which no grid divides. The sampled code curve is kept for the plots only.
+
+The range is printed apart from the linearity. The codes reached run from the code below the first transition reached to the code of the last, and a missing code is one inside that range whose width is zero. DNL and INL are taken over the codes reached against the end-point line through their first and last transitions, so a column of low gain shows as a short range with a straight line and not as INL.
+
+The noisy transfer is a code-density run: 256 inputs per LSB spread evenly over the same sweep, each converted once with its own noise draws (seed 1), and each transition placed after the inputs that read below it. Noise alone leaves the expected DNL of a code-density run unchanged, so the noisy DNL and INL show the spread of one such run of that length.
+
+Beside its own figures the model prints those of an ideal converter with the same LSB, counter, skew and noise. Its three ramps are straight lines from the reset ramp's start level, and its comparator trips on the crossing. Its INL and DNL are zero, its trip counts miss the transistors' by the comparator delay and the buffer lag (2 to 5 LSB), and its INL agreement is the transistor INL itself. A row that the ideal converter also meets says nothing of the model's terms, which is why the trip-count row is kept.
+
+The model's code at a level, which the INL agreement uses, is the continuous signal count less the reset count. Its integer crossings are the exact transitions, so the INL over every code and the agreement at the five levels come from one function.
+
+## 3 Parameters from block runs
+
+The model bench (kloramp/model_bench.py, bench model) runs three decks at the corner of the sign-off through the sign-off's model header and cell netlist, side by side, each on one thread. It starts no more runs at a time than the cores it may use (len(os.sched_getaffinity(0))), longest first. The runs are listed below.
 
 | run | deck | parameters |
 |---|---|---|
-| ramp and comparators | benches/model_block.sp: the shared core and three columns at 0.20, 0.55 and 0.95 V on the 10 pF bus, controls from sources on the conversion schedule | slope, droop and start of each ramp from ramp_int, buffer gain from the ratio of the bus and ramp_int slopes, offset from the held levels, lag by a fit over the signal ramp, overdrive at four levels (the three reset trips and the three signal trips) |
-| mismatch | benches/model_mismatch.sp: two comparators alone at 0.25 and 0.88 V, driven by a ramp of the corner's slope, six fixed seeds (11 to 16) with the kit's mismatch sections | sigma of the CDS trip difference at both levels, split into a column gain sigma and a delay sigma |
+| ramp and comparators | benches/model_block.sp: the shared core and three columns at 0.20, 0.55 and 0.95 V on the 10 pF bus, controls from sources on the conversion schedule | slope, droop and start of each ramp from ramp_int, buffer gain, lag and offset, overdrive at four levels (the three reset trips and the three signal trips) |
 | noise | benches/adc_noise.sp | tau_p from the -3 dB point of the preamp gain, and the temporal noise by contributor |
-| conversion | benches/adc_inl.sp | the transistor trip counts and codes that the model is held to |
+| conversion | benches/adc_inl.sp | the transistor trip counts and codes that the model is held to, and the logic skew |
 
 The fit of the ramp skips the first 100 ns after each int_rst edge and the last 10 ns before the next, and the slope, droop and buffer terms come from the 1,280-count signal ramp. The pre and reset ramps take those and fit only their own start.
 
-## 3 Figures
+The logic skew is fitted to the latched codes of the adc_inl run. Each count steps where a trip plus the skew crosses a clock edge, so the five codes stay constant between the marks that their ten trips set within one period. The skew is the middle of the widest interval that repeats the most codes, and the bench prints the width of that interval and the number of codes matched.
 
-The model computes its transfer curve at 0.1 LSB input steps from 2 LSB below zero to 120 % of full scale, the code transitions, and the DNL and INL of every code against the end-point line through the first and last transition. A code that the curve never shows is placed at the end of the sweep, so a clipped curve shows in INL. The fixed-pattern noise is the spread of the fractional codes of 128 columns drawn with a fixed seed from the mismatch sigmas, at full scale and at mid-scale. The figures printed are listed below.
+## 4 Fixed-pattern noise
+
+The fixed-pattern noise comes from its own command bench (kloramp/model_fpn.py, bench model_fpn), which runs at tt only, so the model's planted fault does not rerun it. It runs benches/model_mismatch.sp at 30 fixed seeds (201 to 230) with the kit's mismatch sections, at most as many at a time as it has cores. Each run holds one column (spice/column.spice: both multiplexer switches and the comparator with its coupling capacitors) and its kit buffer load, and converts dark (0 V), 0.45 V and 0.88 V above a 1.2 V reset level in three conversions on the design schedule. The ramp is a source with the design slope (0.0977 V/us from 0.45 V) through 200 Ohm onto 10 pF, so every sample sees the same bus and only the column differs.
+
+Each sample's code at a level is its signal trip less its reset trip, in clock periods after each ramp's start. A line through its three codes gives the column's offset after CDS (LSB) and its gain, and the gain error is taken against the mean gain of the samples. The offset and gain sigmas are printed with their 95 % confidence bounds from the chi-square law of the sample variance, and never clipped. The FPN at dark and at full scale (code 1023) is the spread over 128 columns drawn with a fixed seed from the two sigmas and their correlation, and the spread of the 30 samples' own lines at code 1023 is printed with its bounds. A column that misses a trip is counted in failed_columns (project row fpn_columns, 0 at tt) and left out of the statistics.
+
+One run takes about 20 s of CPU at tt (28,000 time points), and the bench took 10.6 to 11.7 CPU-minutes at tt.
+
+## 5 What the model leaves out
+
+The model describes one column on an ideal, lumped bus. It leaves out the effects below.
+
+| effect | why it is left out, and what bounds it |
+|---|---|
+| RC of the ramp bus across 128 columns | the benches load the buffer with 10 pF as one node, so the lag of a far column's ramp, which grows along the row, is not modelled. It is common to both ramps of one column and cancels in CDS to first order, but it adds a term that depends on the column's position |
+| comparator kickback onto the bus | each trip injects charge on the shared ramp, and 127 tripping columns moved a victim's code by 0.007 LSB in a run outside the sign-off |
+| supply ripple and bias noise common to a row | a 10 mV, 1 MHz ripple on vdd moved codes by up to 0.37 LSB at tt in a run outside the sign-off, an error common to the row |
+| noise shape and correlation | temporal noise is one rms from .noise, an estimate, drawn independently on the two trips. Flicker that is correlated between the reset and signal trips, and the ramp-path noise that is common to every column of a row, are not told apart |
+| column mismatch away from tt, and mismatch of the ramp path | the sign-off runs the FPN bench at tt only (the other corners were run outside it, section 7.2), and its ramp is a source, so mismatch of the buffer and integrator, common to a row, is not in it |
+| settling of the pixel source | the column step is taken as settled at the trip, as the block run's columns are through 2 kOhm and 1 pF, and a slower pixel source is outside the model |
+| the logic | the counter is ideal apart from the fitted skew, with no metastability in the synchroniser and no clock jitter |
+| quadratic overdrive beyond 0.95 V | the overdrive is fitted at 0, 0.20, 0.55 and 0.95 V and extrapolated above 0.95 V, where the sweep runs up to 1,280 LSB |
+
+## 6 Figures
+
+The figures of the model bench are listed below. Those with the prefix ideal_ come from the ideal converter of section 2.
 
 | figure | meaning |
 |---|---|
-| inl_lsb, dnl_lsb | largest INL and DNL over the codes (row model_inl) |
-| missing_codes | codes 1 to 1023 that the curve never shows |
+| inl_lsb, dnl_lsb | largest exact INL and DNL over the codes reached (row model_inl on INL) |
+| code_low, code_high, missing_codes, full_scale_mv | the range: lowest and highest code reached, codes missing inside it, and the input at the last transition reached |
+| inl_noisy_lsb, dnl_noisy_lsb, missing_noisy_codes | the same from the noisy code-density run |
 | trip_diff_lsb | largest difference between model and transistor trip counts, both ramps, five levels (project row trip_agreement) |
 | inl_diff_lsb | largest difference between model and transistor end-point INL at the five levels (row model_agreement) |
 | transistor_inl_lsb | the transistor INL of the same run |
-| fpn_lsb, fpn_mid_lsb | fixed-pattern noise over 128 columns at full scale and mid-scale |
 | noise_lsb and its parts | temporal noise after CDS, an estimate from .noise |
-| lsb_mv, droop_pct, buffer_lag_ns, buffer_offset_mv, buffer_gain_error_ppm, band_time_ns, delay_reset_ns, delay_full_ns, gain_sigma_pct, delay_sigma_ns | the fitted parameters |
+| lsb_mv, droop_pct, buffer_lag_ns, buffer_offset_mv, buffer_gain_error_ppm, band_time_ns, delay_reset_ns, delay_full_ns | the fitted ramp and comparator |
+| logic_skew_ns, logic_skew_window_ns, skew_codes_matched | the fitted skew, the width of its interval and the codes it repeats |
 
-The quantised INL and DNL carry up to 0.1 LSB from the input grid, so a model with no error terms prints about 0.1 LSB. The figures at every corner are in the datasheet, section 4.6.
+The FPN bench prints the figures below.
 
-## 4 Planted fault
+| figure | meaning |
+|---|---|
+| failed_columns, columns_converted | samples that missed a trip, and those that converted all three levels |
+| offset_sigma_lsb (low, high) | offset after CDS, sigma and its 95 % bounds |
+| gain_sigma_pct (low, high) | gain error, sigma and its 95 % bounds |
+| offset_gain_correlation, column_gain, fit_residual_lsb | correlation of the two, mean gain, and the largest rms residual of a column's line |
+| fpn_dark_lsb, fpn_full_lsb | spread over 128 drawn columns at dark and at code 1023 |
+| fpn_full_sigma_lsb (low, high) | spread of the 30 samples at code 1023, with its 95 % bounds |
 
-The circuit fault aimed at the model is tests/faults/column_test_select.patch. It wires the PMOS gate of the column's test-bus switch to sel_col_b in place of sel_tst_b, a one-word slip in spice/column.spice. In a normal conversion the test-bus switch then conducts through its PMOS, and the column step reaches the comparator divided by two switch resistances that change with the level. Patched copies gave the model INL and transistor INL below (`signoff sim signoff/kloramp.toml model` on each copy).
+## 7 Results
 
-| slip | corner | model INL (LSB) | transistor INL (LSB) |
-|---|---|---|---|
-| test-bus switch PMOS on sel_col_b (the planted fault) | tt | 267 | 49.9 |
-| test-bus switch PMOS on sel_col_b (the planted fault) | ss_cold | 291 | 70.4 |
+### 7.1 Model at every corner
 
-A slip in the ramp source was tried first, as the plan had it, and none came near 1.5 LSB. The 2/10 um source device alone holds the output conductance low enough, so the cascode is a margin and not the whole linearity. Three slips were run through the model bench in patched copies, and the results are listed below.
+The figures below come from one run of the model bench at each corner (`signoff sim signoff/kloramp.toml model --corner C`, out folders build/work/model/x_C), with the ramp buffer and the comparator extracted and the other blocks on their schematics. At ss_cold the bench stopped at its noise run, whose post check found a comparator gate 1.22 mV from its drain at the operating point (section 8.5). Each model figure stands beside that of the ideal converter of section 2.
 
-| slip | corner | droop over the signal ramp | model INL (LSB) | transistor INL (LSB) |
+| figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| INL over the codes reached, model (LSB) | 0.028 | 0.030 | stopped | 0.030 | 0.075 |
+| DNL over the codes reached, model (LSB) | 0.0001 | 0.0001 | stopped | 0.0001 | 0.0003 |
+| INL and DNL, ideal converter (LSB) | 0 | 0 | stopped | 0 | 0 |
+| INL with temporal noise, model / ideal (LSB) | 0.100 / 0.098 | 0.139 / 0.151 | stopped | 0.127 / 0.123 | 0.181 / 0.135 |
+| DNL with temporal noise, model / ideal (LSB) | 0.098 / 0.121 | 0.133 / 0.195 | stopped | 0.141 / 0.152 | 0.149 / 0.180 |
+| codes reached, missing codes | 0 to 1023, 0 | 0 to 1023, 0 | stopped | 0 to 1023, 0 | 0 to 1023, 0 |
+| input at the last transition (mV) | 995 | 897 | stopped | 1115 | 1102 |
+| INL against transistors, model / ideal (LSB) | 0.007 / 0.027 | 0.005 / 0.031 | stopped | 0.012 / 0.029 | 0.011 / 0.055 |
+| transistor INL, five levels (LSB) | 0.027 | 0.031 | stopped | 0.029 | 0.055 |
+| trip counts against transistors, model / ideal (LSB) | 0.076 / 5.12 | 0.062 / 7.09 | stopped | 0.089 / 3.68 | 0.044 / 5.15 |
+| temporal noise after CDS, estimate from .noise (LSB rms) | 0.249 | 0.277 | stopped | 0.225 | 0.259 |
+
+The ideal converter comes within a few hundredths of an LSB of the transistor INL, as the model does, because the transistor INL is that small, so only the trip-count row tells a model with its terms from one without. Temporal noise leaves the expected DNL of a code-density run unchanged, and the noisy figures of the model and of the ideal converter are the spread of one run of 256 inputs per LSB.
+
+An earlier set of runs with the comparator on its schematic (out folders build/work/model/s_C) did reach ss_cold. There the model INL was 0.0011 LSB, its DNL below 1e-5 LSB, its INL against the transistors 0.035 LSB (ideal converter 0.036) and its trip counts 0.12 LSB from the transistors' (ideal converter 3.38). At the other corners those runs gave model INL of 0.006 to 0.019 LSB and trip-count agreement of 0.056 to 0.101 LSB.
+
+The fitted parameters of the runs on the drawn comparator are listed below. The logic skew is given between -5 and 5 ns.
+
+| parameter | tt | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|
-| cascode gate on vss (no cascode bias) | tt | 0.23 % | 0.27 | 0.11 |
-| cascode gate on vss (no cascode bias) | ss_hot | 0.22 % | 0.25 | 0.23 |
-| cascode gate on ramp_int | tt | 0.26 % | 0.32 | 0.17 |
-| cascode gate on ramp_int | ss_hot | 0.48 % | 0.55 | 0.35 |
-| cascode gate on ramp_int | ss_cold | 0.44 % | 0.52 | 0.33 |
-| column switch PMOS at 40 um in place of 0.4 um | ss_hot | 0.00 % | 1.24 | 1.43 |
-| column switch PMOS at 40 um in place of 0.4 um | ss_cold | 0.00 % | 1.19 | 1.86 |
+| LSB, bus slope times 10 ns (mV) | 0.973 | 0.877 | 1.090 | 1.077 |
+| droop over the signal ramp (%) | 0.0012 | 0.0014 | 0.0012 | 0.0001 |
+| buffer lag (ns) | 10.7 | 13.9 | 8.3 | 11.1 |
+| buffer offset (mV) | -0.63 | -0.44 | -0.86 | -0.76 |
+| buffer gain error (ppm) | -14 | -15 | -13 | -18 |
+| preamp time constant (ns) | 45.1 | 56.8 | 35.9 | 45.0 |
+| comparator delay at the reset trip (ns) | 51.6 | 70.2 | 36.7 | 51.4 |
+| comparator delay at full scale (ns) | 49.9 | 68.6 | 34.8 | 45.0 |
+| logic skew (ns) | 2.30 | 1.84 | 1.83 | 0.54 |
+| width of the skew interval (ns) | 2.05 | 2.96 | 2.87 | 1.70 |
+| latched codes repeated by the skew | 5 of 5 | 5 of 5 | 5 of 5 | 5 of 5 |
 
-The model INL is quantised at 0.1 LSB input steps, so it reads about 0.1 LSB above the transistor INL of five levels when both are small. The 40 um column switch leaves the column unsettled only near the top of the range, between the block run's columns at 0.55 and 0.95 V, and the quadratic overdrive of the model follows it only in part. A column switch without any PMOS half left the column floating at the top of the range, and at ss_cold one block-run column never tripped, so the model bench stopped with an error. That slip was not used, because a fault that stops its bench is no catch.
+One model run took 2.9 to 4.2 minutes on two cores and 5.5 to 7.2 CPU-minutes.
+
+### 7.2 Fixed-pattern noise
+
+The FPN bench at tt (build/work/model/fpn_x_tt) simulated the extracted comparator, the test switches on their schematics and the kit buffer. Every one of the 30 samples converted its three levels. Its figures are listed below.
+
+| figure | sigma | 95 % bounds |
+|---|---|---|
+| offset after CDS (LSB) | 0.00108 | 0.00086 to 0.00145 |
+| gain error (%) | 0.0112 | 0.0089 to 0.0151 |
+| spread of the 30 samples at code 1023 (LSB) | 0.115 | 0.092 to 0.155 |
+
+The 128 drawn columns give 0.0010 LSB of FPN at dark and 0.100 LSB at code 1023. The mean column gain is 1.000 codes per LSB of ramp, the offset and gain errors correlate by 0.36, and no column's line leaves its three codes by more than 0.0036 LSB. The offset after CDS is almost nothing because auto-zero stores the comparator's offset and both trips see it, so the column FPN grows with the signal through the gain error alone. The run took 6.0 minutes on two cores and 11.7 CPU-minutes. An earlier run on an earlier layout of the comparator gave a mean column gain of 0.981 and 0.089 LSB of FPN at code 1023.
+
+The same bench was run at the other four corners outside the sign-off (`signoff sim signoff/kloramp.toml model_fpn --corner C`, out folders build/work/model/fpn_C), with the design ramp of 0.977 mV per count at each, so its LSB is that of tt. The figures are listed below, tt included.
+
+| figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| columns that missed a trip | 0 | 0 | 0 | 0 | 0 |
+| offset after CDS, sigma (LSB) | 0.0011 | 0.0010 | 0.0008 | 0.0008 | 0.0028 |
+| gain error, sigma (%) | 0.0112 | 0.0105 | 0.0103 | 0.0123 | 0.0338 |
+| FPN at dark, 128 columns (LSB rms) | 0.0010 | 0.0009 | 0.0008 | 0.0007 | 0.0025 |
+| FPN at code 1023, 128 columns (LSB rms) | 0.100 | 0.094 | 0.093 | 0.111 | 0.295 |
+| spread of the samples at code 1023, with 95 % bounds (LSB) | 0.115 (0.092 to 0.155) | 0.108 (0.086 to 0.145) | 0.106 (0.084 to 0.142) | 0.126 (0.101 to 0.170) | 0.348 (0.277 to 0.468) |
+| largest rms residual of a column's line (LSB) | 0.004 | 0.005 | 0.003 | 0.003 | 0.069 |
+
+At ff_hot the gain error triples and the columns' lines bend by up to 0.07 LSB, with offset and gain errors correlated by 0.74. The ideal converter has no column FPN at any corner. The corner runs took 5.5 to 7.1 minutes on two cores and 11.0 to 13.6 CPU-minutes each.
+
+### 7.3 Planted fault
+
+The circuit fault aimed at the model is tests/faults/column_test_select.patch, a one-word slip in spice/column.spice that wires the PMOS gate of the column's test-bus switch to sel_col_b in place of sel_tst_b. In a normal conversion that PMOS conducts and pulls the column input towards test_bus, held at the reset level. Its source is the column side, so its conductance grows with the column step, and the divider that it forms with the column switch compresses the top of the range. The transistors show the bend inside the range, with 38 to 70 LSB of INL at the five levels of adc_inl. The model sees it through the quadratic overdrive of its block fits. Patched copies of the project were run through the model bench, first at every corner with the comparator on its schematic, then at tt and at the two weakest corners with the comparator extracted. The figures are given below.
+
+| corner | comparator | model INL over the codes reached (LSB) | codes reached | missing codes | transistor INL, five levels (LSB) |
+|---|---|---|---|---|---|
+| tt | schematic | 109.9 | 0 to 778 | 0 | 49.9 |
+| ss_hot | schematic | 103.1 | 0 to 757 | 0 | 58.2 |
+| ss_cold | schematic | 125.2 | 0 to 748 | 0 | 70.4 |
+| ff_cold | schematic | 118.8 | 0 to 756 | 0 | 43.2 |
+| ff_hot | schematic | 103.1 | 0 to 769 | 0 | 38.1 |
+| tt | extracted | 110.1 | 0 to 778 | 0 | 49.9 |
+| ss_hot | extracted | 103.3 | 0 to 757 | 0 | 58.2 |
+| ff_hot | extracted | 103.2 | 0 to 769 | 0 | 38.1 |
+
+The fault is weakest at ss_hot and ff_hot, where the model INL is still 69 times the 1.5 LSB limit of row model_inl, against 0.030 and 0.075 LSB on the clean design at the same corners (section 7.1). The catch does not come from range, because INL is taken over the codes reached and none is missing inside them. Each run took 2.7 to 4.5 minutes on two cores.
+
+## 8 Failures met
+
+### 8.1 INL and DNL of the input grid
+
+The first model placed each transition at the first step of a 0.1 LSB input grid that reached the code, so its INL read 0.085 LSB at tt and its DNL 0.0999 at every corner, both the grid. Solved exactly, the same model gives 0.0093 LSB of INL and below 1e-4 LSB of DNL at tt. The transitions are now solved on the continuous count (section 2).
+
+### 8.2 INL that was lost range
+
+Codes that the sweep never reached were placed at the end of the sweep, so a column of low gain printed its missing codes as INL, and the planted fault was caught by lost range alone. Range and INL are now printed apart (section 2).
+
+### 8.3 A delay sigma clipped to zero
+
+Six samples of two comparators alone, one per level, gave a delay variance as the difference of two variances. It came out negative at tt and was clipped to zero at every corner, so FPN was zero at dark by construction. The FPN bench now fits each of 30 columns at three levels, and no sigma is clipped (section 4).
+
+### 8.4 Floating gates at the operating point
+
+The first FPN deck held az low until the first conversion began, so the coupled comparator gates had no DC path at the operating point. ngspice failed gmin and source stepping and fell back to a transient operating point. az is now held from time zero, as in the conversion schedule's reset phase.
+
+### 8.5 Noise run with the extracted comparator
+
+Once the comparator took its layout key, the model bench stopped at its noise run, because benches/adc_noise.sp wrote the noise of the comparator's auto-zero switches under their schematic names (xcmp.xmz1, xcmp.xmz2), which the extraction renames. The noise deck now leaves those parts out, and the bench runs on the drawn comparator at tt, ss_hot, ff_cold and ff_hot. At ss_cold the noise run's own check of the operating point still stops it, with a comparator gate 1.22 mV from its drain against the check's limit, so the model has no figure on the drawn comparator there. The check and its limit belong to the noise deck.
