@@ -4,15 +4,30 @@
 # ---------------------------------------------------------------------------
 
 SHELL       := /bin/bash
-PDK_ROOT    ?= /opt/pdk
+
+# Kit and flow from the environment
+ifeq ($(strip $(PDK_ROOT)),)
+$(error PDK_ROOT is not set: point it at the folder that holds ihp-sg13g2)
+endif
+ifeq ($(strip $(FLOW_HOME)),)
+$(error FLOW_HOME is not set: point it at the OpenROAD flow scripts' flow folder)
+endif
 XSCHEMRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG      := signoff/kloramp.toml
 CELLS       := ramp_integrator ramp_buffer comparator upshift test_switch
 NETLISTS    := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists cosim layout sim test pytest signoff
+.PHONY: all packages netlists cosim layout sim test pytest signoff
 
-all: netlists cosim layout
+all: packages netlists cosim layout
+
+# Python packages of the model, the post scripts and the tests
+packages: build/python-packages
+
+build/python-packages: requirements.txt
+	@mkdir -p build
+	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 # One conversion at typical
 sim: all
@@ -27,6 +42,7 @@ pytest:
 signoff:
 	signoff run $(CONFIG)
 	signoff run signoff/ramp_buffer.toml
+	signoff run signoff/comparator.toml
 	@echo "--- signoff/pending"
 	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "(no row, cell or fault pending)"; fi
 
@@ -44,7 +60,7 @@ build/xschem/%.spice: cells/%.sch
 MAGICRC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE  ?= python3
 
-layout: build/layout/ramp_buffer.gds
+layout: build/layout/ramp_buffer.gds build/extracted/ramp_buffer_wells.spice build/extracted/comparator_wells.spice
 
 build/layout/ramp_buffer.gds: layout/ramp_buffer.tcl layout/extblock.py
 	@mkdir -p build/layout
@@ -53,6 +69,28 @@ build/layout/ramp_buffer.gds: layout/ramp_buffer.tcl layout/extblock.py
 	  || { cat build/layout/magic.log; exit 1; }
 	@test -s build/layout/ramp_buffer_magic.gds || { cat build/layout/magic.log; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py build/layout/ramp_buffer_magic.gds $@
+
+# Signed-off netlist of the buffer: Magic's extraction with the n-well
+# junction estimates that the kit's Magic rules leave out
+build/extracted/ramp_buffer_wells.spice: build/layout/ramp_buffer.gds build/xschem/ramp_buffer.spice layout/well_caps.py
+	rm -f build/extracted/ramp_buffer.spice
+	signoff extract -D wells= signoff/ramp_buffer.toml ramp_buffer
+	$(PYTHON_EXE) layout/well_caps.py build/layout/ramp_buffer.gds build/extracted/ramp_buffer.spice $@
+
+# Drawn comparator
+build/layout/comparator.gds: layout/comparator.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/comparator.tcl </dev/null > build/layout/comparator.log 2>&1 \
+	  || { cat build/layout/comparator.log; exit 1; }
+	@test -s $@ || { cat build/layout/comparator.log; exit 1; }
+
+# Signed-off netlist of the comparator, with the junction of the pair's
+# wells on tail
+build/extracted/comparator_wells.spice: build/layout/comparator.gds build/xschem/comparator.spice layout/well_caps.py
+	rm -f build/extracted/comparator.spice
+	signoff extract -D wells= signoff/comparator.toml comparator
+	$(PYTHON_EXE) layout/well_caps.py build/layout/comparator.gds build/extracted/comparator.spice $@ --supply vdd vddl
 
 # Co-simulation libraries
 LOGIC_RTL   := rtl/kloramp_seq.sv rtl/kloramp_column.sv rtl/kloramp_ctrl.sv
@@ -90,18 +128,31 @@ doc/runs/buf_nosre.txt: $(NETLISTS) benches/buf_loop.sp benches/buf_settle.sp kl
                         kloramp/post/buf_settle.py scripts/buf_nosre.sh
 	bash scripts/buf_nosre.sh
 
+# Buffer settling with wire resistance at ff_cold, recorded outside CI
+DRAWING     ?= current layout
+.PHONY: ramp-buffer-rc
+ramp-buffer-rc: netlists build/layout/ramp_buffer.gds
+	python3 scripts/ramp_buffer_rc.py --drawing "$(DRAWING)"
+
 # Block benches at crossed corners, recorded outside CI
 .PHONY: crossed-corners
 crossed-corners: all
 	python3 scripts/crossed_corners.py
+
+# Codes under a 10 mV, 1 MHz ripple on vdd, recorded outside CI
+.PHONY: supply-ripple
+supply-ripple: all
+	python3 scripts/supply_ripple.py
 
 # Comparator offset over 200 mismatch samples, recorded outside CI
 .PHONY: comp-mismatch
 comp-mismatch: netlists
 	python3 scripts/comp_mismatch.py
 
-# Model plots at typical, from a run of the model bench
+# Model plots at typical, from runs of the model and FPN benches
 .PHONY: model-plots
 model-plots: all
 	signoff sim $(CONFIG) model --corner tt --out build/model/tt
-	python3 scripts/plot_model.py build/model/tt/spec/model/tt/model.json doc/img
+	signoff sim $(CONFIG) model_fpn --corner tt --out build/model/fpn
+	python3 scripts/plot_model.py build/model/tt/spec/model/tt/model.json \
+	        build/model/fpn/spec/model_fpn/tt/model_fpn.json doc/img
