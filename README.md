@@ -42,7 +42,6 @@ The figures below come from the last whole sign-off, the run of .ci/run on a cle
 | comparator_offset | offset sigma after auto-zero, 30 seeds | 0.40 mV | 2 mV | comp_offset | schematic |
 | noise (stretch) | temporal noise after CDS, estimate from .noise | 0.30 LSB (0.34 worst, ss_hot) | 0.35 LSB | adc_noise | extracted buffer |
 | recovery (stretch) | ramp recovery after the 1.25 V return | 131 ns | 150 ns | buf_settle | extracted buffer |
-
 | model_inl | model INL over every code, fed by block runs at the corner | 0.085 LSB (0.097 worst, ss_cold) | 1.5 LSB | model | extracted buffer |
 | model_agreement | model against transistor INL, five levels | 0.011 LSB (0.021 worst, ff_hot) | 0.5 LSB | model | extracted buffer |
 | trip_agreement (own) | model against transistor trip counts, both ramps | 0.20 LSB (worst, tt) | 0.5 LSB | model | extracted buffer |
@@ -50,6 +49,7 @@ The figures below come from the last whole sign-off, the run of .ci/run on a cle
 | logic_reset | output bits unknown after reset in Icarus | 0 | 0 | logic_reset | RTL |
 | logic_routing | violations after detailed routing | 0 | 0 | logic_flow | routed logic |
 | logic slack | setup and hold slack at slow and fast, 5 % derate | 6.27 and 0.37 ns slow, 7.17 and 0.13 ns fast | 0 ns | logic_flow | routed logic |
+
 Every row above holds at every corner where the specification asks for it, in the same run (datasheet, section 4). The two 1-LSB test-mode figures are a trip near a clock edge rounding apart in two conversions, and the codes from trip times agree within 0.003 LSB (datasheet, section 5). The whole sign-off is made by `signoff run signoff/kloramp.toml` and `signoff run signoff/ramp_buffer.toml`. The second holds the drawn buffer's DRC, LVS, extraction and phase margin. Both end in SIGNOFF PASS, with all four planted faults caught and nothing left in signoff/pending.
 
 ## 3 Set-up
@@ -61,11 +61,11 @@ make sim     # builds the netlists, the layout and the logic, then converts at t
 make test    # everything CI runs: unit tests, the logic testbench, signoff run
 ```
 
-`make sim` converts a mid-scale, an over-range and an under-range level with the single column of the IP (bench adc_func) and prints the codes and the supply current. `make test` is what `.ci/run` calls after installing the Python packages in requirements.txt.
+`make sim` first installs the Python packages of requirements.txt from PyPI, then converts a mid-scale, an over-range and an under-range level with the single column of the IP (bench adc_func) and prints the codes and the supply current. `make test` is what `.ci/run` calls. Both need PDK_ROOT (the folder that holds ihp-sg13g2) and FLOW_HOME (the flow folder of the OpenROAD flow scripts) in the environment, and stop with an error naming the variable when either is unset.
 
 ## 4 Tools
 
-The project needs the tools below on the PATH. They are part of the machine image, apart from the Python packages, which `.ci/run` installs from PyPI.
+The project needs the tools below on the PATH. They are part of the machine image, apart from the Python packages, which the first make command installs from PyPI.
 
 | tool | use |
 |---|---|
@@ -79,7 +79,7 @@ The project needs the tools below on the PATH. They are part of the machine imag
 | OpenROAD flow scripts (at $FLOW_HOME), OpenROAD, KLayout | placement, routing and timing of the control logic |
 | Python 3 with numpy, scipy, matplotlib, pytest, klayout | the model of errors and noise, bench post scripts and their tests, the EXTBlock fix-up and the plots |
 
-The IHP SG13G2 kit is read from $PDK_ROOT.
+The IHP SG13G2 kit is read from $PDK_ROOT and the OpenROAD flow scripts from $FLOW_HOME.
 
 ## 5 Repository
 

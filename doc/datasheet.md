@@ -126,7 +126,7 @@ The figure below shows both returns at tt on the 10 pF bus (buf_settle run of th
 
 ![Ramp bus after the two returns](img/buf_settle.png)
 
-The SRE branch is compared below with the buffer that has its four injection devices removed, as the reference paper compares its amplifier with and without the branch. Both are runs at tt on the schematic (make buf-nosre, recorded in doc/runs/buf_nosre.txt). The slew is the 80 % to 20 % fall of the 1.25 V return on the 10 pF bus, and the quiescent current is the buffer's vdd current at rest.
+The SRE branch is compared below with the buffer that has its four injection devices removed, as the paper that the technique comes from compares its amplifier with and without the branch (A Wideband Hybrid Envelope Tracking Supply Modulator with a Slew-Rate-Enhanced Linear Amplifier, Electronics, 2024, section 2.2.3). Both are runs at tt on the schematic (make buf-nosre, recorded in doc/runs/buf_nosre.txt). The slew is the 80 % to 20 % fall of the 1.25 V return on the 10 pF bus, and the quiescent current is the buffer's vdd current at rest.
 
 | figure at tt, schematic | with SRE | without SRE |
 |---|---|---|
@@ -138,7 +138,7 @@ The SRE branch is compared below with the buffer that has its four injection dev
 | phase margin at 12 pF, worst input (deg) | 65.4 | 70.5 |
 | unity-gain frequency at 12 pF (MHz) | 12.8 | 11.9 |
 
-The branch costs 0.8 uA of quiescent current and 5 degrees of margin at 12 pF, and more than doubles the slew. The gain of its injection mirror is 1, far below the tenfold slew of the reference paper, because a larger mirror gain left the injection lingering after the return, and linear settling then sets the return time.
+The branch costs 0.8 uA of quiescent current and 5 degrees of margin at 12 pF, and more than doubles the slew. The gain of its injection mirror is 1, and the slew stays far below the tenfold rise that the same paper reports (section 2.2.3, Table 1), because a larger mirror gain left the injection lingering after the return, and linear settling then sets the return time.
 
 During both returns the voltage across either nulling resistor stays below 0.49 V and the resistor ends below 3.2 V at every corner (buf_settle, extracted). The kit model's vmax warnings seen in whole-circuit logs come only from the Newton iterations of the first operating point (doc/notes/ramp_buffer.md, section 4).
 

@@ -184,7 +184,7 @@ The measured edges of int_rst, az and code_valid fell at E0 plus the counts of s
 
 ### 7.3 Place and route
 
-scripts/logic_flow.sh runs the kit's stock OpenROAD flow on kloramp_ctrl (make logic-flow, and the logic_flow bench of the sign-off). The settings are in flow/kloramp_ctrl. Synthesis reads the SystemVerilog through the flow's slang front end. The flow repairs at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners of the kit with 0.1 ns of setup and hold margin, and the SDC holds a 10 ns clock, 0.2 ns of setup uncertainty, input and output budgets of 2 ns and a derate of 5 % (early 0.95, late 1.05) on cell and net delays. The clock tree is built with clusters of 8 and a buffer every 50 um, because the kit's fanout limit of 8 binds the tree too. The routed design is then timed at each corner in its own OpenROAD session with the flow's OpenRCX extraction, and kloramp/logic_flow.py reads the reports.
+scripts/logic_flow.sh runs the kit's stock OpenROAD flow on kloramp_ctrl (make logic-flow, and the logic_flow bench of the sign-off). The settings are in flow/kloramp_ctrl. Synthesis reads the SystemVerilog through the flow's slang front end. The flow repairs at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners of the kit with 0.1 ns of setup and hold margin, and the SDC holds a 10 ns clock, 0.2 ns of setup uncertainty, input and output budgets of 2 ns and a derate of 5 % (early 0.95, late 1.05) on cell and net delays. The clock tree is built with clusters of 8 and a buffer every 50 um, because the kit's fanout limit of 8 binds the tree too. The routed design is then timed at each corner in its own OpenROAD session with the flow's OpenRCX extraction, and kloramp/logic_flow.py reads the reports. The script fails when the extraction leaves a signal net without parasitics, wholly or partly. The only unannotated drivers are the outputs of the five clock-tree dummy loads (clkload0 to clkload4), which drive no net.
 
 The results are given below (make logic-flow, 194 s of CPU). The same extraction serves both corners, so the fast corner is not timed with minimum RC. Hold checks on comp and rst_n are dropped in the SDC, because both are asynchronous and enter through synchronisers.
 
@@ -215,6 +215,14 @@ The largest code change (mode_change row, at most 1 LSB) is 0 LSB, against 6 LSB
 
 In adc_test test_en now rises at the second start instead of in the idle counts before it. At tt that run read 688 and 689 for the 0.67 V level on col_in and on the test bus (test_mode row, 1 LSB, `signoff sim signoff/kloramp.toml adc_test --corner tt`), where the same deck with the earlier sequencer read 688 and 688. The codes from trip times of the test conversion agree to 0.001 LSB (688.630 with the earlier sequencer, 688.631 now). Its signal trip lies 0.26 ns (earlier sequencer) and 0.51 ns (now) after the mid-point of a rising clock, so a sub-nanosecond shift decides the latched count, and a 1 LSB difference between two conversions of one level can come from quantisation alone.
 
+### 7.5 Testbench against the model
+
+kloramp/logic_tb.py writes the cases of tests/logic/kloramp_model_tb.sv from the converter model (kloramp/model.py). For each conversion it gives the comparator edges, timed from the int_rst edges that the testbench sees, and the expected level of every output in every count, and the testbench checks them at each falling clock edge. The codes that the model's trip times give are computed by the model's own counter function, so the model and the logic are checked against one reference. The 82 cases cover mid-scale, sixteen levels across the range, over-range and under-range, trips in the first and last counts of both windows and past the ramp's last count, no trip, chatter, reset in five phases, back-to-back conversions and test_mode raised or dropped in every phase. All 6,412 checks pass (logic_tb, about 12 s). With the up window taken one stage early (tests/faults/logic_count_window.patch) 91 checks fail.
+
+### 7.6 Reset test
+
+tests/logic/kloramp_reset_tb.sv (bench logic_reset) asserts rst_n on two instances, one with every input at 0 and one with every input at 1, and counts the output bits that are unknown at every falling clock edge through four edges of reset and eight edges after its release, which covers the two edges of the reset synchroniser. A third instance converts once in test mode with a comparator that trips 100 counts into PRAMP and 600 counts into DRAMP, so its code is no longer the reset value, and is then stopped with its clock held low in the PRAMP of the next conversion and reset. Its outputs must all reach their reset values without a clock edge. Both figures are 0 (unknown_outputs and stopped_reset_wrong). The same testbench with a synchronous reset in the column logic, run outside the sign-off, leaves 6 output bits off their reset values.
+
 ## 8 Design failures met
 
 Output vectors wider than 32 bits read back scrambled. The d_cosim shim tests each output bit with a mask built from a 32-bit int, so bits 32 and above of row3 and row5 aliased onto low bits. The .v tops of those two libraries now split out_vec into two halves of equal width. Verilator lists ports of one C type in declaration order, so the instance still sees one vector in the order of section 6.2, and the smoke test confirmed it.
@@ -233,12 +241,4 @@ Icarus pads a string chosen by ?: to the width of the longer one, so case names 
 
 ## 9 Open items
 
-The OpenROAD flow, static timing and a Verilator bench against the model are not built. The co-simulation runs in every whole-circuit bench with the transistor comparators and ramp generator (section 7.4).
-
-### 7.5 Testbench against the model
-
-kloramp/logic_tb.py writes the cases of tests/logic/kloramp_model_tb.sv from the converter model (kloramp/model.py). For each conversion it gives the comparator edges, timed from the int_rst edges that the testbench sees, and the expected level of every output in every count, and the testbench checks them at each falling clock edge. The codes that the model's trip times give are computed by the model's own counter function, so the model and the logic are checked against one reference. The 82 cases cover mid-scale, sixteen levels across the range, over-range and under-range, trips in the first and last counts of both windows and past the ramp's last count, no trip, chatter, reset in five phases, back-to-back conversions and test_mode raised or dropped in every phase. All 6,412 checks pass (logic_tb, about 12 s). With the up window taken one stage early (tests/faults/logic_count_window.patch) 91 checks fail.
-
-### 7.6 Reset test
-
-tests/logic/kloramp_reset_tb.sv holds rst_n low from time zero on two instances, one with every input at 0 and one with every input at 1, and counts the output bits that are unknown three clock edges into reset and four edges after its release. Both counts are 0 (logic_reset).
+One extraction of the routed layout (the flow's OpenRCX run at its typical RC) serves both timing corners, so the fast corner is not timed with minimum RC. Hold checks on comp and rst_n are dropped in the SDC, because both are asynchronous and enter through synchronisers.
