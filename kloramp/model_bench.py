@@ -474,23 +474,30 @@ def build(folder, header, netlist, vddl):
     return figures, record
 
 
-def main():
+def command_main(name, build_figures, record_name):
+    """Run a command bench of the sign-off: build_figures(folder, header,
+    netlist, vddl) gives the figures and a record, which is written to the
+    run folder before the figures are printed."""
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
         vddl = float(os.environ["SIGNOFF_VDDL"])
     except KeyError as error:
-        sys.exit(f"model: {error} is not set")
+        sys.exit(f"{name}: {error} is not set")
     try:
-        figures, record = build(folder, header, netlist, vddl)
+        figures, record = build_figures(folder, header, netlist, vddl)
     except (BenchError, MeasureError, model.ModelError, RuntimeError, ValueError) as error:
-        sys.exit(f"model: {error}")
+        sys.exit(f"{name}: {error}")
     finally:
         Run.stop_all()
-    (folder / "model.json").write_text(json.dumps(record, indent=1))
-    for name, value in figures.items():
-        emit(name, value, digits=5)
+    (folder / record_name).write_text(json.dumps(record, indent=1))
+    for figure, value in figures.items():
+        emit(figure, value, digits=5)
+
+
+def main():
+    command_main("model", build, "model.json")
 
 
 if __name__ == "__main__":

@@ -3,18 +3,16 @@
 # Column fixed-pattern noise from seeded mismatch runs
 # ---------------------------------------------------------------------------
 
-import json
 import math
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
 from scipy.stats import chi2
 
 from kloramp import model
-from kloramp.measure import MeasureError, emit, first_crossing, read_wrdata
-from kloramp.model_bench import BenchError, Run, deck_text, mismatch_header
+from kloramp.measure import MeasureError, first_crossing, read_wrdata
+from kloramp.model_bench import Run, command_main, deck_text, mismatch_header
 
 DECK       = "benches/model_mismatch.sp"
 SEEDS      = tuple(range(201, 231))
@@ -137,22 +135,7 @@ def build(folder, header, netlist, vddl):
 
 
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vddl = float(os.environ["SIGNOFF_VDDL"])
-    except KeyError as error:
-        sys.exit(f"model_fpn: {error} is not set")
-    try:
-        figures, record = build(folder, header, netlist, vddl)
-    except (BenchError, MeasureError, model.ModelError, RuntimeError, ValueError) as error:
-        sys.exit(f"model_fpn: {error}")
-    finally:
-        Run.stop_all()
-    (folder / "model_fpn.json").write_text(json.dumps(record, indent=1))
-    for name, value in figures.items():
-        emit(name, value, digits=5)
+    command_main("model_fpn", build, "model_fpn.json")
 
 
 if __name__ == "__main__":

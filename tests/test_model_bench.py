@@ -3,6 +3,8 @@
 # Fits and figures of the model bench on known waveforms
 # ---------------------------------------------------------------------------
 
+import json
+
 import numpy as np
 import pytest
 
@@ -295,3 +297,35 @@ def test_failed_ngspice_run_fails(tmp_path):
                     ["nothing.dat"])
     with pytest.raises(bench.BenchError):
         run.wait()
+
+
+def test_command_main_writes_record_and_figures(tmp_path, monkeypatch, capsys):
+    for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "h.spice"),
+                        ("SIGNOFF_NETLIST", "n.spice"), ("SIGNOFF_VDDL", "1.2")):
+        monkeypatch.setenv(name, value)
+    seen = []
+
+    def build(folder, header, netlist, vddl):
+        seen.append((folder, header, netlist, vddl))
+        return {"first_lsb": 0.5, "second_lsb": 2.0}, {"kept": 1}
+
+    bench.command_main("trial", build, "trial.json")
+    assert seen == [(tmp_path, "h.spice", "n.spice", 1.2)]
+    assert json.loads((tmp_path / "trial.json").read_text()) == {"kept": 1}
+    assert capsys.readouterr().out.splitlines() == ["first_lsb = 0.5", "second_lsb = 2"]
+
+
+def test_command_main_fails_on_a_missing_setting_or_a_failed_build(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(SystemExit):
+        bench.command_main("trial", lambda *arguments: ({}, {}), "trial.json")
+    for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "h.spice"),
+                        ("SIGNOFF_NETLIST", "n.spice"), ("SIGNOFF_VDDL", "1.2")):
+        monkeypatch.setenv(name, value)
+
+    def failing(*arguments):
+        raise bench.BenchError("no trip")
+
+    with pytest.raises(SystemExit, match="trial: no trip"):
+        bench.command_main("trial", failing, "trial.json")
+    assert not (tmp_path / "trial.json").exists()
