@@ -9,7 +9,10 @@ Design review
 The plan was checked for faults before design work started (R1 to R8), the
 first landed circuit was run outside the sign-off at crossed corners and
 with other stimuli (R9 to R12), and the plan for the drawn core and the
-model was checked again (R13 to R17). Each finding below came with a
+model was checked again (R13 to R17). The signed-off design was then read
+as netlists, layout, waveforms and code and run outside the sign-off (R18
+to R27), and the plan for the drawn blocks and the 12-bit mode was checked
+(R28 to R32). Each finding below came with a
 failing case, and the plan carries its fix. No limit of the specification
 was eased. The last column names the run that covers the finding in this
 project.
@@ -185,3 +188,161 @@ project.
      - inn is a port of its own, joined to out only in ramp_gen.spice.
      - LVS of signoff/ramp_buffer.toml with inn labelled as a port, and
        buf_loop opening the loop at inn on the extracted netlist.
+   * - R18
+     - ff_cold, 1.25 V return. The 1.3 mA of bus current ran through single
+       via cuts and minimum metal2 stubs of the output devices, and vdd and
+       vss were single 0.6 um metal3 tracks fed from the far left.
+     - medium
+     - Via arrays and 2 um straps sized for 1.3 mA with the kit's current
+       density rules, vdd and vss fed at the output stage, the bias devices
+       returned on a rail of their own (doc/notes/ramp_buffer.md, section
+       2.3).
+     - buf_settle at ff_cold with wire resistance, before and after the
+       redraw (make ramp-buffer-rc, doc/runs/ramp_buffer_rc.md): 113.7 and
+       112.1 ns before, 100.2 and 100.5 ns after, capacitance only and with
+       resistance.
+   * - R19
+     - The buffer's layout script assigned channel tracks by sorted net
+       name and searched metal4 spine columns, and dropped spines across the
+       input pair asymmetrically.
+     - medium
+     - Rows and device tables stay, and every net's track, width and spine
+       are listed by hand in layout/ramp_buffer.tcl. The script stops on a
+       terminal without a track or two overlapping spines.
+     - DRC and LVS of signoff/ramp_buffer.toml, and phase_margin and the
+       settle rows on the redrawn layout.
+   * - R20
+     - MRP1 sat 46 um from MOUTP and MRN1 75 um from MOUTN with another
+       finger width, and no buffer row had a mismatch run.
+     - medium
+     - Each replica stands beside the device that it copies, in the same
+       orientation and finger width (MOUTN redrawn as ten 6 um fingers).
+     - Row phase_margin_mismatch of signoff/ramp_buffer.toml: 30 fixed
+       seeds at tt, 12 pF, 0.4 V input (buf_loop_low), every seed at 50
+       degrees or more.
+   * - R21
+     - The kit's Magic rules extract no n-well capacitance, so the wells
+       on tail, na and nb (about 84 and 71 fF) were missing from the
+       signed-off netlist.
+     - low
+     - layout/well_caps.py adds the zero-bias junction of every well on a
+       signal net (the kit's n-well to substrate diode model) to Magic's
+       netlist, and both configurations sign off that netlist with
+       ``extracted``. The comparator's tail well gets the same.
+     - Every bench that holds the buffer or the comparator, in
+       signoff/kloramp.toml, signoff/ramp_buffer.toml and
+       signoff/comparator.toml.
+   * - R22
+     - The model placed each transition at the first 0.1 LSB grid step
+       that reached its code, so its INL and DNL were the grid.
+     - medium
+     - Every transition of codes 1 to 1023 is solved for on the model's
+       continuous signal count, bracketed on a grid and closed by bisection
+       to float resolution. The sampled curve is kept for the plots.
+     - tests/test_model.py with an LSB of 0.9813719 mV, which no grid
+       divides; the model bench's DNL and INL at every corner.
+   * - R23
+     - An ideal converter with the fitted LSB agreed with the transistor
+       INL better than the fitted model, so the INL agreement row could not
+       tell them apart.
+     - medium
+     - The model bench prints an ideal converter with the fitted LSB, the
+       same counter, skew and noise and no error terms beside the model's
+       figures of both agreement rows. INL and agreement come from the same
+       exact transitions.
+     - The model bench at every corner (ideal_inl_diff_lsb,
+       ideal_trip_diff_lsb), and a test in which the ideal converter fails
+       the trip-count row.
+   * - R24
+     - Six seeds, one instance per level and a delay variance found as a
+       difference of two variances: FPN held column gain only and was zero
+       at dark by construction.
+     - medium
+     - The FPN bench converts one column (multiplexer switches,
+       comparator and coupling capacitors) at 30 fixed seeds, each at dark,
+       0.45 V and 0.88 V, fits offset after CDS and gain per seed, and
+       prints the sigmas with 95 % bounds, never clipped, and FPN over 128
+       columns at dark and full scale.
+     - Bench model_fpn at tt and its row fpn_columns (no column of the 30
+       fails to convert), doc/notes/model.md, section 4.
+   * - R25
+     - Under column_test_select the model's INL equalled its missing codes
+       less one, as a linear column with a gain of 0.6 would print.
+     - medium
+     - The range (codes reached, missing codes) is printed apart from INL,
+       and INL is taken over the codes reached. column_test_select was kept,
+       because the wrongly enabled PMOS conducts more as the column step
+       grows and so bends the transfer.
+     - The fault column_test_select against row model_inl, with no
+       missing code under the fault (model INL over the codes reached 103 to
+       125 LSB at the five corners, doc/notes/model.md).
+   * - R26
+     - ss_hot reaches code 1023 at 0.898 V above reset, while the documents
+       said the swing is 0 to 1.0 V.
+     - medium
+     - The swing is stated as 1,024 LSB, with the volts of full scale at
+       each corner from the end-point slope of adc_inl (full_scale_v).
+     - adc_inl at every corner, quoted in the README and the datasheet,
+       section 4.1.
+   * - R27
+     - DRC ran without antenna and density rules unstated, make sim failed
+       on a fresh machine at the first import, the Makefile fell back to
+       machine paths, the README's table was split, and the logic notes and
+       the datasheet said what no run showed.
+     - medium
+     - make sim installs the Python packages first, PDK_ROOT and FLOW_HOME
+       are required with an error naming them, and each statement was made
+       true from a named run or removed.
+     - The README's two commands, the datasheet (sections 4 and 6) and
+       doc/notes/logic.md, each figure with its run.
+   * - R28
+     - The comparator's delay at a quarter slope (76.4 ns at tt) is 19 ns
+       shorter than the model's law fitted at one slope predicts.
+     - medium
+     - The delay law is to be fitted at both slopes from block runs on the
+       quarter-slope ramp.
+     - Not covered yet: the 12-bit mode is not built.
+   * - R29
+     - A 1.1 V over-range level converts inside range at the fast corners
+       in 12-bit mode.
+     - medium
+     - The 12-bit bench's over-range level is 1.2 V.
+     - Not covered yet: the 12-bit mode is not built.
+   * - R30
+     - Once the comparator is drawn, a patch to its schematic alone only
+       fails LVS.
+     - medium
+     - The planted fault comparator_band_limit_cap draws and netlists the
+       band-limit capacitor at the input units' size in both the schematic
+       and layout/comparator.tcl, so LVS still matches.
+     - The fault's run of comparator_rise_delay (comp_delay) on the
+       extracted comparator: 147.4 ns rising against the project's 100 ns
+       at tt.
+   * - R31
+     - The 12-bit comparison and a 30-seed FPN run inside the model bench
+       would be rerun by the model's fault at five corners.
+     - medium
+     - The FPN run is a command bench of its own at tt (model_fpn), the
+       model caps its side-by-side decks at its cores, and no fault is aimed
+       at it. The 12-bit parts are to follow the same rule.
+     - The CPU time of each bench and of the faults in the datasheet,
+       section 6.
+   * - R32
+     - The 12-bit noise was scaled from the 10-bit figure, not simulated.
+     - low
+     - adc_noise is to get a 12-bit case, and the integrator's notes the
+       trade between unit legs and a whole source at a quarter current.
+     - Not covered yet: the 12-bit mode is not built.
+
+The review of the signed-off design also listed low findings without
+numbers. The buffer's input-pair dummies now sit inside the pair's ring,
+and the comparator's current labels and internal wiring come from its
+drawn layout (doc/notes/comparator.md). The model's transfer carries
+temporal noise and its logic skew is fitted (doc/notes/model.md).
+logic_reset checks every falling edge through reset and its release and a
+reset in mid-conversion with the clock stopped (row stopped_clock_reset).
+The flow script fails on a signal net without parasitics. The pixel column
+and the code reader are subcircuits in benches/harness.inc. A 10 mV, 1 MHz
+ripple on vdd moves the codes at tt by up to 0.70 LSB (make
+supply-ripple, doc/runs/supply_ripple.md), a row-wise error for which the
+specification sets no limit.

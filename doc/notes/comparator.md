@@ -57,7 +57,7 @@ The layout's figures are listed below (`signoff run signoff/comparator.toml` and
 | size | 67.3 x 97.2 um (6,546 um2) |
 | kit DRC deck | no error (antenna and density rules not run) |
 | LVS against the schematic | match |
-| wiring capacitance | 231 fF in all |
+| wiring capacitance | 170 fF from Magic, 216 fF with the tail well estimate (signoff's wiring figure) |
 | gates g1 and g2 | 26.7 and 25.7 fF, of which 1.8 and 1.9 fF to their own input |
 | preamp outputs d1 and d2 | 22.4 and 22.0 fF |
 | tail | 38.5 fF of wiring and 46.2 fF of well junction |

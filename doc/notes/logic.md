@@ -201,19 +201,19 @@ The results are given below (make logic-flow, 194 s of CPU). The same extraction
 
 ### 7.4 Mode change in the whole circuit
 
-The adc_mode bench converts the five adc_inl levels (0.04, 0.25, 0.46, 0.67 and 0.88 V above the reset level) on the schematic at tt, first in a normal conversion and then in one in which test_mode rises in DRAMP count 594, a few counts before the 0.46 V column trips, and falls in RET2. Its codes are listed below (`signoff sim signoff/kloramp.toml adc_mode --corner tt`, 209 s of CPU). The same deck with a co-simulation library built from the earlier sequencer, run outside the sign-off, reproduced the fault of design review R9.
+The adc_mode bench converts the five adc_inl levels (0.04, 0.25, 0.46, 0.67 and 0.88 V above the reset level) at tt, first in a normal conversion and then in one in which test_mode rises in DRAMP count 594, a few counts before the 0.46 V column trips, and falls in RET2. Its codes in the clean-clone CI run of the datasheet (section 6.2, extracted buffer and comparator) are listed below, with those of an earlier run of the same deck with a co-simulation library built from the sequencer before the fix of section 8, on the schematic comparator and the first buffer layout.
 
 | column level (V) | normal | test_mode raised in DRAMP | same, earlier sequencer |
 |------------------|--------|---------------------------|-------------------------|
 | 0.04             | 41     | 41                        | 41                      |
 | 0.25             | 257    | 257                       | 257                     |
-| 0.46             | 473    | 473                       | 467                     |
-| 0.67             | 689    | 689                       | 689                     |
+| 0.46             | 473    | 472                       | 467                     |
+| 0.67             | 688    | 688                       | 689                     |
 | 0.88             | 904    | 904                       | 904                     |
 
-The largest code change (mode_change row, at most 1 LSB) is 0 LSB, against 6 LSB with the earlier sequencer.
+The largest code change (mode_change row, at most 1 LSB) is 1 LSB, against 6 LSB with the earlier sequencer. The codes from trip times of the two conversions agree within 0.008 LSB (frac_diff_lsb), so the one code is a trip near a clock edge that rounds apart in two conversions, not a disturbance of the ramp.
 
-In adc_test test_en now rises at the second start instead of in the idle counts before it. At tt that run read 688 and 689 for the 0.67 V level on col_in and on the test bus (test_mode row, 1 LSB, `signoff sim signoff/kloramp.toml adc_test --corner tt`), where the same deck with the earlier sequencer read 688 and 688. The codes from trip times of the test conversion agree to 0.001 LSB (688.630 with the earlier sequencer, 688.631 now). Its signal trip lies 0.26 ns (earlier sequencer) and 0.51 ns (now) after the mid-point of a rising clock, so a sub-nanosecond shift decides the latched count, and a 1 LSB difference between two conversions of one level can come from quantisation alone.
+In adc_test test_en rises at the second start instead of in the idle counts before it. In the same CI run the 0.25 V and 0.67 V levels read 257 and 688 both on col_in and on the test bus (test_mode row, 1 LSB), and their codes from trip times agree within 0.027 LSB.
 
 ### 7.5 Testbench against the model
 
