@@ -233,7 +233,7 @@ The control logic is placed and routed by the kit's stock OpenROAD flow (scripts
 | setup slack, fast corner (ns) | 7.17 | 0 or more |
 | hold slack, fast corner (ns) | 0.13 | 0 or more |
 
-The testbench against the model (bench logic_tb) checks 6,412 output runs over 82 cases and finds no failure, and the reset test in Icarus (bench logic_reset) finds no unknown output bit (doc/notes/logic.md, section 7).
+The testbench against the model (bench logic_tb) checks 6,412 output runs over 82 cases and finds no failure, and the reset test in Icarus (bench logic_reset) finds no unknown output bit at any falling clock edge through reset and its release, and no output off its reset value after a reset in mid-conversion with the clock stopped (doc/notes/logic.md, section 7.6).
 
 ### 4.8 Layout
 
