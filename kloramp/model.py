@@ -317,11 +317,6 @@ def summarise(levels):
     return Transfer(levels=levels, low=low, high=high, missing=missing, dnl=dnl, inl=inl)
 
 
-def missing_codes(codes, low=1, high=CODES - 1):
-    """Codes low to high that a sampled curve never shows."""
-    return int(np.count_nonzero(~np.isin(np.arange(low, high + 1), np.asarray(codes))))
-
-
 def linearity(levels):
     """DNL and INL of each code from its transitions, against the end-point
     line through the first and last transition, in LSB of that line."""

@@ -11,8 +11,9 @@ import numpy as np
 from scipy.stats import chi2
 
 from kloramp import model
-from kloramp.measure import MeasureError, first_crossing, read_wrdata
+from kloramp.measure import MeasureError, read_wrdata
 from kloramp.model_bench import Run, command_main, deck_text, mismatch_header
+from kloramp.post.adc import fractional_code
 
 DECK       = "benches/model_mismatch.sp"
 SEEDS      = tuple(range(201, 231))
@@ -45,16 +46,13 @@ def column_codes(data, threshold):
         raise MeasureError("the run ends before its last conversion")
     codes = []
     for index in range(len(LEVELS)):
-        shift = index * PERIOD
+        pramp, dramp = PRAMP + index * PERIOD, DRAMP + index * PERIOD
+        window = (pramp, pramp + model.RESET_COUNTS * model.CLOCK_PERIOD,
+                  dramp, dramp + model.SIGNAL_COUNTS * model.CLOCK_PERIOD)
         try:
-            reset = first_crossing(time, comp, threshold, "rise", PRAMP + shift,
-                                   PRAMP + shift + model.RESET_COUNTS * model.CLOCK_PERIOD)
-            signal = first_crossing(time, comp, threshold, "rise", DRAMP + shift,
-                                    DRAMP + shift + model.SIGNAL_COUNTS * model.CLOCK_PERIOD)
+            codes.append(fractional_code(time, comp, threshold, window))
         except MeasureError:
             codes.append(math.nan)
-            continue
-        codes.append(((signal - DRAMP) - (reset - PRAMP)) / model.CLOCK_PERIOD)
     return codes
 
 
