@@ -187,7 +187,7 @@ class Conversion:
         bus_open = test and FIRST["RET1"] <= count < RESULT + 1
         bus_closed = test and FIRST["RET1"] + 1 <= count < RESULT
         return (int(phase not in ("PRE", "PRAMP", "DRAMP")),
-                int(phase in ("RST0", "PRE")),
+                int(FIRST["RST0"] <= count < FIRST["RET0"] - model.AZ_LEAD_COUNTS),
                 int(not bus_open),
                 int(bus_closed),
                 test,

@@ -44,6 +44,9 @@ module kloramp_seq (
   localparam logic [10:0] PRAMP_COUNTS = 11'd256;
   localparam logic [10:0] DRAMP_COUNTS = 11'd1280;
 
+  // az opens this many counts before the ramp returns at the end of PRE
+  localparam logic [10:0] AZ_LEAD      = 11'd2;
+
   function automatic phase_t successor(phase_t phase);
     case (phase)
       RST0:    return PRE;
@@ -118,6 +121,8 @@ module kloramp_seq (
   // they never glitch when several phase bits change together.
   // In test mode sel_col opens one count before sel_tst closes, and sel_tst
   // opens one count before sel_col closes again.
+  // az falls AZ_LEAD counts before int_rst rises, so auto-zero has opened at
+  // the far column of a loaded row before the ramp turns.
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       int_rst     <= 1'b1;
@@ -131,7 +136,7 @@ module kloramp_seq (
       latch       <= 1'b0;
     end else begin
       int_rst     <= !(phase_next == PRE || phase_next == PRAMP || phase_next == DRAMP);
-      az          <= phase_next == RST0 || phase_next == PRE;
+      az          <= phase_next == RST0 || (phase_next == PRE && remaining_next >= AZ_LEAD);
       sel_col     <= !(test_active && (test_bus_phase(phase) || test_bus_phase(phase_next)));
       sel_tst     <= test_active && test_bus_phase(phase) && test_bus_phase(phase_next);
       count_clear <= phase_next == RST0;

@@ -153,7 +153,7 @@ def test_ramp_that_never_reaches_the_level_has_no_trip():
 def test_test_mode_schedule():
     conversion = bench.Conversion(mode=1, reset_ps=at(100.5), signal_ps=at(600.5))
     assert counts_where(conversion, "int_rst", 0) == span(32, 160) + span(200, 456) + span(496, 1776)
-    assert counts_where(conversion, "az", 1) == span(0, 160)
+    assert counts_where(conversion, "az", 1) == span(0, 158)
     assert counts_where(conversion, "sel_col", 0) == span(456, 1817)
     assert counts_where(conversion, "sel_tst", 1) == span(457, 1816)
     assert counts_where(conversion, "test_en", 1) == span(0, 1840)

@@ -211,7 +211,7 @@ module kloramp_ctrl_tb;
       expect_true(int_rst === !((c >= 32 && c < 160) || (c >= 200 && c < 456) ||
                                 (c >= 496 && c < 1776)),
                   $sformatf("int_rst in count %0d", c));
-      expect_true(az === (c < 160), $sformatf("az in count %0d", c));
+      expect_true(az === (c < 158), $sformatf("az in count %0d", c));
       expect_true(sel_col === !(test && c >= 456 && c < 1817),
                   $sformatf("sel_col in count %0d", c));
       expect_true(sel_tst === (test && c >= 457 && c < 1816),
