@@ -39,12 +39,23 @@ test: all pytest logic-smoke signoff
 pytest:
 	python3 -m pytest -q tests
 
+# The three configurations run side by side, each into its own log, and the
+# target fails if any of them fails.
+SIGNOFF_CONFIGS := kloramp ramp_buffer comparator
+
 signoff:
-	signoff run $(CONFIG)
-	signoff run signoff/ramp_buffer.toml
-	signoff run signoff/comparator.toml
-	@echo "--- signoff/pending"
-	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "(no row, cell or fault pending)"; fi
+	@mkdir -p build/signoff-logs
+	@pids=""; for name in $(SIGNOFF_CONFIGS); do \
+	  signoff run signoff/$$name.toml > build/signoff-logs/$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
+	done; status=0; \
+	for entry in $$pids; do \
+	  pid=$${entry%%:*}; name=$${entry#*:}; \
+	  if wait $$pid; then result=passed; else result=failed; status=1; fi; \
+	  echo "=== signoff/$$name.toml ($$result)"; cat build/signoff-logs/$$name.log; \
+	done; \
+	echo "--- signoff/pending"; \
+	if [ -s signoff/pending ]; then cat signoff/pending; else echo "(no row, cell or fault pending)"; fi; \
+	exit $$status
 
 # Leaf netlists
 netlists: $(NETLISTS)

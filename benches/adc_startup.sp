@@ -84,9 +84,9 @@ xcode0  c0_9 c0_8 c0_7 c0_6 c0_5 c0_4 c0_3 c0_2 c0_1 c0_0 code0 0 code_reader
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save int_rst code_valid comp_out0 code0 vitb0#branch
+save int_rst code_valid comp_out0 code0 vitb0#branch ramp vdd xadc.az_h
 tran 1n 27.6u 0 2n
-wrdata adc.dat v(int_rst) v(code_valid) v(comp_out0) v(code0) i(vitb0)
+wrdata adc.dat v(int_rst) v(code_valid) v(comp_out0) v(code0) i(vitb0) v(ramp) v(vdd) v(xadc.az_h)
 rusage totiter traniter time
 .endc
 

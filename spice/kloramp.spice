@@ -7,30 +7,45 @@
 .include column.spice
 
 * ---------------------------------------------------------------------------
+* Row line
+* ---------------------------------------------------------------------------
+
+* Estimate of one control line across 128 columns: 6 fF of switch gates and
+* 2 fF of wire per column plus 8.6 mm of row wire, as a pi section whose far
+* end sees the Elmore delay of the distributed line.
+.subckt row_line near far vss
+cnear   near vss 1p
+rwire   near far 1.5k
+cfar    far  vss 1p
+.ends row_line
+
+* ---------------------------------------------------------------------------
 * Shared core: ramp, level shifters and test output
 * ---------------------------------------------------------------------------
 
 .subckt kloramp_core vdd vddl vss ibias ramp test_out int_rst az sel_col sel_tst
 + test_en az_h sel_col_h sel_col_b sel_tst_h sel_tst_b vb_col
 
-xramp     vdd vss ibias int_rst_h ramp vb_col ramp_gen
+xramp     vdd vss ibias int_rst_h ramp vb_src ramp_gen
 
-xup_rst   vdd vddl vss int_rst int_rst_h int_rst_b  upshift
-xup_az    vdd vddl vss az      az_h      az_b       upshift
-xup_col   vdd vddl vss sel_col sel_col_h sel_col_b  upshift
-xup_tst   vdd vddl vss sel_tst sel_tst_h sel_tst_b  upshift
-xup_ten   vdd vddl vss test_en test_en_h test_en_b  upshift
+xup_rst   vdd vddl vss int_rst int_rst_h  int_rst_b  upshift
+xup_az    vdd vddl vss az      az_src     az_b       upshift
+xup_col   vdd vddl vss sel_col sel_colh_src sel_colb_src upshift
+xup_tst   vdd vddl vss sel_tst sel_tsth_src sel_tstb_src upshift
+xup_ten   vdd vddl vss test_en test_en_h  test_en_b  upshift
 
 xsw_out   ramp test_out test_en_h test_en_b vdd vss test_switch
 
-* estimated wire loads, control lines run along the row
+* row lines to the far column, the IP's column on their far end
+xrow_az    az_src       az_h      vss row_line
+xrow_colh  sel_colh_src sel_col_h vss row_line
+xrow_colb  sel_colb_src sel_col_b vss row_line
+xrow_tsth  sel_tsth_src sel_tst_h vss row_line
+xrow_tstb  sel_tstb_src sel_tst_b vss row_line
+xrow_vbcol vb_src       vb_col    vss row_line
+
+* estimated wire load, int_rst_h stays inside the ramp generator
 cw_rst    int_rst_h vss 50f
-cw_az     az_h      vss 200f
-cw_colh   sel_col_h vss 200f
-cw_colb   sel_col_b vss 200f
-cw_tsth   sel_tst_h vss 200f
-cw_tstb   sel_tst_b vss 200f
-cw_vbcol  vb_col    vss 200f
 
 .ends kloramp_core
 

@@ -168,9 +168,45 @@ def test_startup_ratio_and_peak_current():
     for name in data:
         if name != "time":
             merged[name] = np.concatenate([np.full_like(power_up, data[name][0]), data[name]])
+    pre_end = 4e-6 + START + RET0 * T
+    merged["v(ramp)"], merged["v(xadc.az_h)"] = auto_zero_edges(merged["time"], pre_end, -12e-9)
+    merged["v(vdd)"] = np.full_like(merged["time"], 3.3)
     figures = adc_startup.figures(merged, VDDL / 2)
     assert figures["code_ratio"] == pytest.approx(563 / (0.5 / 0.977e-3), rel=1e-6)
     assert figures["mux_peak_ua"] == pytest.approx(3.0)
+    assert figures["az_margin_ns"] == pytest.approx(32.01, abs=0.02)
+
+
+def auto_zero_edges(time, pre_end, az_open, vdd=3.3):
+    """Bus rising at 0.1 V/us that turns 20 ns after pre_end and falls at
+    10 V/us, and az_h falling over 20 ns so that it passes a tenth of vdd at
+    pre_end + az_open."""
+    turn = pre_end + 20e-9
+    bus = np.where(time < turn, 1.0 + 0.1e6 * (time - turn), 1.0 - 10e6 * (time - turn))
+    fall_start = pre_end + az_open - 18e-9
+    az_h = vdd * np.clip(1 - (time - fall_start) / 20e-9, 0.0, 1.0)
+    return bus, az_h
+
+
+@pytest.mark.parametrize("az_open, margin", [(-12e-9, 32.01e-9), (-2e-9, 22.01e-9), (30e-9, -9.99e-9)])
+def test_az_margin_known_answers(az_open, margin):
+    time = np.arange(0, 3e-6, 0.1e-9)
+    int_rst = np.where((time >= 1e-6) & (time < 2e-6), 0.0, VDDL)
+    bus, az_h = auto_zero_edges(time, 2e-6, az_open)
+    found = adc_startup.az_margin(time, int_rst, az_h, bus, np.full_like(time, 3.3), VDDL / 2, 0.5e-6)
+    assert found == pytest.approx(margin, abs=0.02e-9)
+
+
+def test_az_margin_fails_without_an_az_edge():
+    time = np.arange(0, 3e-6, 0.1e-9)
+    int_rst = np.where((time >= 1e-6) & (time < 2e-6), 0.0, VDDL)
+    bus, _ = auto_zero_edges(time, 2e-6, -12e-9)
+    with pytest.raises(MeasureError):
+        adc_startup.az_margin(time, int_rst, np.full_like(time, 3.3), bus, np.full_like(time, 3.3),
+                              VDDL / 2, 0.5e-6)
+    with pytest.raises(MeasureError):
+        adc_startup.az_margin(time, np.full_like(time, VDDL), np.zeros_like(time), bus,
+                              np.full_like(time, 3.3), VDDL / 2, 0.5e-6)
 
 
 def test_test_mode_difference_in_both_orders():
