@@ -167,3 +167,8 @@ model-plots: all
 	signoff sim $(CONFIG) model_fpn --corner tt --out build/model/fpn
 	python3 scripts/plot_model.py build/model/tt/spec/model/tt/model.json \
 	        build/model/fpn/spec/model_fpn/tt/model_fpn.json doc/img
+
+# Kit antenna deck on the drawn blocks, recorded outside CI
+.PHONY: antenna
+antenna: layout
+	python3 scripts/antenna.py

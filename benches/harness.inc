@@ -9,6 +9,15 @@
 vclk    clk_s 0 sin({vddl/2} {vddl/2} 100meg)
 rclk    clk_s clk 50
 
+* DC path for floating nodes
+* The open auto-zero switches and the open multiplexer leave the column's
+* gates with no DC path at the first operating point, so every node gets
+* 10 Tohm to ground. 100 Tohm left that operating point unsolved at ff_hot
+* and slow at ss_hot. Both gates leak through it alike, so g1 - g2 decays with a
+* time constant of about 2 s and moves by at most 6 uV over a 10-bit
+* conversion.
+.option rshunt=1e13
+
 * Bridges
 .model bridge_in  adc_bridge(in_low={vddl/2} in_high={vddl/2} rise_delay=10p fall_delay=10p)
 .model bridge_out dac_bridge(out_low=0 out_high={vddl} t_rise=0.2n t_fall=0.2n)

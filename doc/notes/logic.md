@@ -29,16 +29,18 @@ The ports of kloramp_ctrl are listed below. Every output comes straight from a f
 
 E0 is the rising clock edge at which start is first sampled high, and count c is the period from E0 + c T to E0 + (c + 1) T with T = 10 ns. Every output changes at the rising edge that begins a count. The phases begin at the counts given below.
 
-| phase | first count | time after E0 (ns) | int_rst | az | counter               |
-|-------|-------------|--------------------|---------|----|-----------------------|
-| RST0  | 0           | 0                  | 1       | 1  | cleared               |
-| PRE   | 32          | 320                | 0       | 1  | held                  |
-| RET0  | 160         | 1600               | 1       | 0  | held                  |
-| PRAMP | 200         | 2000               | 0       | 0  | down until trip       |
-| RET1  | 456         | 4560               | 1       | 0  | held                  |
-| DRAMP | 496         | 4960               | 0       | 0  | up until trip         |
-| RET2  | 1776        | 17760              | 1       | 0  | held, result latched  |
-| idle  | 1816        | 18160              | 1       | 0  | held                  |
+| phase | first count | time after E0 (ns) | int_rst | az                  | counter              |
+|-------|-------------|--------------------|---------|---------------------|----------------------|
+| RST0  | 0           | 0                  | 1       | 1                   | cleared              |
+| PRE   | 32          | 320                | 0       | 1, 0 from count 158 | held                 |
+| RET0  | 160         | 1600               | 1       | 0                   | held                 |
+| PRAMP | 200         | 2000               | 0       | 0                   | down until trip      |
+| RET1  | 456         | 4560               | 1       | 0                   | held                 |
+| DRAMP | 496         | 4960               | 0       | 0                   | up until trip        |
+| RET2  | 1776        | 17760              | 1       | 0                   | held, result latched |
+| idle  | 1816        | 18160              | 1       | 0                   | held                 |
+
+az falls at count 158, two counts before int_rst rises at the end of PRE. The az_h row line across 128 columns falls in about 24 ns at ss_hot, so auto-zero has opened at the far column before the ramp turns, and the auto-zero level sits 2 LSB lower than with az ending on the return.
 
 A comparator edge inside count k of a ramp counts k, so N_rst runs from 0 to 255 and N_sig from 0 to 1279, with 256 and 1280 when the comparator does not trip. The ramp counts begin at count 200 (PRAMP) and count 496 (DRAMP). comp must be low before each ramp begins, because a 1 still present at the end of the first ramp count reads as a trip in count 0. After the first trip the counter stays frozen to the end of the window, so chatter is ignored. The counter steps on the edges E_s + (L + 1) T to E_s + (L + n) T, where E_s is the ramp's first edge, L = 2 is the synchroniser latency and n is the ramp length.
 
