@@ -93,15 +93,15 @@ T {CC2: Input capacitor matched to CC1, its units in common centroid with those 
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 800 0 0 {name=MZ1 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 770 0 1 {name=l49 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 780 800 0 0 {name=l50 sig_type=std_logic lab=az_h}
-C {lab_pin.sym} 820 830 0 1 {name=l51 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 820 830 0 1 {name=l51 sig_type=std_logic lab=tee1}
 C {lab_pin.sym} 820 800 0 1 {name=l52 sig_type=std_logic lab=vss}
-T {MZ1: Auto-zero switch, minimum size for little injected charge} 890 760 0 0 0.2 0.2 {}
+T {MZ1: Inner auto-zero switch on g1; once open, tee1 sits at vddl above it, so its gate-source voltage is negative} 890 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 800 0 0 {name=MZ2 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 770 0 1 {name=l53 sig_type=std_logic lab=g2}
 C {lab_pin.sym} 1480 800 0 0 {name=l54 sig_type=std_logic lab=az_h}
-C {lab_pin.sym} 1520 830 0 1 {name=l55 sig_type=std_logic lab=d2}
+C {lab_pin.sym} 1520 830 0 1 {name=l55 sig_type=std_logic lab=tee2}
 C {lab_pin.sym} 1520 800 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {MZ2: Auto-zero switch identical to MZ1, so the injected charges match} 1590 760 0 0 0.2 0.2 {}
+T {MZ2: Inner auto-zero switch on g2, identical to MZ1, so the injected charges match} 1590 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2200 800 0 0 {name=CB model=cap_cmim w=2.2u l=2.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 2200 770 0 1 {name=l57 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 2200 830 0 1 {name=l58 sig_type=std_logic lab=vss}
@@ -136,3 +136,27 @@ C {lab_pin.sym} 80 1400 0 0 {name=l76 sig_type=std_logic lab=x}
 C {lab_pin.sym} 120 1370 0 1 {name=l77 sig_type=std_logic lab=vddl}
 C {lab_pin.sym} 120 1400 0 1 {name=l78 sig_type=std_logic lab=vddl}
 T {M9: Output inverter, P wider for equal edges} 190 1360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 1400 0 0 {name=MZ3 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 1370 0 1 {name=LMZ3d sig_type=std_logic lab=tee1}
+C {lab_pin.sym} 780 1400 0 0 {name=LMZ3g sig_type=std_logic lab=az_h}
+C {lab_pin.sym} 820 1430 0 1 {name=LMZ3s sig_type=std_logic lab=d1}
+C {lab_pin.sym} 820 1400 0 1 {name=LMZ3b sig_type=std_logic lab=vss}
+T {MZ3: Outer auto-zero switch between tee1 and d1} 890 1360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1400 0 0 {name=MZ4 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 1370 0 1 {name=LMZ4d sig_type=std_logic lab=tee2}
+C {lab_pin.sym} 1480 1400 0 0 {name=LMZ4g sig_type=std_logic lab=az_h}
+C {lab_pin.sym} 1520 1430 0 1 {name=LMZ4s sig_type=std_logic lab=d2}
+C {lab_pin.sym} 1520 1400 0 1 {name=LMZ4b sig_type=std_logic lab=vss}
+T {MZ4: Outer auto-zero switch, identical to MZ3} 1590 1360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 1400 0 0 {name=MZ5 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 1430 0 1 {name=LMZ5d sig_type=std_logic lab=tee1}
+C {lab_pin.sym} 2180 1400 0 0 {name=LMZ5g sig_type=std_logic lab=az_h}
+C {lab_pin.sym} 2220 1370 0 1 {name=LMZ5s sig_type=std_logic lab=vddl}
+C {lab_pin.sym} 2220 1400 0 1 {name=LMZ5b sig_type=std_logic lab=vddl}
+T {MZ5: Holds tee1 at vddl while auto-zero is open; it turns on only below vddl less its threshold, after MZ1 and MZ3 are off} 2290 1360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 1700 0 0 {name=MZ6 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 1730 0 1 {name=LMZ6d sig_type=std_logic lab=tee2}
+C {lab_pin.sym} 80 1700 0 0 {name=LMZ6g sig_type=std_logic lab=az_h}
+C {lab_pin.sym} 120 1670 0 1 {name=LMZ6s sig_type=std_logic lab=vddl}
+C {lab_pin.sym} 120 1700 0 1 {name=LMZ6b sig_type=std_logic lab=vddl}
+T {MZ6: Holds tee2 at vddl, identical to MZ5} 190 1660 0 0 0.2 0.2 {}
