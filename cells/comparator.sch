@@ -105,7 +105,7 @@ T {MZ2: Inner auto-zero switch on g2, identical to MZ1, so the injected charges 
 C {sg13g2_pr/cap_cmim.sym} 2200 800 0 0 {name=CB model=cap_cmim w=2.2u l=2.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 2200 770 0 1 {name=l57 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 2200 830 0 1 {name=l58 sig_type=std_logic lab=vss}
-T {CB: 7 fF band limit on d1 against preamp noise; the drawn d1 wiring adds about 22 fF} 2290 760 0 0 0.2 0.2 {}
+T {CB: 7 fF band limit on d1 against preamp noise; the drawn d1 wiring adds about 17 fF} 2290 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 1100 0 0 {name=M5 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 1070 0 1 {name=l59 sig_type=std_logic lab=cs}
 C {lab_pin.sym} 80 1100 0 0 {name=l60 sig_type=std_logic lab=d1}
