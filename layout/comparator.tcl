@@ -240,7 +240,7 @@ proc device_terminals {name} {
 # ---------------------------------------------------------------------------
 # Metal3 straps of each channel from the top, one for each net. Nets fed
 # from the row above come first and nets fed from the row below last, so
-# stubs from the two sides never overlap; d1 and d2 are fed from both.
+# stubs from the two sides never overlap; d1, d2 and vddl are fed from both.
 # az_h keeps tail between itself and the gate straps, because its 3 V edge
 # would otherwise kick g1 and g2 unequally when auto-zero opens. In channel
 # 1 each gate strap runs between two vss shields, so that both gates see
@@ -528,7 +528,7 @@ foreach {net x y x1 x2} [list g1 $g1_down $y_g1 $low $high g2 $g2_down $y_g2 [ex
     set riser_top($net,$x) $y_gate_high
 }
 
-set shield_x [expr {abs([lindex $risers 7])}]
+set shield_x [expr {abs([lindex $risers [expr {[lsearch -exact $risers vss#2] + 1}]])}]
 # The outer shields are 1.2 um wide and grow away from the gate straps, so
 # the array above and the bias wiring below reach neither gate.
 foreach y $y_shields {
