@@ -22,9 +22,11 @@ vramp ramp 0 0.575
 xdut  vdd vddl 0 col ramp az_h vb comp_out comparator
 xload nc comp_out vddl_buf 0 sg13g2_buf_1
 
-* Both gates are forced to the same held level and both preamp outputs to
-* vss, the worst case of a hold. The sweep spans every gate level that a
-* hold reaches at any corner, from 0.1 V below the lowest.
+* The switches are measured in place: both gates are forced to the same
+* held level and both preamp outputs to vss, the worst case of a hold, so
+* each gate source carries only what leaves that gate (the switches and the
+* input device's gate). The sweep spans every gate level that a hold
+* reaches at any corner, with 0.1 V to spare at both ends.
 vheld held 0 0
 vg1   xdut.g1 held 0
 vg2   xdut.g2 held 0
