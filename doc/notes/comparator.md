@@ -11,22 +11,6 @@
 
 The comparator is AC-coupled through two 200 fF cap_cmim capacitors, each drawn as two 8.12 um units, into a PMOS pair (20/0.5 um, body on the tail) with an NMOS mirror load. The mirror diode sits on the ramp side, so the preamp output d1 rises with the ramp. During auto-zero each input gate is closed onto its own drain through two hv NMOS switches in series (a T switch), and an hv PMOS on the middle node holds that node at vddl while auto-zero is open (section 1.1). The tail (5.7 uA) is a copy of a wide bias diode near weak inversion, fed from vb through an NMOS mirror, so it stays saturated down to about 0.2 V. A 7 fF cap_cmim on d1 sets the decision time. The second stage is an hv NMOS common-source device under an hv NMOS cascode with its gate at vddl, an lv PMOS load on vddl biased from the same NMOS mirror, and an lv inverter. At the auto-zero level the common-source device carries about 1.0 uA against 1.6 uA of load, so comp_out rests low.
 
-### 1.1 Auto-zero switches
-
-The gates g1 and g2 float from the end of auto-zero to the signal trip. With the column held above its reset level and the ramp below the trip, the preamp output d1 sits at vss and g1 up to 1.7 V above it (comp_leak, ss_cold). A single open hv NMOS switch between g1 and d1 then runs with its gate-source voltage at zero, and its subthreshold current discharges g1.
-
-Each side therefore has three devices, drawn and placed identically on both sides.
-
-| device | g1 side | g2 side | size (um) | role |
-|---|---|---|---|---|
-| inner switch | MZ1 (g1 to tee1) | MZ2 (g2 to tee2) | 0.3/0.45, hv NMOS | closes the gate onto the middle node |
-| outer switch | MZ3 (tee1 to d1) | MZ4 (tee2 to d2) | 0.3/0.45, hv NMOS | closes the middle node onto the preamp output |
-| clamp | MZ5 (vddl to tee1) | MZ6 (vddl to tee2) | 0.3/0.45, hv PMOS, body on vddl | holds the middle node at vddl while az_h is low |
-
-All six gates are driven by az_h. The clamp's source sits at vddl, so it turns on only once az_h has fallen below vddl less its threshold, after both NMOS switches are off, and no complement of az_h is needed. The inner switch then has its gate at vss and both terminals at 0.5 V or more (the lower of the gate level and vddl), so its gate-source voltage is at most -0.5 V and its channel current is below what the DC solution resolves (about 20 fA). The outer switch leaks from vddl into d1, which is a driven node.
-
-A longer single switch was tried first (section 5.7). The leakage of a 0.3 um wide hv NMOS at ff and 85 C with 1.5 V across it falls only slowly with its length (0.35 pA at 2 um, 0.24 pA at 4 um, 0.11 pA at 8 um, nominal), so a single switch would need 8 um or more, with 18 times the channel charge of the minimum device, before the spread over mismatch is counted.
-
 The bias currents below come from an operating-point run of the schematic at tt with the switches closed, col at 1.0 V and ramp at 0.575 V, fed from vb as in comp_delay (build/work/comparator/op/op.sp).
 
 | device | role | current (uA) |
@@ -50,6 +34,22 @@ The figures of the first cut are listed below (schematic, comp_delay at each cor
 | rising delay change for a 1.0 V column step | -0.05 | 0.11 | -1.0 | ns |
 | vdd current | 8.4 | 8.4 | 8.5 | uA |
 | vddl current | 1.3 | 1.4 | 1.4 | uA |
+
+### 1.1 Auto-zero switches
+
+The gates g1 and g2 float from the end of auto-zero to the signal trip. With the column held above its reset level and the ramp below the trip, the preamp output d1 sits at vss and g1 up to 1.7 V above it (comp_leak, ss_cold). A single open hv NMOS switch between g1 and d1 then runs with its gate-source voltage at zero, and its subthreshold current discharges g1.
+
+Each side therefore has three devices, drawn and placed identically on both sides.
+
+| device | g1 side | g2 side | size (um) | role |
+|---|---|---|---|---|
+| inner switch | MZ1 (g1 to tee1) | MZ2 (g2 to tee2) | 0.3/0.45, hv NMOS | closes the gate onto the middle node |
+| outer switch | MZ3 (tee1 to d1) | MZ4 (tee2 to d2) | 0.3/0.45, hv NMOS | closes the middle node onto the preamp output |
+| clamp | MZ5 (vddl to tee1) | MZ6 (vddl to tee2) | 0.3/0.45, hv PMOS, body on vddl | holds the middle node at vddl while az_h is low |
+
+All six gates are driven by az_h. The clamp's source sits at vddl, so it turns on only once az_h has fallen below vddl less its threshold, after both NMOS switches are off, and no complement of az_h is needed. The inner switch then has its gate at vss and both its terminals at 0.5 V or more (the input gate, and tee1 at vddl), so its gate-source voltage is -0.5 V or lower and its channel current is below what the DC solution resolves (about 20 fA). The outer switch leaks from vddl into d1, which is a driven node.
+
+A longer single switch was tried first (section 5.7). The leakage of a 0.3 um wide hv NMOS at ff and 85 C with 1.5 V across it falls only slowly with its length (0.35 pA at 2 um, 0.24 pA at 4 um, 0.11 pA at 8 um, nominal), so a single switch would need 8 um or more, with 18 times the channel charge of the minimum device, before the spread over mismatch is counted.
 
 ## 2 Layout
 
