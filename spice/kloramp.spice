@@ -10,13 +10,15 @@
 * Row line
 * ---------------------------------------------------------------------------
 
-* Estimate of one control line across 128 columns: 6 fF of switch gates and
-* 2 fF of wire per column plus 8.6 mm of row wire, as a pi section whose far
-* end sees the Elmore delay of the distributed line.
-.subckt row_line near far vss
-cnear   near vss 1p
+* Estimate of one control line across 128 columns as a pi section, whose
+* far end sees the Elmore delay of the distributed line. A select line or
+* vb_col carries 8 fF a column (switch gates and wire) and 8.6 mm of row
+* wire, about 2 pF and 1.5 kOhm in all. az_h carries 13 fF a column, the
+* drawn comparator's six switch gates and 9.3 fF of its own wiring.
+.subckt row_line near far vss cline=2p
+cnear   near vss {cline/2}
 rwire   near far 1.5k
-cfar    far  vss 1p
+cfar    far  vss {cline/2}
 .ends row_line
 
 * ---------------------------------------------------------------------------
@@ -37,7 +39,7 @@ xup_ten   vdd vddl vss test_en test_en_h  test_en_b  upshift
 xsw_out   ramp test_out test_en_h test_en_b vdd vss test_switch
 
 * row lines to the far column, the IP's column on their far end
-xrow_az    az_src       az_h      vss row_line
+xrow_az    az_src       az_h      vss row_line cline=2.7p
 xrow_colh  sel_colh_src sel_col_h vss row_line
 xrow_colb  sel_colb_src sel_col_b vss row_line
 xrow_tsth  sel_tsth_src sel_tst_h vss row_line
