@@ -26,18 +26,18 @@ C {lab_pin.sym} 540 0 0 0 {name=l6 lab=in}
 C {lab_pin.sym} 580 -30 0 0 {name=l7 lab=vddl}
 C {lab_pin.sym} 580 0 0 0 {name=l8 lab=vddl}
 T {input inverter on vddl} 520 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 820 0 0 0 {name=MN1 w=10u l=0.45u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 820 0 0 0 {name=MN1 w=20u l=0.45u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 840 -30 0 0 {name=l9 lab=out_b}
 C {lab_pin.sym} 800 0 0 0 {name=l10 lab=in}
 C {lab_pin.sym} 840 30 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 840 0 0 0 {name=l12 lab=vss}
-T {pull-down, 20:1 over the pmos for vddl 1.08 V} 780 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1080 0 0 0 {name=MN2 w=10u l=0.45u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {pull-down, 40:1 over the pmos, 2.7 pF row at vddl 1.08 V} 780 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 0 0 0 {name=MN2 w=20u l=0.45u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 -30 0 0 {name=l13 lab=out}
 C {lab_pin.sym} 1060 0 0 0 {name=l14 lab=in_b}
 C {lab_pin.sym} 1100 30 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 1100 0 0 0 {name=l16 lab=vss}
-T {pull-down, 20:1 over the pmos for vddl 1.08 V} 1040 50 0 0 0.2 0.2 {}
+T {pull-down, 40:1 over the pmos, 2.7 pF row at vddl 1.08 V} 1040 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1340 0 0 0 {name=MP1 w=0.5u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1360 30 0 0 {name=l17 lab=out}
 C {lab_pin.sym} 1320 0 0 0 {name=l18 lab=out_b}
