@@ -42,13 +42,16 @@ cw_rst int_rst_h 0      50f
 xramp  vdd 0 ibias int_rst_h ramp vb_col ramp_gen
 cbus   ramp     0       10p
 
+* Trapezoidal integration, because gear's numerical damping turns a weakly
+* unstable mode into a ring that decays. Halving the 1 ns step limit moves
+* no figure at ff_cold (doc/runs/step_halving.md).
 .tran 1n {tstop}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option method=gear reltol=1e-4
+option method=trap reltol=1e-4
 run
 wrdata buf_settle.dat v(ramp) v(xramp.ramp_int) v(int_rst_h) v(vdd)
 + v(xramp.xbuf.gp) v(xramp.xbuf.zp) v(xramp.xbuf.gn) v(xramp.xbuf.zn)

@@ -198,6 +198,10 @@ C {lab_pin.sym} 1780 960 0 0 {name=l118 lab=inp}
 C {lab_pin.sym} 1820 930 0 0 {name=l119 lab=na}
 C {lab_pin.sym} 1820 960 0 0 {name=l120 lab=na}
 T {1/10 of MFOLA, 0.2 uA at balance, square law beyond} 1740 1010 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 960 0 0 {name=CYA w=18.2e-6 l=18.2e-6 m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 2100 930 0 0 {name=l185 lab=ya}
+C {lab_pin.sym} 2100 990 0 0 {name=l186 lab=vdd}
+T {0.5 pF makes ya the follower loop's dominant pole, which oscillated near 60 MHz at the cold corners} 2040 1010 0 0 0.15 0.15 {}
 T {SRE half sensing a rising error} 200 1160 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 1280 0 0 {name=MFOLB l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 1310 0 0 {name=l121 lab=xb}
@@ -235,6 +239,10 @@ C {lab_pin.sym} 1780 1280 0 0 {name=l142 lab=inn}
 C {lab_pin.sym} 1820 1250 0 0 {name=l143 lab=nb}
 C {lab_pin.sym} 1820 1280 0 0 {name=l144 lab=nb}
 T {matched to MSREA} 1740 1330 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 1280 0 0 {name=CYB w=18.2e-6 l=18.2e-6 m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 2100 1250 0 0 {name=l187 lab=yb}
+C {lab_pin.sym} 2100 1310 0 0 {name=l188 lab=vdd}
+T {matched to CYA} 2040 1330 0 0 0.15 0.15 {}
 T {SRE mirrors, k = 1, injection into gp and gn} 200 1480 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 1600 0 0 {name=MDFA l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 1570 0 0 {name=l145 lab=sre_fall}

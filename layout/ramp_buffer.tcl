@@ -316,7 +316,7 @@ set channel_up(0)   {}
 set channel_down(0) {ib a1 ya yb sre_fall_p abp rp gp}
 set channel_up(1)   {out vdd_out vdd ib bn bc abn ya yb tail a1 gp na nb sre_fall_p gn abp rp}
 set channel_down(1) {inp inn tail}
-set channel_up(2)   {tail f1 f2 na nb xa xb sre_fall sre_rise}
+set channel_up(2)   {vss tail f1 f2 na nb xa xb sre_fall sre_rise}
 set channel_down(2) {bn bc gn gp zp zn sre_fall sre_rise abn rn}
 set channel_up(3)   {out vss_out vss bn bc abp xa xb ya yb f1 f2 a1 gn sre_fall sre_fall_p sre_rise gp zp zn abn rn}
 set channel_down(3) {}
@@ -354,11 +354,21 @@ set spine_x [dict create \
 set narrow_spine 0.4
 set wide_spine   2.0
 
+# Substrate ring round the matched row, and the vss spine left of the
+# rows that joins its track in channel 2 to the rail in channel 3
+set ring_row   1
+set ring_gap   1.0
+set ring_width 0.8
+set ring_pad   [expr {$ring_gap + $ring_width + 0.2}]
+dict set spine_x vss [expr {-$ring_gap - $ring_width / 2.0}]
+
 # Supply feeds and the output spine, right of the rows. vdd enters at
 # the output stage and reaches the bias rail and MOUTP's own strap from
 # the same feed. vss likewise at MOUTN.
 set feed_x(vdd) [expr {$row_right(0) + 1.5}]
 set feed_x(vss) [expr {$row_right(2) + 1.5}]
+set feed_channel(vdd) 1
+set feed_channel(vss) 3
 dict set spine_x out [expr {$right_edge + 4.5}]
 dict set spine_x zp  [expr {$right_edge + 7.0}]
 dict set spine_x zn  [expr {$right_edge + 8.0}]
@@ -392,8 +402,10 @@ for {set c 0} {$c <= $row_count} {incr c} {
     set y [expr {$y - $height}]
     set channel_bottom($c) $y
     if {$c < $row_count} {
-        set y [expr {$y - [lindex $row_heights $c]}]
+        set pad [expr {$c == $ring_row ? $ring_pad : 0}]
+        set y [expr {$y - $pad - [lindex $row_heights $c]}]
         set y_row($c) $y
+        set y [expr {$y - $pad}]
     }
 }
 
@@ -472,6 +484,39 @@ foreach name [array names device] {
 }
 
 # ---------------------------------------------------------------------------
+# Substrate ring
+# ---------------------------------------------------------------------------
+# The matched row's wells sit on signal nets (tail, na, nb), so a ring of
+# p+ substrate ties closes round the row, ring_gap clear of its devices.
+# A metal2 stub at each lower corner ties it to the vss track below.
+
+set ring_left   [expr {-$ring_gap - $ring_width}]
+set ring_right  [expr {$row_right($ring_row) + $ring_gap + $ring_width}]
+set ring_bottom [expr {$y_row($ring_row) - $ring_gap - $ring_width}]
+set ring_top    [expr {$y_row($ring_row) + [lindex $row_heights $ring_row] + $ring_gap + $ring_width}]
+set ring_inner  [expr {$ring_width - 0.22}]
+set ring_sides [list \
+    [list $ring_left $ring_bottom $ring_right [expr {$ring_bottom + $ring_width}]] \
+    [list $ring_left [expr {$ring_top - $ring_width}] $ring_right $ring_top] \
+    [list $ring_left $ring_bottom [expr {$ring_left + $ring_width}] $ring_top] \
+    [list [expr {$ring_right - $ring_width}] $ring_bottom $ring_right $ring_top]]
+foreach side $ring_sides {
+    lassign $side x1 y1 x2 y2
+    paint_box psd    $x1 $y1 $x2 $y2
+    paint_box metal1 $x1 $y1 $x2 $y2
+    paint_box psc    [expr {$x1 + 0.22}] [expr {$y1 + 0.22}] [expr {$x2 - 0.22}] [expr {$y2 - 0.22}]
+}
+
+set c [expr {$ring_row + 1}]
+set y0 [expr {$ring_bottom + $ring_width / 2.0}]
+foreach x [list [expr {$ring_left + $ring_width / 2.0}] [expr {$ring_right - $ring_width / 2.0}]] {
+    via_box via1 $x $y0 0.15 0.15
+    strap_v metal2 $x $y0 $track($c,up,vss) 0.3
+    via_box via2 $x $track($c,up,vss) 0.15 0.15
+    lappend track_xs($c,up,vss) $x
+}
+
+# ---------------------------------------------------------------------------
 # Tracks and spines
 # ---------------------------------------------------------------------------
 
@@ -513,7 +558,9 @@ foreach key [array names track_xs] {
         }
     }
     foreach supply {vdd vss} {
-        if {$net eq $supply || $net eq "${supply}_out"} { lappend xs $feed_x($supply) }
+        if {($net eq $supply || $net eq "${supply}_out") && $c == $feed_channel($supply)} {
+            lappend xs $feed_x($supply)
+        }
     }
     strap_h metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] $y $width
 }
@@ -570,6 +617,55 @@ foreach {name net} {CCP zp CCN zn} {
     set cx $cap_x($name)
     set ly $lead_y($name)
     paint_box metal6 [expr {$cx - 1.0}] [expr {$ly - 1.0}] [expr {$cx + 1.0}] $cap_y
+    paint_box metal6 [expr {min($cx, $x) - 1.0}] [expr {$ly - 1.0}] [expr {max($cx, $x) + 1.0}] [expr {$ly + 1.0}]
+    paint_box metal6 [expr {$x - 1.3}] [expr {$ly - 1.3}] [expr {$x + 1.3}] [expr {$ly + 1.3}]
+    paint_box via5   [expr {$x - 0.8}] [expr {$ly - 0.8}] [expr {$x + 0.8}] [expr {$ly + 0.8}]
+    paint_box via4   [expr {$x - 0.5}] [expr {$ly - 0.5}] [expr {$x + 0.5}] [expr {$ly + 0.5}]
+    set spine_low($net)  [expr {min($spine_low($net), $ly - 0.5)}]
+    set spine_high($net) [expr {max($spine_high($net), $ly + 0.5)}]
+}
+
+# ---------------------------------------------------------------------------
+# Follower-loop capacitors
+# ---------------------------------------------------------------------------
+# CYA and CYB stand above CCP and CCN with their bottom plates (metal5)
+# merged on vdd, which a metal5 strap brings from the vdd feed. Each top
+# plate leaves upwards on TopMetal1, above the rows, to a via stack on its
+# own spine (ya, yb). The two leads keep TopMetal1 spacing apart.
+
+set loop_cell [magic::gencell_makecell sg13g2::cap_cmim w 18.2 l 18.2 doports 1]
+load $loop_cell
+select top cell
+set loop_bbox [box values]
+load ramp_buffer
+set loop_size   [expr {[lindex $loop_bbox 2] - [lindex $loop_bbox 0]}]
+set loop_bottom [expr {$cap_bottom + $cap_size + 3.0}]
+set loop_y      [expr {$loop_bottom + $loop_size / 2.0}]
+foreach {name twin} {CYA CCP CYB CCN} {
+    set loop_x($name) $cap_x($twin)
+    box values $loop_x($name) $loop_y $loop_x($name) $loop_y
+    getcell $loop_cell child 0 0
+    identify $name
+}
+set plate_left  [expr {$loop_x(CYA) - $loop_size / 2.0}]
+set plate_right [expr {$loop_x(CYB) + $loop_size / 2.0}]
+paint_box metal5 $plate_left $loop_bottom $plate_right [expr {$loop_bottom + $loop_size}]
+
+# vdd onto the plates, through the middle of the vdd feed
+set x_feed  $feed_x(vdd)
+set y_feed  [expr {($track(1,up,vdd) + $track(1,up,vdd_out)) / 2.0}]
+set x_drop  [expr {$plate_left + 1.0}]
+paint_box via4 [expr {$x_feed - 0.3}] [expr {$y_feed - 0.3}] [expr {$x_feed + 0.3}] [expr {$y_feed + 0.3}]
+strap_h metal5 [expr {$x_feed - 1.0}] [expr {$x_drop + 1.0}] $y_feed 2.0
+strap_v metal5 $x_drop $y_feed [expr {$loop_bottom + 1.0}] 2.0
+
+set lead_y(CYA) [expr {$channel_top(0) + 3.0}]
+set lead_y(CYB) [expr {$channel_top(0) + 7.0}]
+foreach {name net} {CYA ya CYB yb} {
+    set x  [dict get $spine_x $net]
+    set cx $loop_x($name)
+    set ly $lead_y($name)
+    paint_box metal6 [expr {$cx - 1.0}] $loop_y [expr {$cx + 1.0}] [expr {$ly + 1.0}]
     paint_box metal6 [expr {min($cx, $x) - 1.0}] [expr {$ly - 1.0}] [expr {max($cx, $x) + 1.0}] [expr {$ly + 1.0}]
     paint_box metal6 [expr {$x - 1.3}] [expr {$ly - 1.3}] [expr {$x + 1.3}] [expr {$ly + 1.3}]
     paint_box via5   [expr {$x - 0.8}] [expr {$ly - 0.8}] [expr {$x + 0.8}] [expr {$ly + 0.8}]

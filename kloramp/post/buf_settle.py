@@ -13,6 +13,11 @@ BEFORE_RELEASE = 5e-9
 SLEW_HIGH = 0.8
 SLEW_LOW = 0.2
 
+# Straight-line window of the long ramp, from its start
+RIPPLE_FROM = 8e-6
+RIPPLE_TO = 10e-6
+RIPPLE_SAMPLES = 100
+
 # Nulling resistors as (name, end at the output-stage gate, end at the capacitor)
 NULLING = (("rzp", "v(xramp.xbuf.gp)", "v(xramp.xbuf.zp)"),
            ("rzn", "v(xramp.xbuf.gn)", "v(xramp.xbuf.zn)"))
@@ -60,6 +65,34 @@ def fall_slew(time, out, start, release):
     return (high - low) / (t_low[0] - t_high[0])
 
 
+def long_ramp_start(time, reset, vdd):
+    """Release of the reset before the first return, where the long ramp starts."""
+    falls = crossings(time, reset, vdd / 2, "fall")
+    rises = crossings(time, reset, vdd / 2, "rise")
+    if rises.size == 0:
+        raise MeasureError("no return in the record")
+    before = falls[falls < rises[0]]
+    if before.size == 0:
+        raise MeasureError("the reset is never released before the first return")
+    return float(before[-1]), float(rises[0])
+
+
+def ramp_ripple(time, out, start, end, first=RIPPLE_FROM, last=RIPPLE_TO):
+    """Peak-to-peak deviation of out from its least-squares line between
+    first and last after start. The window must end before the return."""
+    if start + last > end:
+        raise MeasureError(f"ramp of {(end - start) * 1e6:.3g} us ends before the ripple window")
+    time = np.asarray(time)
+    out = np.asarray(out)
+    inside = (time >= start + first) & (time <= start + last)
+    if np.count_nonzero(inside) < RIPPLE_SAMPLES:
+        raise MeasureError(f"{np.count_nonzero(inside)} samples in the ripple window")
+    t = time[inside] - (start + first)
+    v = out[inside]
+    slope, offset = np.polyfit(t, v, 1)
+    return float(np.ptp(v - (offset + slope * t)))
+
+
 def resistor_stress(data, resistors=NULLING):
     """Largest voltage across any nulling resistor, and largest voltage of
     either of its ends against its substrate terminal at ground."""
@@ -79,7 +112,9 @@ def resistor_stress(data, resistors=NULLING):
 
 def analyse(time, out, reset, vdd):
     (start_long, release_long), (start_short, release_short) = reset_windows(time, reset, vdd)
+    ramp_start, ramp_end = long_ramp_start(time, reset, vdd)
     return {
+        "ripple_mv": ramp_ripple(time, out, ramp_start, ramp_end) * 1e3,
         "settle_1v25_ns": return_settle(time, out, start_long, release_long) * 1e9,
         "settle_0v25_ns": return_settle(time, out, start_short, release_short) * 1e9,
         "sr_fall_v_per_us": fall_slew(time, out, start_long, release_long) * 1e-6,
