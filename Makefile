@@ -156,3 +156,8 @@ model-plots: all
 	signoff sim $(CONFIG) model_fpn --corner tt --out build/model/fpn
 	python3 scripts/plot_model.py build/model/tt/spec/model/tt/model.json \
 	        build/model/fpn/spec/model_fpn/tt/model_fpn.json doc/img
+
+# Transient benches at ff_cold with the step limit halved, recorded outside CI
+.PHONY: step-halving
+step-halving: all
+	python3 scripts/step_halving.py

@@ -101,6 +101,62 @@ def test_slow_tail_reads_long():
     assert figures["settle_1v25_ns"] > 500
 
 
+# ---------------------------------------------------------------------------
+# Ripple on the long ramp
+# ---------------------------------------------------------------------------
+
+RAMP_START = 2e-6
+RIPPLE_HZ = 60e6
+
+
+def rippled(amplitude, begin=RAMP_START + 8e-6, end=RAMP_START + 10e-6):
+    """Output with a sine of the given amplitude added between begin and end."""
+    out, _, _ = output_wave()
+    inside = (TIME >= begin) & (TIME <= end)
+    out[inside] += amplitude * np.sin(2 * np.pi * RIPPLE_HZ * TIME[inside])
+    return out
+
+
+@pytest.mark.parametrize("amplitude", [5e-6, 10e-6])
+def test_ripple_reads_peak_to_peak(amplitude):
+    figures = buf_settle.analyse(TIME, rippled(amplitude), reset_wave(), VDD)
+    assert figures["ripple_mv"] == pytest.approx(2 * amplitude * 1e3, rel=0.02)
+
+
+def test_straight_ramp_has_no_ripple():
+    out, _, _ = output_wave()
+    assert buf_settle.analyse(TIME, out, reset_wave(), VDD)["ripple_mv"] < 1e-6
+
+
+def test_ripple_outside_the_window_is_not_read():
+    # A ring in the first microsecond of the ramp, or in the short ramp,
+    # lies outside the window 8 to 10 us into the long ramp.
+    early = rippled(50e-6, RAMP_START + 0.5e-6, RAMP_START + 1.5e-6)
+    late = rippled(50e-6, EDGE_LONG + HOLD, EDGE_SHORT)
+    for out in (early, late):
+        assert buf_settle.analyse(TIME, out, reset_wave(), VDD)["ripple_mv"] < 1e-6
+
+
+def test_ripple_window_past_the_ramp_fails():
+    out, _, _ = output_wave()
+    with pytest.raises(MeasureError):
+        buf_settle.ramp_ripple(TIME, out, RAMP_START, RAMP_START + 9e-6)
+
+
+def test_ripple_without_a_released_reset_fails():
+    reset = np.where(TIME >= EDGE_LONG, VDD, 0.0)
+    reset[TIME >= EDGE_LONG + HOLD] = 0.0
+    with pytest.raises(MeasureError):
+        buf_settle.long_ramp_start(TIME, reset, VDD)
+
+
+def test_ripple_with_few_samples_fails():
+    coarse = TIME[::200]
+    out, _, _ = output_wave()
+    with pytest.raises(MeasureError):
+        buf_settle.ramp_ripple(coarse, out[::200], RAMP_START, EDGE_LONG)
+
+
 def write_run(folder, columns):
     names = list(columns)
     lines = [" ".join(names)]
@@ -121,6 +177,7 @@ def test_whole_run(tmp_path, monkeypatch, capsys):
     assert float(printed["settle_1v25_ns"]) == pytest.approx(long_settle * 1e9, abs=1.0)
     assert float(printed["rz_across_peak_v"]) == pytest.approx(0.2, abs=1e-6)
     assert float(printed["rz_body_peak_v"]) == pytest.approx(2.1, abs=1e-6)
+    assert float(printed["ripple_mv"]) < 1e-6
 
 
 def test_missing_vector_fails(tmp_path, monkeypatch):
