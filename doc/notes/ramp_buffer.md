@@ -13,6 +13,8 @@ The buffer is a PMOS-input folded-cascode Miller amplifier with a class-AB outpu
 
 The SRE branch has two halves. In each half a flipped-voltage follower holds a low-impedance node one Vsg above one input (na above inn, nb above inp), and a small PMOS with its gate on the other input and its source on that node conducts 0.2 uA at balance and a square-law current once the error exceeds about 0.1 V. A falling error pushes both output gates up through a PMOS mirror, and a rising error pulls both down through an NMOS mirror, with k = 1. The two injections cancel at balance, so the SRE branch adds about 8 % to the unity-gain frequency (gm_SRE about 0.08 gm1 at tt, ss_cold and ff_cold), which the Miller compensation is sized for.
 
+Each follower is a local loop (nb, MFOLB, xb, MFCB, yb, MFVB and back to nb, and likewise for na). A 0.5 pF cap_cmim from ya and from yb to vdd (CYA, CYB) makes the gate of MFVA and MFVB the dominant pole of that loop (section 7).
+
 ## 2 Layout
 
 ### 2.1 Rows and matching
@@ -20,6 +22,8 @@ The SRE branch has two halves. In each half a flipped-voltage follower holds a l
 The core is drawn by layout/ramp_buffer.tcl in Magic with the kit's device generators, and `make layout` writes build/layout/ramp_buffer.gds. Devices stand in three rows, each on a common bottom line: the bias, cascode-load, class-AB and output PMOS devices, the matched PMOS row, and the NMOS devices with the two rppd nulling resistors. Every device has its own guard ring, tied to its body net.
 
 The input pair is one generated device of ten 15 um fingers in one guard ring and one n-well on tail. Its fingers are placed dummy, MIN1 MIN1, MIN2 MIN2 MIN2 MIN2, MIN1 MIN1, dummy, so both halves share a centroid on the row's axis, and the dummies (gate, source and drain on tail) give the outer MIN1 fingers the same neighbours as the inner ones. The gates are drawn apart, each with its own via1 pad. Each SRE half is split in two parts, and each part (follower finger, SRE device of 2 um, follower finger) sits in an n-well of its own source net (na or nb) with the SRE device at its centre. The parts are placed A B, pair, B A, so both halves share the pair's centroid, and wells of different nets stand 2 um apart.
+
+The wells of the matched row sit on signal nets (tail, na, nb), so a ring of p+ substrate ties closes round the row, 1.0 um clear of its devices' rings. It is 0.8 um of p+ diffusion under metal1 with a contact strip along its middle, drawn as four boxes, and a metal2 stub at each lower corner ties it to a vss track in the channel below. A metal4 spine left of the rows joins that track to the vss rail of the NMOS row.
 
 The class-AB replicas stand beside the devices that they copy, in the same orientation and with the same finger width, so their Vgs follows the copied devices' through gradients. The pairs are listed below.
 
@@ -66,15 +70,15 @@ The extracted wiring with resistance shows no loss of settling from the drop in 
 
 ### 2.4 Layout figures
 
-The layout's figures are listed below (`signoff run signoff/ramp_buffer.toml` and `signoff extract`, capacitance only).
+The layout's figures are listed below (`signoff run signoff/ramp_buffer.toml --only drc,lvs` and `signoff extract`, capacitance only, with CYA, CYB and the substrate ring drawn). The planted fault layout_well_tie still fails LVS on a patched copy.
 
 | figure | value |
 |---|---|
-| size | 155.5 x 129.3 um |
+| size | 157.3 x 145.2 um |
 | kit DRC deck | no error |
 | LVS against the schematic | match |
-| extracted devices (fingers apart) | 83 transistors, 2 rppd, 2 cap_cmim |
-| wiring capacitance (Magic) | 0.65 pF in all |
+| extracted devices (fingers apart) | 83 transistors, 2 rppd, 4 cap_cmim |
+| wiring capacitance (Magic) | 0.74 pF in all |
 | n-well junction estimates | 0.22 pF on tail, na and nb |
 
 ## 3 Signed-off netlist
@@ -170,6 +174,24 @@ The routing of section 5.6 chose tracks and spine columns by net name and by a s
 
 Once the ramp_buffer cell named its own netlist (`extracted`), `signoff extract signoff/ramp_buffer.toml` wrote that netlist instead of Magic's, so the next `make layout` added the estimates to a netlist that already held them, and every mismatch sample stopped on ngspice's "device already exists". The Makefile now extracts with `-D wells=`, which leaves the cell without a netlist of the project's, and layout/well_caps.py refuses a netlist that already holds well estimates.
 
+### 5.9 SRE follower loops oscillating at the cold corners
+
+With buf_settle run with trapezoidal integration at its 1 ns step, ramp_int oscillated near 60 MHz at ff_cold and ss_cold without decay (3.8 and 3.0 mV peak to peak, 1.13 and 0.90 mV on the bus, 8 to 10 us into the long ramp). The sign-off's gear integration had damped it numerically into a ring that decayed in about 1 us, and no row saw it because every settling figure stayed within 1 mV. The impedance at ramp_int (section 7) placed a pole pair in the right half plane (damping ratio -0.011 at 63.6 MHz, ff_cold), and the mode stayed unstable with the buffer input driven stiffly (integrator notes, section 2.3). On the schematic it sat at 107 MHz, and the node voltages there were largest at nb, yb and xb, the flipped-voltage follower of the SRE half on inp. That follower's loop has a high-impedance node at yb (the gate of MFVB, about 25 fF), while nb carries MFOLB's source, MFVB's drain and 82 fF of well, and MFOLB runs at 2 uA in weak inversion. The loop's unity-gain frequency (gm of MFVB over the yb capacitance) therefore lies well above the nb pole, and the xb pole takes the rest of its margin.
+
+A capacitor from yb (and ya) to vdd makes that node dominant. Ideal capacitors on the extracted buffer at tt (1.25 V return) and ff_cold (least damping ratio) gave the figures below, and 0.5 pF of cap_cmim was drawn because it settles soonest. The 0.5 pF row is the drawn layout, and the ideal capacitors gave the same settling time.
+
+| compensation | settle_1v25 at tt (ns) | least damping ratio at ff_cold |
+|---|---|---|
+| none (ring decays at tt, grows at ff_cold) | 129.9 | 0.069 |
+| 0.25 pF to vdd | 157.0 | 0.48 |
+| 0.5 pF to vdd | 144.9 | 0.80 |
+| 0.75 pF to vdd | 148.5 | not run |
+| 1 pF to vdd | 154.8 | not run |
+| 0.1 pF from ya to na and yb to nb | 173.5 | 0.29 |
+| 0.2 pF from ya to na and yb to nb | 227.3 | 0.42 |
+
+These runs used the final layout with its two capacitors removed from the netlist, whose extra wiring on ya and yb (the TopMetal1 leads) already damps the mode slightly. The capacitor slows the follower's recovery after a 1.25 V input step, so the SRE injection lingers and the output undershoots by 16 mV near 80 ns. The 1.25 V return at tt therefore settles in 144.9 ns against 120.7 ns before (trapezoidal runs), inside the specification's 300 ns and its 150 ns recovery goal with 5 ns to spare.
+
 ## 6 Nulling resistors in their model range
 
 In the whole-circuit runs adc_func and adc_test, the kit's r3_cmc model of RZP and RZN (and of the integrator's rppd resistors) prints that V(i1,c) and V(i2,c) exceed vmax. Those are the voltages of the resistor ends against its substrate terminal, not across the resistor, and the kit leaves vmax at the model default of 9.9e9 V. The warnings stand before and during ngspice's dynamic gmin stepping, ahead of the "Initial Transient Solution" line of the run log, and never during the transient. They come from Newton iterations of the first operating point, not from the returns.
@@ -185,3 +207,66 @@ buf_settle records the real stress during both returns at every corner (extracte
 | ff_hot | 0.35 | 3.19 |
 
 At most 0.47 V across 16 um of rppd is far inside the model's range, and the ends never leave the supply range, so the resistors were not resized.
+
+## 7 Stability of the ramp generator
+
+### 7.1 Pole damping at the ramp's operating point
+
+The ramp generator holds two loops: the buffer's follower loop, shown by buf_loop, and every loop that closes through ramp_int, which includes the V0 follower through C_int and the SRE followers on inp. A gear transient damps a weak mode numerically, so their stability is read from the poles of the impedance at ramp_int. benches/ramp_stability.sp holds ramp_int at 0.5, 1.1 and 1.7 V through a 1e9 H inductor, because the ramp has no DC operating point, and drives an AC current into it from 100 kHz to 1 GHz (200 points a decade). The reset is held low through the upshift, and the bus carries 10 pF. The inductor and the probe are bench elements outside the IP.
+
+kloramp/post/ramp_stability.py fits a rational function to each impedance by vector fitting, with the poles free to move into the right half plane, at the lowest even order from 8 to 30 whose largest relative error is 1e-4 or less. It prints the least damping ratio (zeta_min) of the poles whose natural frequency lies from 1 to 500 MHz and whose term reaches 2 % of |Z| somewhere in the band. A real pole in the right half plane counts as -1. An AC analysis answers finitely around an unstable operating point, so instability shows as the sign of a fitted pole, not as the height of a peak.
+
+The row ramp_damping holds zeta_min to 0.3 or more at every corner. At 0.3 a ring loses 86 % of its amplitude in each period, so a 1 mV ring at 60 MHz falls below the ripple row's 0.02 mV in 70 ns, well inside a return gap, and the pair peaks by no more than 4.4 dB. Fitted pairs with damping ratios below 0.4 moved by 0.01 or less when the fit's error limit was changed from 1e-3 to 1e-5, while well-damped pairs above 0.5 moved by up to 0.3, so the limit lies where the figure is well defined.
+
+The least damping ratio and its mode are listed below for the previous layout (a copy of the previous schematic and layout script, built and extracted in build/orig), for this layout with CYA and CYB taken out of the netlist, and for this layout (`signoff sim signoff/kloramp.toml ramp_stability --corner C`, extracted buffer, schematic integrator).
+
+| corner | previous layout | this layout without CYA, CYB | this layout |
+|---|---|---|---|
+| tt | 0.0013 at 56.1 MHz | 0.084 at 51.0 MHz | 0.886 at 22.4 MHz |
+| ss_hot | 0.0124 at 48.5 MHz | 0.096 at 44.0 MHz | 0.961 at 18.8 MHz |
+| ss_cold | -0.0068 at 61.1 MHz | 0.075 at 55.8 MHz | 0.887 at 53.5 MHz |
+| ff_cold | -0.0113 at 63.6 MHz | 0.069 at 58.1 MHz | 0.801 at 25.6 MHz |
+| ff_hot | 0.0091 at 50.4 MHz | 0.092 at 45.7 MHz | 0.715 at 16.8 MHz |
+
+The worst level is 1.7 V on the previous layout and 0.5 V on this one, and the three levels differ by less than 0.06 at every corner.
+
+### 7.2 Ripple on the ramp
+
+buf_settle runs with trapezoidal integration at its 1 ns step limit. The row bus_ripple holds the peak-to-peak deviation of the bus from its least-squares line 8 to 10 us into the long ramp (ripple_mv) to 0.02 mV at every corner. The same deviation of ramp_int and of the bus on the previous layout, and of the bus on this one, are listed below (mV, trapezoidal runs of buf_settle from copies of the deck).
+
+| corner | ramp_int, previous | bus, previous | mode | bus, this layout |
+|---|---|---|---|---|
+| tt | 0.0055 | 0.0015 | 55.5 MHz, decaying | 0.000048 |
+| ss_hot | 0.00012 | 0.000077 | 48.1 MHz, decaying | 0.000077 |
+| ss_cold | 2.98 | 0.904 | 59.0 MHz, growing to a limit | 0.000076 |
+| ff_cold | 3.79 | 1.126 | 60.4 MHz, growing to a limit | 0.000031 |
+| ff_hot | 0.000035 | 0.000036 | 49.8 MHz, decaying | 0.000036 |
+
+On the previous layout the bus rang by 0.078 mV at tt 1.0 to 1.4 us into the ramp, where the reset trips fall. What is left on this layout is the ramp's own curvature over the window.
+
+### 7.3 Settling and phase margin
+
+The settling after the two returns is listed below (ns, to within 1 mV, `signoff sim signoff/kloramp.toml buf_settle`). The previous layout is given from the gear runs of section 4.1 and from trapezoidal runs of a copy of the deck.
+
+| corner | 1.25 V, previous, gear | 1.25 V, previous, trap | 1.25 V, this layout | 0.25 V, previous, gear | 0.25 V, previous, trap | 0.25 V, this layout |
+|---|---|---|---|---|---|---|
+| tt | 123.3 | 120.7 | 144.9 | 74.9 | 73.8 | 81.5 |
+| ss_hot | 155.2 | 154.9 | 171.5 | 80.4 | 80.8 | 77.5 |
+| ss_cold | 120.2 | 137.2 | 138.4 | 65.3 | 69.3 | 63.4 |
+| ff_cold | 107.2 | 133.8 | 149.5 | 68.2 | 63.7 | 65.8 |
+| ff_hot | 114.9 | 114.9 | 126.5 | 80.9 | 80.7 | 83.3 |
+
+Every return settles within the specification's 300 ns, and at tt within its 150 ns recovery goal (144.9 and 81.5 ns). The 1.25 V return loses 1 to 24 ns to the slower SRE follower (section 5.9).
+
+The phase margin of buf_loop is listed below (degrees, worst of the inputs 0.4, 1.0 and 1.75 V, which is 0.4 V in every run, `signoff sim signoff/kloramp.toml buf_loop --at cload=1p,12p`). The previous layout is given from section 4.1.
+
+| corner | 1 pF, previous | 1 pF, this layout | 12 pF, previous | 12 pF, this layout | unity gain at 12 pF (MHz) |
+|---|---|---|---|---|---|
+| tt | 97.0 | 96.8 | 65.2 | 65.1 | 12.4 |
+| ss_hot | 97.8 | 97.4 | 67.6 | 67.5 | 9.8 |
+| ss_cold | 104.1 | 103.8 | 70.9 | 70.9 | 13.3 |
+| ff_cold | 95.0 | 94.7 | 61.5 | 61.5 | 15.6 |
+| ff_hot | 90.1 | 89.9 | 58.6 | 58.6 | 11.5 |
+
+The follower loops of the SRE halves do not show in the loop gain, because buf_loop breaks the main loop at inn and the follower loops stay closed.
+
