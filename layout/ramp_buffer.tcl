@@ -360,6 +360,7 @@ set ring_row   1
 set ring_gap   1.0
 set ring_width 0.8
 set ring_pad   [expr {$ring_gap + $ring_width + 0.2}]
+set ring_inset 0.22
 dict set spine_x vss [expr {-$ring_gap - $ring_width / 2.0}]
 
 # Supply feeds and the output spine, right of the rows. vdd enters at
@@ -494,7 +495,6 @@ set ring_left   [expr {-$ring_gap - $ring_width}]
 set ring_right  [expr {$row_right($ring_row) + $ring_gap + $ring_width}]
 set ring_bottom [expr {$y_row($ring_row) - $ring_gap - $ring_width}]
 set ring_top    [expr {$y_row($ring_row) + [lindex $row_heights $ring_row] + $ring_gap + $ring_width}]
-set ring_inner  [expr {$ring_width - 0.22}]
 set ring_sides [list \
     [list $ring_left $ring_bottom $ring_right [expr {$ring_bottom + $ring_width}]] \
     [list $ring_left [expr {$ring_top - $ring_width}] $ring_right $ring_top] \
@@ -504,7 +504,7 @@ foreach side $ring_sides {
     lassign $side x1 y1 x2 y2
     paint_box psd    $x1 $y1 $x2 $y2
     paint_box metal1 $x1 $y1 $x2 $y2
-    paint_box psc    [expr {$x1 + 0.22}] [expr {$y1 + 0.22}] [expr {$x2 - 0.22}] [expr {$y2 - 0.22}]
+    paint_box psc    [expr {$x1 + $ring_inset}] [expr {$y1 + $ring_inset}] [expr {$x2 - $ring_inset}] [expr {$y2 - $ring_inset}]
 }
 
 set c [expr {$ring_row + 1}]

@@ -270,3 +270,18 @@ The phase margin of buf_loop is listed below (degrees, worst of the inputs 0.4, 
 
 The follower loops of the SRE halves do not show in the loop gain, because buf_loop breaks the main loop at inn and the follower loops stay closed.
 
+The 30-seed phase margin of section 4.3 has not been rerun since CYA and CYB were added.
+
+
+### 7.4 Step limit and run time
+
+buf_settle at ff_cold with its step limit halved to 0.5 ns moved the 1.25 V return by 0.2 ns (149.5 to 149.3 ns), the 0.25 V return by 0.02 ns and the ripple by 0.01 uV (doc/runs/step_halving.md, written by `make step-halving`, which runs every transient bench that holds the ramp generator the same way).
+
+The CPU time of one run (`/usr/bin/time signoff sim signoff/kloramp.toml BENCH --corner C`, ngspice and the post script) is listed below.
+
+| bench | tt (s) | ff_cold (s) |
+|---|---|---|
+| buf_settle, trapezoidal, 1 ns | 60.6 | 59.2 |
+| ramp_stability | 11.7 | 9.6 |
+
+buf_settle takes 299 s over the five corners, against 284 s with gear at the same step. ramp_stability adds 53 s.
