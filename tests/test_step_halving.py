@@ -73,6 +73,7 @@ def test_move_in_either_direction(first, second):
 def test_equal_or_close_figures_do_not_move():
     assert not record.moved(0.0, 0.0)
     assert not record.moved(149.50, 149.51)
+    assert not record.moved(5.1e-13, 3.4e-13)
 
 
 def test_record_lists_moves_and_failures():

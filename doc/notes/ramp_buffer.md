@@ -284,4 +284,6 @@ The CPU time of one run (`/usr/bin/time signoff sim signoff/kloramp.toml BENCH -
 | buf_settle, trapezoidal, 1 ns | 60.6 | 59.2 |
 | ramp_stability | 11.7 | 9.6 |
 
+The whole-circuit decks keep their 2 ns step limit, and the same record gives their figures at 1 ns. No integer code moved in any of them. Fractional codes moved by up to 0.01 LSB, so figures taken as differences of them moved by that much (adc_test frac_diff_lsb 0.019 to 0.024 LSB, adc_mode 0.012 to 0.002 LSB), and the transistor INL moved from 0.018 to 0.016 LSB. The model's fitted figures moved most: its INL from 0.023 to 0.003 LSB, its trip agreement from 0.034 to 0.059 LSB and its noisy INL and DNL by 0.01 to 0.04 LSB. These benches belong to the converter level and were not changed here.
+
 buf_settle takes 299 s over the five corners, against 284 s with gear at the same step. ramp_stability adds 53 s.
