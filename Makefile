@@ -172,3 +172,8 @@ model-plots: all
 .PHONY: antenna
 antenna: layout
 	python3 scripts/antenna.py
+
+# Transient benches at ff_cold with the step limit halved, recorded outside CI
+.PHONY: step-halving
+step-halving: all
+	python3 scripts/step_halving.py
