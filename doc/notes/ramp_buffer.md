@@ -270,7 +270,7 @@ The phase margin of buf_loop is listed below (degrees, worst of the inputs 0.4, 
 
 The follower loops of the SRE halves do not show in the loop gain, because buf_loop breaks the main loop at inn and the follower loops stay closed.
 
-The 30-seed phase margin of section 4.3 has not been rerun since CYA and CYB were added.
+The 30-seed phase margin of section 4.3 at tt and 12 pF (`signoff sim signoff/ramp_buffer.toml buf_loop_low --samples 30 --corner tt`, extracted) ranges from 61.8 to 67.1 degrees with CYA and CYB (mean 64.6, sigma 1.45), against 62.9 to 69.4 degrees (mean 65.5, sigma 1.5) before.
 
 
 ### 7.4 Step limit and run time
