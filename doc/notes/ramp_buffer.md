@@ -176,13 +176,13 @@ Once the ramp_buffer cell named its own netlist (`extracted`), `signoff extract 
 
 ### 5.9 SRE follower loops oscillating at the cold corners
 
-With buf_settle run with trapezoidal integration at its 1 ns step, ramp_int oscillated near 60 MHz at ff_cold and ss_cold without decay (3.8 and 3.0 mV peak to peak, 1.13 and 0.90 mV on the bus, 8 to 10 us into the long ramp). The sign-off's gear integration had damped it numerically into a ring that decayed in about 1 us, and no row saw it because every settling figure stayed within 1 mV. The impedance at ramp_int (section 7) placed a pole pair in the right half plane (damping ratio -0.011 at 63.6 MHz, ff_cold), and the mode stayed unstable with the buffer input driven stiffly (integrator notes, section 2.3). On the schematic it sat at 107 MHz, and the node voltages there were largest at nb, yb and xb, the flipped-voltage follower of the SRE half on inp. That follower's loop has a high-impedance node at yb (the gate of MFVB, about 25 fF), while nb carries MFOLB's source, MFVB's drain and 82 fF of well, and MFOLB runs at 2 uA in weak inversion. The loop's unity-gain frequency (gm of MFVB over the yb capacitance) therefore lies well above the nb pole, and the xb pole takes the rest of its margin.
+With buf_settle run with trapezoidal integration at its 1 ns step, ramp_int oscillated near 60 MHz at ff_cold and ss_cold without decay (3.8 and 3.0 mV peak to peak, 1.13 and 0.90 mV on the bus, 8 to 10 us into the long ramp). The sign-off's gear integration had damped it numerically into a ring that decayed in about 1 us, and no row saw it because every settling figure stayed within 1 mV. The impedance at ramp_int (section 7) placed a pole pair in the right half plane (damping ratio -0.011 at 63.6 MHz, ff_cold), and the mode stayed unstable with the buffer input driven stiffly (integrator notes, section 2.3). On the schematic it sat at 107 MHz, and the node voltages there were largest at nb, yb and xb, the flipped-voltage follower of the SRE half on inp. That follower's loop has a high-impedance node at yb (the gate of MFVB, about 25 fF), while nb carries MFOLB's source, MFVB's drain and 82 fF of well, and MFOLB runs at 2 uA in weak inversion. The loop's unity-gain frequency (gm of MFVB over the yb capacitance) therefore lies above the nb pole, which leaves the loop with almost no phase margin.
 
 A capacitor from yb (and ya) to vdd makes that node dominant. Ideal capacitors on the extracted buffer at tt (1.25 V return) and ff_cold (least damping ratio) gave the figures below, and 0.5 pF of cap_cmim was drawn because it settles soonest. The 0.5 pF row is the drawn layout, and the ideal capacitors gave the same settling time.
 
 | compensation | settle_1v25 at tt (ns) | least damping ratio at ff_cold |
 |---|---|---|
-| none (ring decays at tt, grows at ff_cold) | 129.9 | 0.069 |
+| none | 129.9 | 0.069 |
 | 0.25 pF to vdd | 157.0 | 0.48 |
 | 0.5 pF to vdd | 144.9 | 0.80 |
 | 0.75 pF to vdd | 148.5 | not run |
