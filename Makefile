@@ -156,3 +156,12 @@ model-plots: all
 	signoff sim $(CONFIG) model_fpn --corner tt --out build/model/fpn
 	python3 scripts/plot_model.py build/model/tt/spec/model/tt/model.json \
 	        build/model/fpn/spec/model_fpn/tt/model_fpn.json doc/img
+
+# Column FPN at every corner, recorded outside CI
+# The bench runs as many seeds at a time as it has cores, so taskset holds it
+# to two.
+FPN_CORNERS ?= tt ss_hot ss_cold ff_cold ff_hot
+FPN_CPUS    ?= 0,1
+.PHONY: model-fpn-record
+model-fpn-record: all
+	taskset -c $(FPN_CPUS) python3 -m kloramp.model_fpn record --corners $(FPN_CORNERS) --out doc/runs/model_fpn.md

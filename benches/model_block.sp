@@ -1,4 +1,4 @@
-kloramp model_block: ramp generator and three comparators on the bus
+kloramp model_block: ramp generator and four comparators on the bus
 * ---------------------------------------------------------------------------
 * model_block.sp
 * Ramp and comparator trips for the model's fit
@@ -14,13 +14,18 @@ kloramp model_block: ramp generator and three comparators on the bus
 .param tret1  = {tpramp + 256 * count}
 .param tdramp = {tret1 + 40 * count}
 .param tret2  = {tdramp + 1280 * count}
+.param taz    = {tret0 - 2 * count}
 .param tstep  = {tret1 + 4 * count}
 .param tstop  = {tret2 + 2 * count}
 .param tedge  = 0.2n
 .param vreset = 1.2
-.param step0  = 0.20
-.param step1  = 0.55
-.param step2  = 0.95
+
+* Column steps, set by the model's benches from the corner's full scale.
+* The last column is held out of the delay fit.
+.param step0  = 0.2001
+.param step1  = 0.5502
+.param step2  = 0.9604
+.param step3  = 0.7603
 
 .include spice/kloramp.spice
 .include benches/harness.inc
@@ -42,7 +47,8 @@ vrst    rst_s 0 pwl(0 {vddl} {tpre} {vddl} {tpre + tedge} 0
 +                   {tret1} 0 {tret1 + tedge} {vddl} {tdramp} {vddl} {tdramp + tedge} 0
 +                   {tret2} 0 {tret2 + tedge} {vddl})
 rrst    rst_s l_int_rst 100
-vaz     az_s 0 pwl(0 0 {t0} 0 {t0 + tedge} {vddl} {tret0} {vddl} {tret0 + tedge} 0)
+* az falls two counts before int_rst rises at the end of PRE
+vaz     az_s 0 pwl(0 0 {t0} 0 {t0 + tedge} {vddl} {taz} {vddl} {taz + tedge} 0)
 raz     az_s l_az 100
 vcolsel colsel_s 0 {vddl}
 rcolsel colsel_s l_sel_col 100
@@ -65,7 +71,7 @@ cbus    ramp     0 10p
 ctest   test_out 0 2p
 
 * ---------------------------------------------------------------------------
-* Columns at three steps above the reset level
+* Columns at four steps above the reset level
 * ---------------------------------------------------------------------------
 vpix0   pix0 0 pwl(0 {vreset} {tstep} {vreset} {tstep + 50n} {vreset + step0})
 vtb0    test_bus0 0 {vreset}
@@ -82,6 +88,11 @@ vtb2    test_bus2 0 {vreset}
 xpc2    vdd vddl 0 pix2 test_bus2 ramp az_h sel_col_h sel_col_b
 +       sel_tst_h sel_tst_b vb_col comp_out2 comp_b2 pixel_column
 
+vpix3   pix3 0 pwl(0 {vreset} {tstep} {vreset} {tstep + 50n} {vreset + step3})
+vtb3    test_bus3 0 {vreset}
+xpc3    vdd vddl 0 pix3 test_bus3 ramp az_h sel_col_h sel_col_b
++       sel_tst_h sel_tst_b vb_col comp_out3 comp_b3 pixel_column
+
 * ---------------------------------------------------------------------------
 * Run
 * ---------------------------------------------------------------------------
@@ -90,10 +101,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=gear reltol=1e-4
-save int_rst az ramp xcore.xramp.ramp_int pix0 pix1 pix2 comp_out0 comp_out1 comp_out2 vddl
+save int_rst az ramp xcore.xramp.ramp_int pix0 pix1 pix2 pix3 comp_out0 comp_out1 comp_out2 comp_out3 vddl
 tran 1n 18.28u 0 2n
-wrdata model_block.dat v(int_rst) v(az) v(ramp) v(xcore.xramp.ramp_int) v(pix0) v(pix1) v(pix2)
-+ v(comp_out0) v(comp_out1) v(comp_out2) v(vddl)
+wrdata model_block.dat v(int_rst) v(az) v(ramp) v(xcore.xramp.ramp_int) v(pix0) v(pix1) v(pix2) v(pix3)
++ v(comp_out0) v(comp_out1) v(comp_out2) v(comp_out3) v(vddl)
 .endc
 
 .end

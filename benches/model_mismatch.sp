@@ -4,15 +4,16 @@ kloramp model_mismatch: one column, three conversions, one mismatch sample
 * Column offset and gain spread after CDS
 * ---------------------------------------------------------------------------
 
-* The ramp is a source on the conversion schedule with the design slope, so
-* every sample sees the same bus and only the column's own devices differ.
-* The column converts dark, mid-scale and near full scale in turn.
+* The ramp is a source on the conversion schedule with the corner's design
+* slope, so every sample sees the same bus and only the column's own devices
+* differ. The column converts dark, mid-scale and near full scale in turn.
+* The FPN bench sets the ramp and the levels for the corner.
 .param vstart = 0.45
 .param slope  = 0.0977e6
 .param vreset = 1.2
 .param level0 = 0.0
-.param level1 = 0.45
-.param level2 = 0.88
+.param level1 = 0.4602
+.param level2 = 0.9604
 .param count  = 10n
 .param t0     = 500n
 .param tpre   = {t0 + 32 * count}
@@ -35,8 +36,10 @@ vsup   vdd      0  {vdd}
 vsupl  vddl     0  {vddl}
 vsupb  vdd_bias 0  {vdd}
 vsupk  vddl_buf 0  {vddl}
+* The whole row shares this diode, so it keeps its nominal device (mm_ok=0)
+* and only the column's own devices take mismatch.
 ibias  vb 0 2.5u
-xbias  vb vb vdd_bias vdd_bias sg13_hv_pmos w=2u l=4u ng=1 m=1
+xbias  vb vb vdd_bias vdd_bias sg13_hv_pmos w=2u l=4u ng=1 m=1 mm_ok=0
 
 * ---------------------------------------------------------------------------
 * Schedule, repeated every conversion

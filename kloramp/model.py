@@ -16,6 +16,7 @@ CLOCK_PERIOD = 10e-9
 SYNC_STAGES  = 2
 RST0_COUNTS  = 32
 PRE_COUNTS   = 128
+AZ_LEAD_COUNTS = 2
 RET_COUNTS   = 40
 RESET_COUNTS = 256
 SIGNAL_COUNTS = 1280
@@ -135,8 +136,9 @@ class Converter:
     noise_lsb:  float = 0.0
 
     def balance(self):
-        """Bus level stored by auto-zero as the return after PRE begins."""
-        return float(self.pre.bus(PRE_COUNTS * CLOCK_PERIOD))
+        """Bus level stored by auto-zero, which opens AZ_LEAD_COUNTS before
+        the return at the end of PRE."""
+        return float(self.pre.bus((PRE_COUNTS - AZ_LEAD_COUNTS) * CLOCK_PERIOD))
 
     def trip_times(self, step, gain=None, delay=0.0):
         """Reset and signal trips of comp_out after each ramp's int_rst edge
@@ -195,6 +197,14 @@ def ideal_converter(converter):
     ramp = Ramp(v0=v0, start=0.0, slope=slope)
     return Converter(pre=ramp, reset=ramp, signal=ramp, comparator=Comparator(band_time=0.0, overdrive=(0.0,)),
                      lsb=converter.lsb, skew=converter.skew, noise_lsb=converter.noise_lsb)
+
+
+def constant_delay_converter(converter):
+    """The converter with the comparator delay of its reset trip at every
+    column step, the wrong model that the agreement rows must reject."""
+    comparator = converter.comparator
+    held = (float(np.polyval(comparator.overdrive, 0.0)),)
+    return dataclasses.replace(converter, comparator=dataclasses.replace(comparator, overdrive=held))
 
 
 # ---------------------------------------------------------------------------

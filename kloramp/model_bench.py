@@ -17,22 +17,30 @@ from scipy.optimize import curve_fit
 from kloramp import model
 from kloramp.measure import MeasureError, crossings, emit, first_crossing, read_wrdata
 from kloramp.post import adc_noise
-from kloramp.post.adc import ramp_windows, result_codes
-from kloramp.post.adc_inl import LEVELS
 
 ROOT = Path.cwd()
 
 # Block runs
 BLOCK_DECK    = "benches/model_block.sp"
-INL_DECK      = "benches/adc_inl.sp"
+BAND_DECK     = "benches/model_band.sp"
 NOISE_DECK    = "benches/adc_noise.sp"
-BLOCK_STEPS   = (0.20, 0.55, 0.95)
 POLL          = 0.2
+
+# Column steps of the block run, as shares of the corner's full scale. The
+# delay fit takes the first three, and the last is held out to test it.
+FIT_SHARES    = (0.20, 0.55, 0.96)
+HOLDOUT_SHARE = 0.76
+
+# Design LSB of each capacitor corner with the bench current fixed
+DESIGN_LSB = {"typ": 0.977e-3, "wcs": 0.888e-3, "bcs": 1.085e-3}
 
 # Fit windows after each ramp's int_rst edge
 FIT_FROM  = 100e-9
 FIT_GUARD = 10e-9
 HELD      = 2e-9
+
+# az must fall this close to AZ_LEAD_COUNTS before the end of PRE
+AZ_TOLERANCE = 3e-9
 
 # Code-density run of the noisy transfer
 DENSITY_PER_LSB = 256
@@ -261,13 +269,30 @@ def fit_ramps(data, threshold):
 # Comparator fit
 # ---------------------------------------------------------------------------
 
-def band_time(spectra_data):
-    """Time constant of the preamp from its -3 dB frequency."""
-    data = spectra_data["comparator"]
-    frequency, _, gain, _ = adc_noise.spectrum(data, "comparator")
+def corner_cap():
+    """Capacitor corner of the sign-off run, which sets the design LSB."""
+    cap = os.environ.get("SIGNOFF_CAP")
+    if cap not in DESIGN_LSB:
+        raise BenchError(f"SIGNOFF_CAP is {cap!r}, not one of {' '.join(DESIGN_LSB)}")
+    return cap
+
+
+def block_steps(cap):
+    """Column steps of the block run (V): those of the delay fit, then the
+    held-out one."""
+    full = model.CODES * DESIGN_LSB[cap]
+    return tuple(round(share * full, 4) for share in (*FIT_SHARES, HOLDOUT_SHARE))
+
+
+def band_time(frequency, gain):
+    """Time constant of the preamp from the -3 dB point of its gain."""
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.asarray(gain, dtype=float)
+    if frequency.size < 3 or frequency.shape != gain.shape or np.any(gain <= 0) or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("the comparator gain needs a rising frequency grid and positive values")
     peak = int(np.argmax(gain))
     below = np.nonzero(gain[peak:] < gain[peak] / np.sqrt(2))[0]
-    if below.size == 0:
+    if below.size == 0 or peak + below[0] == 0:
         raise MeasureError("the comparator gain has no -3 dB point")
     index = peak + below[0]
     corner = float(np.exp(np.interp(np.log(gain[peak] / np.sqrt(2)),
@@ -276,12 +301,25 @@ def band_time(spectra_data):
     return 1 / (2 * np.pi * corner)
 
 
+def balance_check(data, threshold, spans):
+    """az must open AZ_LEAD_COUNTS before the return that ends PRE."""
+    require(data, ("v(az)",))
+    edge, end = spans[0]
+    opened = first_crossing(data["time"], data["v(az)"], threshold, "fall", edge, end)
+    expected = edge + (model.PRE_COUNTS - model.AZ_LEAD_COUNTS) * model.CLOCK_PERIOD
+    if abs(opened - expected) > AZ_TOLERANCE:
+        raise MeasureError(f"az falls {(opened - edge) * 1e9:.1f} ns into PRE, not {(expected - edge) * 1e9:.1f} ns")
+    return opened
+
+
 def trip_delays(data, threshold, spans, ramps, steps):
     """Each column's delay after the bus crosses its trip level, for the
-    reset ramp (step 0) and the signal ramp, with the bus slope there."""
+    reset ramp (step 0) and the signal ramp, with the bus slope there. The
+    trip level is the model's own auto-zero level, so that the delays and
+    the model's crossings share one reference."""
     time, bus = data["time"], data["v(ramp)"]
     (_, _), (pramp, pramp_end), (dramp, dramp_end) = spans
-    stored = float(np.interp(spans[0][1], time, bus))
+    stored = float(ramps[0].bus((model.PRE_COUNTS - model.AZ_LEAD_COUNTS) * model.CLOCK_PERIOD))
     rows = []
     for column, step in enumerate(steps):
         require(data, (f"v(comp_out{column})", f"v(pix{column})"))
@@ -293,94 +331,90 @@ def trip_delays(data, threshold, spans, ramps, steps):
         for ramp, edge, end, level, rise in ((ramps[1], pramp, pramp_end, 0.0, stored),
                                              (ramps[2], dramp, dramp_end, step, stored + step)):
             trip = first_crossing(time, comp, threshold, "rise", edge, end)
-            cross = first_crossing(time, bus, rise, "rise", edge, end)
+            cross = edge + float(ramp.crossing(rise))
             rows.append((level, trip - cross, float(ramp.bus_slope(cross - edge))))
     return stored, rows
 
 
 def fit_comparator(rows, band):
     """Overdrive polynomial in the column step, a quadratic through the
-    reset trips and the three signal trips."""
+    reset trips and the signal trips."""
     levels = np.array([row[0] for row in rows])
+    if np.unique(levels).size < 3:
+        raise MeasureError("the delay fit needs three or more distinct levels")
     overdrive = np.array([(delay - band) * slope for _, delay, slope in rows])
     return model.Comparator(band_time=band, overdrive=tuple(np.polyfit(levels, overdrive, 2)))
 
 
-# ---------------------------------------------------------------------------
-# Transistor conversion
-# ---------------------------------------------------------------------------
-
-def transistor_trips(data, threshold):
-    """Reset and signal trip counts of each column, with its fractional code
-    (their difference) and its latched code."""
-    time = data["time"]
-    windows = ramp_windows(time, data["v(int_rst)"], threshold, after=0.5e-6)
-    if len(windows) != 1:
-        raise MeasureError(f"{len(windows)} conversions, one expected")
-    pramp, pramp_end, dramp, dramp_end = windows[0]
-    codes = result_codes(data, threshold, range(len(LEVELS)), windows[0])
-    trips = []
-    for column in range(len(LEVELS)):
-        comp = data[f"v(comp_out{column})"]
-        reset = first_crossing(time, comp, threshold, "rise", pramp, pramp_end)
-        signal = first_crossing(time, comp, threshold, "rise", dramp, dramp_end)
-        trips.append(((reset - pramp) / model.CLOCK_PERIOD, (signal - dramp) / model.CLOCK_PERIOD))
-    trips = np.array(trips)
-    return trips, trips[:, 1] - trips[:, 0], np.array(codes)
+def holdout_error(comparator, row):
+    """Predicted less simulated delay at the held-out level (s)."""
+    level, delay, slope = row
+    return float(comparator.delay(level, slope) - delay)
 
 
 # ---------------------------------------------------------------------------
-# Logic skew
+# Block model
 # ---------------------------------------------------------------------------
 
-def fit_skew(trips, codes, period=model.CLOCK_PERIOD):
-    """Skew between comp_out and the counter, from the latched codes.
-
-    Each count steps where a trip plus the skew crosses a clock edge, so the
-    codes are constant between those marks. The skew is the middle of the
-    widest interval that matches the most codes. Returns the skew (s), the
-    number of codes matched and the interval's width (s). A skew is only
-    known modulo one period, so it is given between -T/2 and T/2."""
-    trips = np.asarray(trips, dtype=float)
-    codes = np.asarray(codes)
-    if trips.ndim != 2 or trips.shape[1] != 2 or trips.shape[0] != codes.size or codes.size == 0:
-        raise MeasureError("the skew fit needs a reset and a signal trip for each latched code")
-    marks = np.unique(np.mod(-trips.ravel(), 1.0))
-    edges = np.append(marks, marks[0] + 1.0)
-    best = None
-    for left, right in zip(edges[:-1], edges[1:]):
-        skew = 0.5 * (left + right) * period
-        found = model.cds_code(model.window_count(trips[:, 0] * period, model.RESET_COUNTS, skew),
-                               model.window_count(trips[:, 1] * period, model.SIGNAL_COUNTS, skew))
-        key = (int(np.count_nonzero(found == codes)), right - left)
-        if best is None or key > best[0]:
-            best = (key, (skew + period / 2) % period - period / 2)
-    (matched, width), skew = best
-    return float(skew), matched, float(width * period)
+def run_deck(folder, deck, header, netlist, data, values=None):
+    """One deck, waited for before the next starts: a command bench has one
+    core."""
+    return Run(folder, deck_text(deck, header, netlist, values), data).wait()
 
 
-# ---------------------------------------------------------------------------
-# Figures
-# ---------------------------------------------------------------------------
+def fit_blocks(folder, header, netlist, vddl, cap):
+    """Ramps and comparator from the block and band runs at the corner."""
+    threshold = vddl / 2
+    steps = block_steps(cap)
+    values = {f"step{column}": step for column, step in enumerate(steps)}
+    block = read_wrdata(run_deck(folder / "block", BLOCK_DECK, header, netlist, ["model_block.dat"], values)
+                        / "model_block.dat")
+    band_run = read_wrdata(run_deck(folder / "band", BAND_DECK, header, netlist, ["model_band.dat"]) / "model_band.dat")
+    require(band_run, ("frequency", "gain"))
+    band = band_time(band_run["frequency"], band_run["gain"])
 
-def agreement(converter, trips, fractional, levels=LEVELS):
-    """Largest differences between model and transistors: trip counts of
-    both ramps, and end-point INL at the given levels (LSB). The model's
-    code at a level is its continuous code, whose integer crossings are the
-    exact transitions that its INL is taken from."""
-    predicted = np.array([converter.trip_counts(level) for level in levels])
-    trips = np.asarray(trips, dtype=float)
-    if predicted.shape != trips.shape:
-        raise MeasureError("model and transistor trips do not pair up")
-    model_inl = model.endpoint_deviation(levels, model.code_position(converter, np.asarray(levels)))
-    transistor_inl = model.endpoint_deviation(levels, fractional)
+    ramps, spans = fit_ramps(block, threshold)
+    balance_check(block, threshold, spans)
+    stored, rows = trip_delays(block, threshold, spans, ramps, steps)
+    held = rows.pop(2 * len(FIT_SHARES) + 1)
+    comparator = fit_comparator(rows, band)
+    slope = float(ramps[2].bus_slope(ramps[2].start + ramps[2].lag + FIT_FROM))
     return {
-        "trip_diff_lsb": float(np.max(np.abs(predicted - trips))),
-        "inl_diff_lsb": float(np.max(np.abs(model_inl - transistor_inl))),
-        "transistor_inl_lsb": float(np.max(np.abs(transistor_inl))),
-        "predicted": predicted,
+        "ramps": ramps, "comparator": comparator, "band": band, "slope": slope, "stored": stored,
+        "steps": steps, "rows": rows, "held": held, "holdout_error": holdout_error(comparator, held),
     }
 
+
+def block_converter(blocks, skew=model.LOGIC_SKEW, noise_lsb=0.0):
+    ramps = blocks["ramps"]
+    return model.Converter(pre=ramps[0], reset=ramps[1], signal=ramps[2], comparator=blocks["comparator"],
+                           lsb=blocks["slope"] * model.CLOCK_PERIOD, skew=skew, noise_lsb=noise_lsb)
+
+
+def block_figures(blocks):
+    """Fitted ramp and comparator, and the delay at the held-out level."""
+    ramp = blocks["ramps"][2]
+    comparator = blocks["comparator"]
+    slope = blocks["slope"]
+    full = (model.CODES - 1) * slope * model.CLOCK_PERIOD
+    return {
+        "delay_holdout_ns": abs(blocks["holdout_error"]) * 1e9,
+        "delay_holdout_error_ns": blocks["holdout_error"] * 1e9,
+        "holdout_step_v": blocks["held"][0],
+        "lsb_mv": slope * model.CLOCK_PERIOD * 1e3,
+        "droop_pct": float(ramp.droop * model.SIGNAL_COUNTS * model.CLOCK_PERIOD * 100),
+        "buffer_lag_ns": ramp.lag * 1e9,
+        "buffer_offset_mv": ramp.offset * 1e3,
+        "buffer_gain_error_ppm": (ramp.gain - 1) * 1e6,
+        "band_time_ns": blocks["band"] * 1e9,
+        "delay_reset_ns": float(comparator.delay(0.0, slope) * 1e9),
+        "delay_full_ns": float(comparator.delay(full, slope) * 1e9),
+    }
+
+
+# ---------------------------------------------------------------------------
+# Model figures
+# ---------------------------------------------------------------------------
 
 def transfer_figures(converter, prefix=""):
     """Range, INL and DNL of the exact transfer and of a noisy code-density
@@ -400,74 +434,39 @@ def transfer_figures(converter, prefix=""):
     }, exact
 
 
+def corner_temperature():
+    value = os.environ.get("SIGNOFF_TEMP")
+    if value is None:
+        raise BenchError("SIGNOFF_TEMP is not set")
+    return float(value)
+
+
 def build(folder, header, netlist, vddl):
-    """Run the blocks, fit the model and return its figures and record."""
-    threshold = vddl / 2
+    """Run the blocks and the noise decks, fit the model and return its
+    figures and record."""
+    blocks = fit_blocks(folder, header, netlist, vddl, corner_cap())
 
-    # Longest run first
-    runs = {
-        "adc_inl": Run(folder / "adc_inl", deck_text(INL_DECK, header, netlist), ["adc.dat"]),
-        "block": Run(folder / "block", deck_text(BLOCK_DECK, header, netlist), ["model_block.dat"]),
-        "noise": Run(folder / "noise", deck_text(NOISE_DECK, header, netlist),
-                     [f"adc_noise_{name}.dat" for name in adc_noise.SPECTRA]),
-    }
-
-    block = read_wrdata(runs["block"].wait() / "model_block.dat")
-    ramps, spans = fit_ramps(block, threshold)
-    slope = float(ramps[2].bus_slope(ramps[2].start + ramps[2].lag + FIT_FROM))
-
-    noise_folder = runs["noise"].wait()
+    noise_folder = run_deck(folder / "noise", NOISE_DECK, header, netlist,
+                            [f"adc_noise_{name}.dat" for name in adc_noise.SPECTRA])
     op = read_wrdata(noise_folder / "adc_noise_op.dat")
     spectra = {name: read_wrdata(noise_folder / f"adc_noise_{name}.dat") for name in adc_noise.SPECTRA}
     slope_run = read_wrdata(noise_folder / "adc_noise_slope.dat")
-    noise = adc_noise.analyse(spectra, slope_run, op)
-    band = band_time(spectra)
-    stored, rows = trip_delays(block, threshold, spans, ramps, BLOCK_STEPS)
-    comparator = fit_comparator(rows, band)
+    noise = adc_noise.analyse(spectra, slope_run, op, corner_temperature())
 
-    trips, fractional, codes = transistor_trips(read_wrdata(runs["adc_inl"].wait() / "adc.dat"), threshold)
-    skew, matched, skew_width = fit_skew(trips, codes)
-    converter = model.Converter(pre=ramps[0], reset=ramps[1], signal=ramps[2], comparator=comparator,
-                                lsb=slope * model.CLOCK_PERIOD, skew=skew, noise_lsb=noise["noise_lsb"])
-    ideal = model.ideal_converter(converter)
-
-    agree = agreement(converter, trips, fractional)
-    agree_ideal = agreement(ideal, trips, fractional)
+    converter = block_converter(blocks, noise_lsb=noise["noise_lsb"])
     own, exact = transfer_figures(converter)
-    reference, _ = transfer_figures(ideal, "ideal_")
-    full = (model.CODES - 1) * converter.lsb
+    reference, _ = transfer_figures(model.ideal_converter(converter), "ideal_")
     figures = {
         **own,
-        "inl_diff_lsb": agree["inl_diff_lsb"],
-        "trip_diff_lsb": agree["trip_diff_lsb"],
-        "transistor_inl_lsb": agree["transistor_inl_lsb"],
         **reference,
-        "ideal_inl_diff_lsb": agree_ideal["inl_diff_lsb"],
-        "ideal_trip_diff_lsb": agree_ideal["trip_diff_lsb"],
-        "noise_lsb": noise["noise_lsb"],
-        "noise_v0_lsb": noise["noise_v0_lsb"],
-        "noise_buffer_lsb": noise["noise_buffer_lsb"],
-        "noise_source_lsb": noise["noise_source_lsb"],
-        "noise_comparator_lsb": noise["noise_comparator_lsb"],
-        "lsb_mv": converter.lsb * 1e3,
-        "droop_pct": float(ramps[2].droop * model.SIGNAL_COUNTS * model.CLOCK_PERIOD * 100),
-        "buffer_lag_ns": ramps[2].lag * 1e9,
-        "buffer_offset_mv": ramps[2].offset * 1e3,
-        "buffer_gain_error_ppm": (ramps[2].gain - 1) * 1e6,
-        "band_time_ns": band * 1e9,
-        "delay_reset_ns": float(comparator.delay(0.0, slope) * 1e9),
-        "delay_full_ns": float(comparator.delay(full, slope) * 1e9),
-        "logic_skew_ns": skew * 1e9,
-        "logic_skew_window_ns": skew_width * 1e9,
-        "skew_codes_matched": matched,
+        **{name: value for name, value in noise.items() if name.startswith("noise_")},
+        **block_figures(blocks),
     }
     record = {
         "corner": os.environ.get("SIGNOFF_CORNER", ""),
         "converter": model.to_record(converter),
-        "stored": stored, "delay_rows": rows,
-        "levels": list(LEVELS), "transistor_trips": trips.tolist(),
-        "model_trips": agree["predicted"].tolist(), "ideal_trips": agree_ideal["predicted"].tolist(),
-        "transistor_fractional": fractional.tolist(), "transistor_codes": codes.tolist(),
+        "stored": blocks["stored"], "steps": list(blocks["steps"]),
+        "delay_rows": blocks["rows"], "holdout_row": blocks["held"],
         "transitions": [None if not np.isfinite(level) else float(level) for level in exact.levels],
         "figures": figures,
     }

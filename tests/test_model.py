@@ -4,6 +4,7 @@
 # ---------------------------------------------------------------------------
 
 import dataclasses
+import math
 
 import numpy as np
 import pytest
@@ -46,19 +47,21 @@ def test_transitions_fall_where_the_count_steps_on_no_grid():
     converter = dataclasses.replace(model.design_converter(lsb=lsb), skew=0.37e-9)
     levels = model.exact_transitions(converter)
     delay = converter.comparator.band_time + converter.skew
-    reset = model.window_count(128 * model.CLOCK_PERIOD + converter.comparator.band_time, 256, converter.skew)
+    reset = model.window_count(126 * model.CLOCK_PERIOD + converter.comparator.band_time, 256, converter.skew)
     codes = np.arange(1, 1024)
-    expected = ((codes + reset) * model.CLOCK_PERIOD - 128 * model.CLOCK_PERIOD - delay) / model.CLOCK_PERIOD * lsb
+    expected = ((codes + reset) * model.CLOCK_PERIOD - 126 * model.CLOCK_PERIOD - delay) / model.CLOCK_PERIOD * lsb
     assert levels == pytest.approx(expected, abs=1e-9 * lsb)
     assert converter.code(levels[499] * (1 + 1e-12)) == 500
     assert converter.code(levels[499] * (1 - 1e-9)) == 499
 
 
 def test_trip_counts_carry_the_comparator_delay():
+    """Auto-zero opens two counts before PRE ends, so both trips come two
+    counts earlier than the end of PRE."""
     converter = model.design_converter(lsb=LSB)
     reset, signal = converter.trip_counts(100 * LSB)
-    assert reset == pytest.approx(128 + 3.0)
-    assert signal == pytest.approx(128 + 100 + 3.0)
+    assert reset == pytest.approx(126 + 3.0)
+    assert signal == pytest.approx(126 + 100 + 3.0)
 
 
 # ---------------------------------------------------------------------------
@@ -229,8 +232,8 @@ def test_ideal_converter_keeps_lsb_and_counter():
     ideal = model.ideal_converter(converter)
     assert (ideal.lsb, ideal.skew, ideal.noise_lsb) == (converter.lsb, converter.skew, converter.noise_lsb)
     reset, signal = ideal.trip_counts(300 * LSB)
-    assert reset == pytest.approx(128.0)
-    assert signal == pytest.approx(428.0)
+    assert reset == pytest.approx(126.0)
+    assert signal == pytest.approx(426.0)
     assert np.max(np.abs(model.summarise(model.exact_transitions(ideal)).inl)) < 1e-9
 
 
@@ -274,3 +277,70 @@ def test_broken_record_fails():
     del record["signal"]["slope"]
     with pytest.raises(model.ModelError):
         model.from_record(record)
+
+
+# ---------------------------------------------------------------------------
+# Distinct ramps, worked by hand
+# ---------------------------------------------------------------------------
+
+# Three straight ramps that differ in start level, start delay, slope, lag
+# and offset, and a comparator whose delay grows with the column step.
+PRE    = model.Ramp(v0=0.40, start=5e-9, slope=1.00e5, lag=10e-9)
+RESET  = model.Ramp(v0=0.41, start=3e-9, slope=0.98e5, lag=12e-9, offset=-1e-3)
+SIGNAL = model.Ramp(v0=0.39, start=4e-9, slope=1.02e5, lag=9e-9, offset=2e-3)
+HAND   = model.Comparator(band_time=30e-9, overdrive=(4e-3, 0.0, 1e-3))
+
+
+def hand_converter():
+    return model.Converter(pre=PRE, reset=RESET, signal=SIGNAL, comparator=HAND, lsb=1.0e-3, skew=0.0)
+
+
+def test_auto_zero_stores_the_pre_ramp_two_counts_before_its_end():
+    # 0.40 + 1e5 * (1260 - 5 - 10) ns
+    assert hand_converter().balance() == pytest.approx(0.5245, abs=1e-12)
+
+
+def test_reset_trip_on_the_reset_ramp_with_the_reset_delay():
+    """(0.5245 + 0.001 - 0.41) / 0.98e5 + 15 ns crosses at 1193.5714 ns, and
+    the delay at zero step is 30 ns + 1 mV / 0.98e5 V/s."""
+    reset, _ = hand_converter().trip_times(0.3)
+    assert reset == pytest.approx(1193.5714286e-9 + 30e-9 + 10.2040816e-9, abs=1e-15)
+
+
+def test_signal_trip_on_the_signal_ramp_with_the_signal_delay():
+    """(0.8245 - 0.002 - 0.39) / 1.02e5 + 13 ns crosses at 4253.1961 ns, and
+    the delay at 0.3 V is 30 ns + (4e-3 * 0.09 + 1e-3) V / 1.02e5 V/s."""
+    _, signal = hand_converter().trip_times(0.3)
+    assert signal == pytest.approx(4253.1960784e-9 + 30e-9 + 13.3333333e-9, abs=1e-15)
+
+
+def test_fractional_code_of_distinct_ramps():
+    assert hand_converter().fractional_code(0.3) == pytest.approx(
+        (4253.1960784 + 43.3333333 - 1193.5714286 - 40.2040816) / 10, abs=1e-7)
+
+
+def test_constant_delay_model_holds_the_reset_delay():
+    converter = hand_converter()
+    constant = model.constant_delay_converter(converter)
+    assert constant.trip_times(0.3)[0] == converter.trip_times(0.3)[0]
+    _, signal = constant.trip_times(0.3)
+    assert signal == pytest.approx(4253.1960784e-9 + 30e-9 + 9.8039216e-9, abs=1e-15)
+
+
+def test_bus_slope_carries_gain_droop_and_lag():
+    """0.9 * 1e5 * exp(-1e3 * (1000 - 15) ns) = 89911.39 V/s."""
+    ramp = model.Ramp(v0=0.45, start=5e-9, slope=1e5, droop=1e3, gain=0.9, lag=10e-9)
+    assert ramp.bus_slope(1e-6) == pytest.approx(89911.3936, abs=1e-3)
+    assert ramp.bus_slope(12e-9) == pytest.approx(9e4)
+
+
+def test_delay_follows_the_bus_slope_at_each_crossing():
+    """A drooping signal ramp slows the bus at the signal crossing, which
+    lengthens the overdrive part of the delay there."""
+    signal = dataclasses.replace(SIGNAL, droop=2e4)
+    converter = dataclasses.replace(hand_converter(), signal=signal)
+    _, trip = converter.trip_times(0.3)
+    cross = signal.crossing(0.8245)
+    slope = 1.02e5 * math.exp(-2e4 * (cross - 13e-9))
+    assert trip == pytest.approx(cross + 30e-9 + 1.36e-3 / slope, abs=1e-15)
+    assert 1.36e-3 / slope - 13.3333e-9 > 1e-9

@@ -32,25 +32,31 @@ def quadratic_delay(level):
     return DELAY + 3e-9 * level + 12e-9 * level ** 2
 
 
-def block_data(steps=bench.BLOCK_STEPS, delay=lambda level: DELAY):
+STEPS = bench.block_steps("typ")
+AZ_OPEN = EDGES[0] + 1260e-9            # two counts before PRE ends
+STORED = float(TRUE.bus(AZ_OPEN - EDGES[0]))
+
+
+def block_data(steps=STEPS, delay=lambda level: DELAY, az_open=AZ_OPEN):
     time = np.arange(0.0, 18.3e-6, 1e-9)
     corners = [0.0, VDDL]
     for edge, end in zip(EDGES, ENDS):
         corners += [edge - 0.1e-9, VDDL, edge + 0.1e-9, 0.0, end - 0.1e-9, 0.0, end + 0.1e-9, VDDL]
     reset = np.interp(time, corners[0::2], corners[1::2])
+    az = np.interp(time, [0.0, 500e-9, 500.1e-9, az_open - 0.1e-9, az_open + 0.1e-9],
+                   [0.0, 0.0, VDDL, VDDL, 0.0])
     integrator = np.full_like(time, TRUE.v0)
     bus = np.full_like(time, TRUE.offset + TRUE.gain * TRUE.v0)
     for edge, end in zip(EDGES, ENDS):
         inside = (time >= edge) & (time < end + RETURN)
         integrator[inside] = TRUE.integrator(time[inside] - edge)
         bus[inside] = TRUE.bus(time[inside] - edge)
-    data = {"time": time, "v(int_rst)": reset, "v(xcore.xramp.ramp_int)": integrator,
+    data = {"time": time, "v(int_rst)": reset, "v(az)": az, "v(xcore.xramp.ramp_int)": integrator,
             "v(ramp)": bus, "v(vddl)": np.full_like(time, VDDL)}
 
-    stored = float(TRUE.bus(ENDS[0] - EDGES[0]))
     for column, step in enumerate(steps):
         comp = np.zeros_like(time)
-        for edge, end, level, rise in ((EDGES[1], ENDS[1], stored, 0.0), (EDGES[2], ENDS[2], stored + step, step)):
+        for edge, end, level, rise in ((EDGES[1], ENDS[1], STORED, 0.0), (EDGES[2], ENDS[2], STORED + step, step)):
             trip = edge + TRUE.crossing(level) + delay(rise)
             comp[(time >= trip) & (time < end)] = VDDL
         data[f"v(comp_out{column})"] = comp
@@ -70,12 +76,39 @@ def test_ramp_fit_recovers_the_ramp():
         assert ramp.bus(instant) == pytest.approx(TRUE.bus(instant), abs=2e-5)
 
 
+def test_block_steps_follow_the_corner():
+    assert bench.block_steps("typ") == (0.2001, 0.5502, 0.9604, 0.7603)
+    assert bench.block_steps("wcs")[2] == pytest.approx(0.96 * 1024 * 0.888e-3, abs=1e-4)
+    assert bench.block_steps("bcs")[2] == pytest.approx(0.96 * 1024 * 1.085e-3, abs=1e-4)
+    assert bench.block_steps("bcs")[2] > 1.05 > bench.block_steps("wcs")[2]
+
+
+def test_corner_cap_must_be_known(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CAP", "wcs")
+    assert bench.corner_cap() == "wcs"
+    monkeypatch.setenv("SIGNOFF_CAP", "nokit")
+    with pytest.raises(bench.BenchError):
+        bench.corner_cap()
+    monkeypatch.delenv("SIGNOFF_CAP")
+    with pytest.raises(bench.BenchError):
+        bench.corner_cap()
+
+
+def test_az_opens_two_counts_before_pre_ends():
+    data = block_data()
+    _, spans = bench.fit_ramps(data, VDDL / 2)
+    assert bench.balance_check(data, VDDL / 2, spans) == pytest.approx(AZ_OPEN, abs=0.2e-9)
+    late = block_data(az_open=ENDS[0])
+    with pytest.raises(MeasureError):
+        bench.balance_check(late, VDDL / 2, spans)
+
+
 def test_trip_delays_are_positive_after_the_crossing():
     data = block_data()
     ramps, spans = bench.fit_ramps(data, VDDL / 2)
-    stored, rows = bench.trip_delays(data, VDDL / 2, spans, ramps, bench.BLOCK_STEPS)
-    assert stored == pytest.approx(TRUE.bus(ENDS[0] - EDGES[0]), abs=1e-6)
-    assert len(rows) == 2 * len(bench.BLOCK_STEPS)
+    stored, rows = bench.trip_delays(data, VDDL / 2, spans, ramps, STEPS)
+    assert stored == pytest.approx(STORED, abs=2e-6)
+    assert len(rows) == 2 * len(STEPS)
     for level, delay, slope in rows:
         assert delay == pytest.approx(DELAY, abs=1.5e-9)
         assert slope == pytest.approx(TRUE.gain * TRUE.slope, rel=0.01)
@@ -84,28 +117,29 @@ def test_trip_delays_are_positive_after_the_crossing():
 def test_model_from_fit_repeats_the_trips():
     data = block_data()
     ramps, spans = bench.fit_ramps(data, VDDL / 2)
-    _, rows = bench.trip_delays(data, VDDL / 2, spans, ramps, bench.BLOCK_STEPS)
+    _, rows = bench.trip_delays(data, VDDL / 2, spans, ramps, STEPS)
     comparator = bench.fit_comparator(rows, 20e-9)
     converter = model.Converter(pre=ramps[0], reset=ramps[1], signal=ramps[2], comparator=comparator,
                                 lsb=TRUE.slope * PERIOD)
     reset, signal = converter.trip_times(0.55)
-    stored = float(TRUE.bus(ENDS[0] - EDGES[0]))
-    assert reset == pytest.approx(TRUE.crossing(stored) + DELAY, abs=1e-9)
-    assert signal == pytest.approx(TRUE.crossing(stored + 0.55) + DELAY, abs=1e-9)
+    assert reset == pytest.approx(TRUE.crossing(STORED) + DELAY, abs=1e-9)
+    assert signal == pytest.approx(TRUE.crossing(STORED + 0.55) + DELAY, abs=1e-9)
 
 
 def test_model_from_fit_follows_a_quadratic_delay():
-    """The fit sees the delay at 0, 0.20, 0.55 and 0.95 V only, and must
-    give it at 0.75 V, where the bus slope hardly differs."""
+    """The fit sees the delay at 0, 0.20, 0.55 and 0.96 V only, and must
+    give it at the held-out 0.76 V, where the bus slope hardly differs."""
     data = block_data(delay=quadratic_delay)
     ramps, spans = bench.fit_ramps(data, VDDL / 2)
-    _, rows = bench.trip_delays(data, VDDL / 2, spans, ramps, bench.BLOCK_STEPS)
-    converter = model.Converter(pre=ramps[0], reset=ramps[1], signal=ramps[2],
-                                comparator=bench.fit_comparator(rows, 20e-9), lsb=TRUE.slope * PERIOD)
-    stored = float(TRUE.bus(ENDS[0] - EDGES[0]))
-    for level in (0.0, 0.75):
+    _, rows = bench.trip_delays(data, VDDL / 2, spans, ramps, STEPS)
+    held = rows.pop(7)
+    comparator = bench.fit_comparator(rows, 20e-9)
+    converter = model.Converter(pre=ramps[0], reset=ramps[1], signal=ramps[2], comparator=comparator,
+                                lsb=TRUE.slope * PERIOD)
+    for level in (0.0, 0.7603):
         _, signal = converter.trip_times(level)
-        assert signal == pytest.approx(TRUE.crossing(stored + level) + quadratic_delay(level), abs=1e-9)
+        assert signal == pytest.approx(TRUE.crossing(STORED + level) + quadratic_delay(level), abs=1e-9)
+    assert abs(bench.holdout_error(comparator, held)) < 0.15e-9
     constant = model.Converter(pre=ramps[0], reset=ramps[1], signal=ramps[2],
                                comparator=model.Comparator(band_time=DELAY, overdrive=(0.0,)), lsb=TRUE.slope * PERIOD)
     assert abs(constant.trip_times(0.75)[1] - converter.trip_times(0.75)[1]) > 7e-9
@@ -116,7 +150,44 @@ def test_a_column_with_the_wrong_step_fails():
     data["v(pix1)"] = np.where(data["time"] > 4.6e-6, 1.2 + 0.50, 1.2)
     ramps, spans = bench.fit_ramps(data, VDDL / 2)
     with pytest.raises(MeasureError):
-        bench.trip_delays(data, VDDL / 2, spans, ramps, bench.BLOCK_STEPS)
+        bench.trip_delays(data, VDDL / 2, spans, ramps, STEPS)
+
+
+# ---------------------------------------------------------------------------
+# Delay law, worked by hand
+# ---------------------------------------------------------------------------
+
+# Overdrive 1.2e-3 L^2 - 0.8e-3 L + 2e-3 V behind a 40 ns band, read at bus
+# slopes that differ between the reset and the signal ramp.
+BAND = 40e-9
+
+
+def hand_rows(levels, slopes):
+    overdrive = np.poly1d([1.2e-3, -0.8e-3, 2e-3])
+    return [(level, BAND + overdrive(level) / slope, slope) for level, slope in zip(levels, slopes)]
+
+
+def test_quadratic_delay_between_its_points():
+    """At 0.37 V and 1e5 V/s: 40 ns + (1.6428e-4 - 2.96e-4 + 2e-3) V / 1e5
+    V/s = 58.6828 ns."""
+    rows = hand_rows((0.0, 0.2, 0.0, 0.55, 0.0, 0.96), (1.01e5, 0.99e5, 1.01e5, 0.985e5, 1.01e5, 0.98e5))
+    comparator = bench.fit_comparator(rows, BAND)
+    assert comparator.delay(0.37, 1e5) == pytest.approx(58.6828e-9, abs=1e-11)
+    assert comparator.delay(0.0, 1.01e5) == pytest.approx(BAND + 2e-3 / 1.01e5, abs=1e-11)
+
+
+def test_held_out_delay_error_has_its_sign():
+    rows = hand_rows((0.0, 0.2, 0.55, 0.96), (1e5,) * 4)
+    comparator = bench.fit_comparator(rows, BAND)
+    level, delay, slope = hand_rows((0.76,), (1e5,))[0]
+    assert bench.holdout_error(comparator, (level, delay, slope)) == pytest.approx(0.0, abs=1e-12)
+    assert bench.holdout_error(comparator, (level, delay - 0.3e-9, slope)) == pytest.approx(0.3e-9, abs=1e-12)
+    assert bench.holdout_error(comparator, (level, delay + 0.3e-9, slope)) == pytest.approx(-0.3e-9, abs=1e-12)
+
+
+def test_delay_fit_needs_three_levels():
+    with pytest.raises(MeasureError):
+        bench.fit_comparator(hand_rows((0.0, 0.2, 0.0, 0.2), (1e5,) * 4), BAND)
 
 
 def test_a_block_run_with_two_ramps_fails():
@@ -130,94 +201,19 @@ def test_a_block_run_with_two_ramps_fails():
 # Comparator band and mismatch spread
 # ---------------------------------------------------------------------------
 
-def test_band_time_of_one_pole():
-    frequency = np.logspace(0, 10, 201)
-    corner = 10e6
+@pytest.mark.parametrize("corner", [3.5e6, 10e6])
+def test_band_time_of_one_pole(corner):
+    frequency = np.logspace(3, 10, 141)
     gain = 40 / np.sqrt(1 + (frequency / corner) ** 2)
-    referred = np.full_like(frequency, 1e-16)
-    data = {"frequency": frequency, "onoise_spectrum": referred * gain ** 2, "inoise_spectrum": referred}
-    assert bench.band_time({"comparator": data}) == pytest.approx(1 / (2 * np.pi * corner), rel=0.02)
+    assert bench.band_time(frequency, gain) == pytest.approx(1 / (2 * np.pi * corner), rel=0.02)
 
 
-# ---------------------------------------------------------------------------
-# Agreement
-# ---------------------------------------------------------------------------
-
-LEVELS = (0.04, 0.25, 0.46, 0.67, 0.88)
-
-
-def transistor_like(converter, errors):
-    trips = np.array([converter.trip_counts(level) for level in LEVELS]) + np.asarray(errors)
-    return trips, trips[:, 1] - trips[:, 0]
-
-
-@pytest.mark.parametrize("errors, trip, inl", [
-    ([[0, 0.3], [0, 0], [0, 0], [0, 0], [0, 0.1]], 0.3, 0.25),
-    ([[0, 0.1], [0, 0], [0, 0], [0, 0], [0, 0.3]], 0.3, 0.25),
-    ([[0.2, 0.2]] * 5, 0.2, 0.0),
-    ([[0, 0], [0, 0], [0, 0.4], [0, 0], [0, 0]], 0.4, 0.4),
-    ([[0, 0], [0, 0], [0, -0.4], [0, 0], [0, 0]], 0.4, 0.4),
-])
-def test_agreement_takes_the_largest_difference(errors, trip, inl):
-    converter = model.design_converter()
-    trips, fractional = transistor_like(converter, errors)
-    found = bench.agreement(converter, trips, fractional, LEVELS)
-    assert found["trip_diff_lsb"] == pytest.approx(trip)
-    assert found["inl_diff_lsb"] == pytest.approx(inl, abs=1e-9)
-
-
-def test_ideal_converter_fails_the_trip_row_and_not_the_inl_row():
-    converter = model.design_converter()
-    trips, fractional = transistor_like(converter, np.zeros((5, 2)))
-    ideal = bench.agreement(model.ideal_converter(converter), trips, fractional, LEVELS)
-    assert ideal["trip_diff_lsb"] == pytest.approx(3.0, abs=1e-6)
-    assert ideal["inl_diff_lsb"] == pytest.approx(0.0, abs=1e-6)
-
-
-def test_agreement_needs_every_level():
-    converter = model.design_converter()
-    trips, fractional = transistor_like(converter, np.zeros((5, 2)))
+def test_band_time_without_a_corner_fails():
+    frequency = np.logspace(3, 10, 141)
     with pytest.raises(MeasureError):
-        bench.agreement(converter, trips[:4], fractional[:4], LEVELS)
-
-
-# ---------------------------------------------------------------------------
-# Logic skew
-# ---------------------------------------------------------------------------
-
-def codes_at(trips, skew):
-    trips = np.asarray(trips)
-    return model.cds_code(model.window_count(trips[:, 0] * PERIOD, 256, skew),
-                          model.window_count(trips[:, 1] * PERIOD, 1280, skew))
-
-
-TRIPS = np.array([[131.20, 172.05], [131.20, 387.45], [131.20, 602.90], [131.20, 817.62], [131.20, 1033.71]])
-
-
-@pytest.mark.parametrize("skew", [0.1e-9, 0.3e-9, 0.65e-9, 0.9e-9, 9.8e-9, -0.2e-9])
-def test_skew_fit_lands_in_the_window_that_repeats_the_codes(skew):
-    found, matched, width = bench.fit_skew(TRIPS, codes_at(TRIPS, skew))
-    assert matched == 5
-    assert np.array_equal(codes_at(TRIPS, found), codes_at(TRIPS, skew))
-    assert 0 < width < PERIOD
-    assert -PERIOD / 2 <= found < PERIOD / 2
-
-
-def test_skew_fit_takes_the_most_codes_in_either_order():
-    codes = codes_at(TRIPS, 0.3e-9)
-    wrong = codes.copy()
-    wrong[0] += 7
-    for order in (slice(None), slice(None, None, -1)):
-        found, matched, _ = bench.fit_skew(TRIPS[order], wrong[order])
-        assert matched == 4
-        assert np.array_equal(codes_at(TRIPS, found)[1:], codes[1:])
-
-
-def test_skew_fit_needs_pairs():
+        bench.band_time(frequency, np.full_like(frequency, 40.0))
     with pytest.raises(MeasureError):
-        bench.fit_skew(TRIPS[:, 0], codes_at(TRIPS, 0.3e-9))
-    with pytest.raises(MeasureError):
-        bench.fit_skew(TRIPS, codes_at(TRIPS, 0.3e-9)[:3])
+        bench.band_time(frequency[:2], np.array([40.0, 1.0]))
 
 
 # ---------------------------------------------------------------------------

@@ -120,3 +120,67 @@ def test_statistics_need_three_columns():
     codes[0, 0] = np.nan
     with pytest.raises(MeasureError):
         fpn.statistics(codes)
+
+
+# ---------------------------------------------------------------------------
+# Corner ramp
+# ---------------------------------------------------------------------------
+
+def ramp_run(lsb, v0=0.40):
+    """The deck's ramp over the first conversion's signal ramp."""
+    time = np.arange(0.0, fpn.PERIOD, 1e-9)
+    inside = (time >= fpn.DRAMP) & (time < fpn.DRAMP + model.SIGNAL_COUNTS * PERIOD)
+    ramp = np.where(inside, v0 + lsb / PERIOD * (time - fpn.DRAMP), v0)
+    return {"time": time, "v(ramp)": ramp}
+
+
+@pytest.mark.parametrize("lsb", [1.085e-3, 0.888e-3])
+def test_lsb_taken_from_the_deck_ramp(lsb):
+    assert fpn.ramp_lsb(ramp_run(lsb)) == pytest.approx(lsb, rel=1e-9)
+
+
+def test_lsb_of_a_flat_or_missing_ramp_fails():
+    with pytest.raises(MeasureError):
+        fpn.ramp_lsb(ramp_run(0.0))
+    with pytest.raises(MeasureError):
+        fpn.ramp_lsb({"time": np.arange(3.0)})
+
+
+def test_column_gain_is_one_on_the_deck_lsb():
+    """Columns of unit gain on a fast-corner ramp: the statistics read a
+    gain of one only with the LSB of that ramp."""
+    levels, _ = fpn.corner_deck("bcs")
+    lsb = fpn.ramp_lsb(ramp_run(1.085e-3))
+    codes = columns([0.1, -0.2, 0.05], [1e-4, -2e-4, 0.0], levels=levels, lsb=1.085e-3)
+    assert fpn.statistics(codes, levels, lsb)["column_gain"] == pytest.approx(1.0, abs=2e-4)
+    assert fpn.statistics(codes, levels, 2 * lsb)["column_gain"] == pytest.approx(2.0, abs=4e-4)
+
+
+def test_corner_deck_follows_the_capacitor_corner():
+    levels, values = fpn.corner_deck("wcs")
+    assert levels == (0.0, 0.4183, 0.8729)
+    assert values["slope"] == pytest.approx(0.888e5)
+    assert values["vstart"] == 0.50
+    assert values["level2"] == 0.8729
+    fast, _ = fpn.corner_deck("bcs")
+    assert fast[2] == 1.0666
+
+
+# ---------------------------------------------------------------------------
+# Record
+# ---------------------------------------------------------------------------
+
+def test_record_table_lists_every_corner():
+    figures = {"failed_columns": 0, "lsb_mv": 0.977, "offset_sigma_lsb": 1e-3, "gain_sigma_pct": 0.011,
+               "offset_gain_correlation": 0.36, "fpn_dark_lsb": 1e-3, "fpn_full_lsb": 0.1,
+               "fpn_full_sigma_lsb": 0.115, "fpn_full_low_lsb": 0.092, "fpn_full_high_lsb": 0.155,
+               "fit_residual_lsb": 0.0036}
+    records = [{"corner": "tt", "levels": [0.0, 0.46, 0.96], "figures": figures},
+               {"corner": "ss_hot", "levels": [0.0, 0.42, 0.87], "figures": dict(figures, fpn_full_lsb=0.2)}]
+    table = fpn.record_table(records)
+    assert "| figure | tt | ss_hot |" in table
+    assert "| FPN at code 1023, 128 columns (LSB rms) | 0.100 | 0.200 |" in table
+    assert "0.092 to 0.155" in table
+    del records[1]["figures"]["lsb_mv"]
+    with pytest.raises(MeasureError):
+        fpn.record_table(records)

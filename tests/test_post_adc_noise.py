@@ -15,6 +15,10 @@ CURRENT = 0.977e-6
 POLE = 10e6
 GAIN = 30.0
 LSB = SLOPE * adc_noise.COUNT
+TEMP = 27.0
+
+# kT/C of 10 pF at 300.15 K, held twice: sqrt(2 * 1.380649e-23 * 300.15 / 1e-11) V
+HELD_LSB = 2.87889e-5 / LSB
 
 
 def lorentzian(level, corner, frequency=FREQUENCY):
@@ -111,24 +115,25 @@ def test_charge_slow_current_subtracts():
 
 def test_white_figures():
     v0, buffer, source, comparator = (40e-9) ** 2, (25e-9) ** 2, (0.3e-12) ** 2, (35e-9) ** 2
-    figures = adc_noise.analyse(synthetic(v0, buffer, source, comparator), slope_record(), op_record())
+    figures = adc_noise.analyse(synthetic(v0, buffer, source, comparator), slope_record(), op_record(), TEMP)
     bandwidth = np.pi * POLE
     assert figures["lsb_mv"] == pytest.approx(LSB * 1e3, rel=1e-3)
     assert figures["c_int_pf"] == pytest.approx(CURRENT / SLOPE * 1e12, rel=1e-3)
     assert figures["comparator_gain"] == pytest.approx(GAIN, rel=1e-3)
-    assert figures["noise_v0_lsb"] == pytest.approx(np.sqrt(v0 * bandwidth) / LSB, rel=0.01)
+    assert figures["noise_v0_lsb"] == pytest.approx(np.sqrt((v0 - PART) * bandwidth) / LSB, rel=0.01)
+    assert figures["noise_reset_lsb"] == pytest.approx(HELD_LSB, rel=1e-4)
     assert figures["noise_buffer_lsb"] == pytest.approx(np.sqrt(buffer * bandwidth) / LSB, rel=0.01)
     assert figures["noise_comparator_lsb"] == pytest.approx(np.sqrt(comparator * bandwidth) / LSB, rel=0.01)
 
     first = adc_noise.RESET_TRIP * adc_noise.COUNT
-    second = adc_noise.RAMP_LENGTH * adc_noise.COUNT
+    second = (adc_noise.RESET_TRIP + 1023) * adc_noise.COUNT
     charge = np.sqrt(source * (first + second) / 2)
     assert figures["noise_source_lsb"] == pytest.approx(charge / (CURRENT * adc_noise.COUNT), rel=0.01)
 
-    names = ("noise_v0_lsb", "noise_buffer_lsb", "noise_source_lsb", "noise_comparator_lsb")
+    names = ("noise_v0_lsb", "noise_reset_lsb", "noise_buffer_lsb", "noise_source_lsb", "noise_comparator_lsb")
     total = np.sqrt(sum(figures[name] ** 2 for name in names))
     assert figures["noise_lsb"] == pytest.approx(total, rel=0.01)
-    assert figures["noise_worst_code"] == adc_noise.CODES[-1]
+    assert figures["noise_worst_code"] == 1023
     assert figures["comparator_hold_mv"] == pytest.approx(0.3)
     assert figures["comparator_balance_mv"] == pytest.approx(0.02)
 
@@ -148,8 +153,40 @@ def test_worst_over_codes(order):
     assert figures["noise_worst_code"] == 0.0
 
 
+@pytest.mark.parametrize("temperature, capacitance", [(85.0, 9e-12), (-20.0, 11e-12)])
+def test_held_reset_follows_temperature_and_capacitance(temperature, capacitance):
+    expected = 1.380649e-23 * (temperature + 273.15) / capacitance
+    assert adc_noise.held_reset(capacitance, temperature) == pytest.approx(expected, rel=1e-12)
+    hot = adc_noise.held_reset(capacitance, 85.0)
+    cold = adc_noise.held_reset(capacitance, -20.0)
+    assert hot / cold == pytest.approx(358.15 / 253.15, rel=1e-12)
+
+
+def test_held_reset_needs_a_physical_input():
+    with pytest.raises(MeasureError):
+        adc_noise.held_reset(0.0, 27.0)
+    with pytest.raises(MeasureError):
+        adc_noise.held_reset(10e-12, -300.0)
+
+
+def test_worst_code_stays_inside_the_codes():
+    assert adc_noise.CODES[0] == 0
+    assert adc_noise.CODES[-1] == 1023
+
+
+def test_reset_switch_not_counted_twice():
+    """The band-limited switch noise leaves the V0 path, and the held kT/C
+    takes its place, so a louder switch part lowers the V0 figure."""
+    quiet = adc_noise.analyse(synthetic(), slope_record(), op_record(), TEMP)
+    spectra = synthetic()
+    spectra["ramp"]["part_reset_switch"] *= 4
+    louder = adc_noise.analyse(spectra, slope_record(), op_record(), TEMP)
+    assert louder["noise_v0_lsb"] < quiet["noise_v0_lsb"]
+    assert louder["noise_reset_lsb"] == quiet["noise_reset_lsb"]
+
+
 def test_slope_follows_corner():
-    figures = adc_noise.analyse(synthetic(), slope_record(1.1 * SLOPE), op_record())
+    figures = adc_noise.analyse(synthetic(), slope_record(1.1 * SLOPE), op_record(), TEMP)
     assert figures["lsb_mv"] == pytest.approx(1.1 * LSB * 1e3, rel=1e-3)
 
 
@@ -158,19 +195,19 @@ def test_part_figures(monkeypatch):
     # the comparator band on the ramp bus, the preamp gain at the comparator
     # output, and the charge of the two ramps for the source current.
     monkeypatch.setitem(adc_noise.PARTS, "comparator", ("az1_switch",))
-    figures = adc_noise.analyse(synthetic(), slope_record(), op_record())
-    assert figures["noise_worst_code"] == adc_noise.CODES[-1]
+    figures = adc_noise.analyse(synthetic(), slope_record(), op_record(), TEMP)
+    assert figures["noise_worst_code"] == 1023
     bus = np.sqrt(PART * np.pi * POLE) / LSB
     assert figures["ramp_v0_rhigh_lsb"] == pytest.approx(bus, rel=0.01)
     assert figures["comparator_az1_switch_lsb"] == pytest.approx(bus / GAIN, rel=0.01)
     first = adc_noise.RESET_TRIP * adc_noise.COUNT
-    second = adc_noise.RAMP_LENGTH * adc_noise.COUNT
+    second = (adc_noise.RESET_TRIP + 1023) * adc_noise.COUNT
     charge = np.sqrt(PART * (first + second) / 2)
     assert figures["source_v0_rppd_lsb"] == pytest.approx(charge / (CURRENT * adc_noise.COUNT), rel=0.01)
 
     spectra = synthetic()
     spectra["ramp"]["part_v0_rhigh"] *= 4
-    louder = adc_noise.analyse(spectra, slope_record(), op_record())
+    louder = adc_noise.analyse(spectra, slope_record(), op_record(), TEMP)
     assert louder["ramp_v0_rhigh_lsb"] == pytest.approx(2 * bus, rel=0.01)
     assert louder["noise_lsb"] == pytest.approx(figures["noise_lsb"], rel=1e-9)
 
@@ -192,35 +229,35 @@ def test_missing_vector_fails():
     spectra = synthetic()
     del spectra["source"]["inoise_spectrum"]
     with pytest.raises(MeasureError):
-        adc_noise.analyse(spectra, slope_record(), op_record())
+        adc_noise.analyse(spectra, slope_record(), op_record(), TEMP)
 
 
 def test_missing_slope_vector_fails():
     slope = slope_record()
     del slope["i(vhold)"]
     with pytest.raises(MeasureError):
-        adc_noise.analyse(synthetic(), slope, op_record())
+        adc_noise.analyse(synthetic(), slope, op_record(), TEMP)
 
 
 def test_negative_density_fails():
     spectra = synthetic()
     spectra["buffer"]["onoise_spectrum"][50] = -1e-9
     with pytest.raises(MeasureError):
-        adc_noise.analyse(spectra, slope_record(), op_record())
+        adc_noise.analyse(spectra, slope_record(), op_record(), TEMP)
 
 
 def test_grid_mismatch_fails():
     spectra = synthetic()
     spectra["comparator"]["frequency"] = spectra["comparator"]["frequency"] * 1.01
     with pytest.raises(MeasureError):
-        adc_noise.analyse(spectra, slope_record(), op_record())
+        adc_noise.analyse(spectra, slope_record(), op_record(), TEMP)
 
 
 def test_buffer_above_ramp_fails():
     spectra = synthetic()
     spectra["buffer"] = record(np.full_like(FREQUENCY, 1e-14), np.ones_like(FREQUENCY))
     with pytest.raises(MeasureError, match="below the buffer"):
-        adc_noise.analyse(spectra, slope_record(), op_record())
+        adc_noise.analyse(spectra, slope_record(), op_record(), TEMP)
 
 
 def test_comparator_gain_not_flat_fails():
@@ -229,14 +266,14 @@ def test_comparator_gain_not_flat_fails():
     gain = GAIN * (FREQUENCY / 50e3) / np.sqrt(1 + (FREQUENCY / 50e3) ** 2)
     spectra["comparator"] = record((35e-9) ** 2 * gain ** 2, gain, adc_noise.PARTS["comparator"])
     with pytest.raises(MeasureError, match="not flat"):
-        adc_noise.analyse(spectra, slope_record(), op_record())
+        adc_noise.analyse(spectra, slope_record(), op_record(), TEMP)
 
 
 def test_ramp_not_released_fails():
     slope = slope_record()
     slope["v(int_rst_h)"] = np.full_like(slope["time"], 3.3)
     with pytest.raises(MeasureError):
-        adc_noise.analyse(synthetic(), slope, op_record())
+        adc_noise.analyse(synthetic(), slope, op_record(), TEMP)
 
 
 @pytest.mark.parametrize("run", range(4))
@@ -244,23 +281,23 @@ def test_operating_point_not_converged_fails(run):
     status = [0, 0, 0, 0]
     status[run] = 1
     with pytest.raises(MeasureError, match="DC solution"):
-        adc_noise.analyse(synthetic(), slope_record(), op_record(status=status))
+        adc_noise.analyse(synthetic(), slope_record(), op_record(status=status), TEMP)
 
 
 def test_gate_off_its_drain_fails():
     with pytest.raises(MeasureError, match="from its drain"):
-        adc_noise.analyse(synthetic(), slope_record(), op_record(hold=(0.3e-3, 0.3e-3, 0.3e-3, 2e-3)))
+        adc_noise.analyse(synthetic(), slope_record(), op_record(hold=(0.3e-3, 0.3e-3, 0.3e-3, 2e-3)), TEMP)
 
 
 def test_drains_apart_fails():
     with pytest.raises(MeasureError, match="apart"):
-        adc_noise.analyse(synthetic(), slope_record(), op_record(balance=(10e-6, 1.5e-3, 10e-6, 10e-6)))
+        adc_noise.analyse(synthetic(), slope_record(), op_record(balance=(10e-6, 1.5e-3, 10e-6, 10e-6)), TEMP)
 
 
 def test_missing_operating_point_of_a_run_fails():
     op = {name: values[:3] for name, values in op_record().items()}
     with pytest.raises(MeasureError):
-        adc_noise.analyse(synthetic(), slope_record(), op)
+        adc_noise.analyse(synthetic(), slope_record(), op, TEMP)
 
 
 def test_negative_switch_noise_fails():
@@ -268,21 +305,21 @@ def test_negative_switch_noise_fails():
     spectra = synthetic()
     spectra["ramp"]["part_reset_switch"][120] = -1e-18
     with pytest.raises(MeasureError, match="reset_switch"):
-        adc_noise.analyse(spectra, slope_record(), op_record())
+        adc_noise.analyse(spectra, slope_record(), op_record(), TEMP)
 
 
 def test_silent_resistor_fails():
     spectra = synthetic()
     spectra["ramp"]["part_v0_rppd"][:] = 0.0
     with pytest.raises(MeasureError, match="v0_rppd"):
-        adc_noise.analyse(spectra, slope_record(), op_record())
+        adc_noise.analyse(spectra, slope_record(), op_record(), TEMP)
 
 
 def test_missing_part_fails():
     spectra = synthetic()
     del spectra["ramp"]["part_v0_rhigh"]
     with pytest.raises(MeasureError, match="v0_rhigh"):
-        adc_noise.analyse(spectra, slope_record(), op_record())
+        adc_noise.analyse(spectra, slope_record(), op_record(), TEMP)
 
 
 def write_run(folder):
@@ -302,10 +339,19 @@ def write_run(folder):
 def test_whole_run(tmp_path, monkeypatch, capsys):
     write_run(tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
     adc_noise.main()
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["lsb_mv"]) == pytest.approx(LSB * 1e3, rel=1e-3)
     assert float(printed["comparator_hold_mv"]) == pytest.approx(0.3, rel=1e-3)
+
+
+def test_run_without_temperature_fails(tmp_path, monkeypatch):
+    write_run(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    with pytest.raises(MeasureError, match="SIGNOFF_TEMP"):
+        adc_noise.main()
 
 
 def test_missing_operating_point_file_fails(tmp_path, monkeypatch):

@@ -3,16 +3,22 @@
 # Temporal noise after CDS from small-signal spectra
 # ---------------------------------------------------------------------------
 
+import os
+
 import numpy as np
 
 from kloramp.measure import MeasureError, emit, first_crossing, read_wrdata, run_file
 
-# Conversion timing, in counts of the 100 MHz clock
+BOLTZMANN = 1.380649e-23
+KELVIN    = 273.15
+
+# Conversion timing, in counts of the 100 MHz clock. Auto-zero opens two
+# counts before PRE ends, so the reset trip falls near count 126.
 COUNT = 10e-9
-RESET_TRIP = 128
-RAMP_LENGTH = 1280
+RESET_TRIP = 126
 RAMP_SPACING = 496 - 200
-CODES = np.linspace(0, RAMP_LENGTH - RESET_TRIP, 49)
+LAST_CODE = 1023
+CODES = np.linspace(0, LAST_CODE, 32)
 
 # Slope fit window after the reset release
 FIT_START = 0.3e-6
@@ -206,9 +212,23 @@ def comparator_band(gain, frequency, lowest):
 # Figures
 # ---------------------------------------------------------------------------
 
-def contributions(frequency, spectra, slope, current, codes=CODES):
+def held_reset(capacitance, temperature):
+    """kT/C that the opening reset switch leaves on C_int, held through its
+    ramp (V^2). Two ramps, each after its own reset, carry it twice."""
+    if not capacitance > 0:
+        raise MeasureError("C_int must be positive")
+    if not temperature > -KELVIN:
+        raise MeasureError(f"temperature {temperature} C is below absolute zero")
+    return BOLTZMANN * (temperature + KELVIN) / capacitance
+
+
+def contributions(frequency, spectra, slope, current, temperature, codes=CODES):
     """Each contributor in LSB rms after CDS at every code, the comparator's
-    low-frequency gain and the band it puts on the ramp path."""
+    low-frequency gain and the band it puts on the ramp path.
+
+    The reset switch's noise on the ramp bus is taken out of the V0 path and
+    counted as the kT/C of C_int that each reset leaves held: it is a step
+    that lasts the whole ramp, so the comparator's band does not filter it."""
     lsb = slope * COUNT
     spacing = RAMP_SPACING * COUNT
     first = RESET_TRIP * COUNT
@@ -217,18 +237,22 @@ def contributions(frequency, spectra, slope, current, codes=CODES):
 
     ramp = spectra["ramp"] * band
     buffer = spectra["buffer"] * band
+    switch = spectra["ramp_reset_switch"] * band
     source = spectra["source"] * band
     comparator = spectra["comparator"] / gain ** 2
+    held = np.sqrt(2 * held_reset(current / slope, temperature)) / lsb
 
     rows = []
     for code, interval in zip(codes, intervals):
         total = cds_variance(frequency, ramp, interval)
         alone = cds_variance(frequency, buffer, interval)
-        if total < alone:
-            raise MeasureError(f"ramp bus noise below the buffer's own at code {code:.0f}")
+        sampled = cds_variance(frequency, switch, interval)
+        if total < alone + sampled:
+            raise MeasureError(f"ramp bus noise below the buffer's and the reset switch's at code {code:.0f}")
         charge = charge_variance(frequency, source, spacing, first, first + code * COUNT)
         rows.append({
-            "noise_v0_lsb": np.sqrt(total - alone) / lsb,
+            "noise_v0_lsb": np.sqrt(total - alone - sampled) / lsb,
+            "noise_reset_lsb": held,
             "noise_buffer_lsb": np.sqrt(alone) / lsb,
             "noise_source_lsb": np.sqrt(charge) / (current * COUNT),
             "noise_comparator_lsb": np.sqrt(cds_variance(frequency, comparator, interval)) / lsb,
@@ -268,7 +292,7 @@ def part_figures(frequency, parts, slope, current, gain, band, code):
     return figures
 
 
-def analyse(spectra_data, slope_data, op_data):
+def analyse(spectra_data, slope_data, op_data, temperature):
     hold, balance = operating_point(op_data)
 
     frequency = None
@@ -283,6 +307,7 @@ def analyse(spectra_data, slope_data, op_data):
         spectra[name] = power
         if name == "comparator":
             spectra["comparator_gain"] = gain
+    spectra["ramp_reset_switch"] = parts["ramp"]["reset_switch"]
 
     try:
         time = slope_data["time"]
@@ -294,7 +319,7 @@ def analyse(spectra_data, slope_data, op_data):
     if current <= 0:
         raise MeasureError("no ramp source current")
 
-    rows, gain, band = contributions(frequency, spectra, slope, current)
+    rows, gain, band = contributions(frequency, spectra, slope, current, temperature)
     figures = worst(rows)
     figures["lsb_mv"] = slope * COUNT * 1e3
     figures["c_int_pf"] = current / slope * 1e12
@@ -312,7 +337,10 @@ def main():
     operating_point(op)
     spectra = {name: read_wrdata(run_file(f"adc_noise_{name}.dat")) for name in SPECTRA}
     slope = read_wrdata(run_file("adc_noise_slope.dat"))
-    for name, value in analyse(spectra, slope, op).items():
+    temperature = os.environ.get("SIGNOFF_TEMP")
+    if temperature is None:
+        raise MeasureError("SIGNOFF_TEMP is not set")
+    for name, value in analyse(spectra, slope, op, float(temperature)).items():
         emit(name, value, digits=4)
 
 
