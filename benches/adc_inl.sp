@@ -123,10 +123,14 @@ xcode4  c4_9 c4_8 c4_7 c4_6 c4_5 c4_4 c4_3 c4_2 c4_1 c4_0 code4 0 code_reader
 * Run
 * ---------------------------------------------------------------------------
 
+* Trip times are read to a hundredth of a count, so the run integrates as the
+* model's block decks do. The default tolerance moved the codes after CDS by
+* up to 0.045 LSB against this setting.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+option method=gear reltol=1e-4
 save int_rst code_valid comp_out0 comp_out1 comp_out2 comp_out3 comp_out4 code0 code1 code2 code3 code4
 tran 1n 19.4u 0 2n
 wrdata adc.dat v(int_rst) v(code_valid) v(comp_out0) v(comp_out1) v(comp_out2) v(comp_out3) v(comp_out4) v(code0) v(code1) v(code2) v(code3) v(code4)

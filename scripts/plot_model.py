@@ -34,15 +34,17 @@ def caption(record, bench):
     return f"bench {bench} at {record['corner']} (scripts/plot_model.py)"
 
 
-def transfer_plot(record, converter, out):
+def transfer_plot(record, converter, out, inl=None):
     low, high = model.sweep(converter)
     steps = np.linspace(low, high, 4001)
     noisy = converter.noisy_code(steps, np.random.default_rng(model_bench.DENSITY_SEED))
     figure, axes = plt.subplots(figsize=SIZE)
     axes.plot(steps * 1e3, noisy, lw=0.4, color="0.6", label="code with temporal noise")
     axes.plot(steps * 1e3, model.transfer(converter, steps), lw=0.8, label="code")
-    levels = np.array(record["levels"])
-    axes.plot(levels * 1e3, record["transistor_fractional"], "o", ms=4, label="transistors, trip-time code (adc_inl)")
+    if inl is not None:
+        levels = np.array(inl["levels"])
+        axes.plot(levels * 1e3, inl["transistor_fractional"], "o", ms=4,
+                  label=f"transistors, trip-time code (adc_inl at {inl['corner']})")
     axes.set_xlabel("column step above reset level (mV)")
     axes.set_ylabel("code")
     axes.set_title("Transfer curve, " + caption(record, "model"), fontsize=8)
@@ -104,12 +106,13 @@ def main():
     parser.add_argument("record", help="model.json of a model run")
     parser.add_argument("fpn", help="model_fpn.json of a model_fpn run")
     parser.add_argument("out")
+    parser.add_argument("--inl", help="adc_inl.json of an adc_inl run, for the transistor codes")
     arguments = parser.parse_args()
 
     record = load(arguments.record)
     converter = model.from_record(record["converter"])
     os.makedirs(arguments.out, exist_ok=True)
-    transfer_plot(record, converter, arguments.out)
+    transfer_plot(record, converter, arguments.out, load(arguments.inl) if arguments.inl else None)
     linearity_plot(record, converter, arguments.out)
     fpn_plot(load(arguments.fpn), arguments.out)
 

@@ -19,7 +19,7 @@ and the buffer puts it on the bus with its gain A, lag tau_b and offset V_b:
 
     v_bus(t) = V_b + A v_int(t - tau_b)
 
-Auto-zero stores the bus level at the int_rst edge that ends PRE (128 counts), V_az. A column that steps by L above its reset level trips the comparator when the bus crosses V_az on the reset ramp and V_az + G L on the signal ramp, and comp_out follows after a delay. The preamp is taken as one pole of time constant tau_p, so a ramp of slope s at its input trips it tau_p plus V_x(L)/s after the crossing:
+Auto-zero stores the bus level where az opens, two counts before the int_rst edge that ends PRE (126 counts into PRE, AZ_LEAD_COUNTS in model.py), V_az. A column that steps by L above its reset level trips the comparator when the bus crosses V_az on the reset ramp and V_az + G L on the signal ramp, and comp_out follows after a delay. The preamp is taken as one pole of time constant tau_p, so a ramp of slope s at its input trips it tau_p plus V_x(L)/s after the crossing:
 
     t_trip = t_cross + tau_p + V_x(L) / s
 
@@ -37,27 +37,32 @@ The range is printed apart from the linearity. The codes reached run from the co
 
 The noisy transfer is a code-density run: 256 inputs per LSB spread evenly over the same sweep, each converted once with its own noise draws (seed 1), and each transition placed after the inputs that read below it. Noise alone leaves the expected DNL of a code-density run unchanged, so the noisy DNL and INL show the spread of one such run of that length.
 
-Beside its own figures the model prints those of an ideal converter with the same LSB, counter, skew and noise. Its three ramps are straight lines from the reset ramp's start level, and its comparator trips on the crossing. Its INL and DNL are zero, its trip counts miss the transistors' by the comparator delay and the buffer lag (2 to 5 LSB), and its INL agreement is the transistor INL itself. A row that the ideal converter also meets says nothing of the model's terms, which is why the trip-count row is kept.
+Beside its own figures the model prints those of two wrong models. The ideal converter has the same LSB, counter, skew and noise, three straight ramps from the reset ramp's start level, and a comparator that trips on the crossing. Its INL and DNL are zero, its trip counts miss the transistors' by the comparator delay and the buffer lag (about 5 LSB), and its INL agreement is the transistor INL itself. The constant-delay model keeps every fitted term except the level dependence of the delay: its comparator trips after the reset trip's delay at every column step. A row that a wrong model also meets says nothing of the term that it lacks.
 
 The model's code at a level, which the INL agreement uses, is the continuous signal count less the reset count. Its integer crossings are the exact transitions, so the INL over every code and the agreement at the five levels come from one function.
 
 ## 3 Parameters from block runs
 
-The model bench (kloramp/model_bench.py, bench model) runs three decks at the corner of the sign-off through the sign-off's model header and cell netlist, side by side, each on one thread. It starts no more runs at a time than the cores it may use (len(os.sched_getaffinity(0))), longest first. The runs are listed below.
+Two command benches fit the model at the corner of the sign-off, through the sign-off's model header and cell netlist. A command bench has one core, so each runs its decks one after another, each on one thread. The decks are listed below.
 
-| run | deck | parameters |
-|---|---|---|
-| ramp and comparators | benches/model_block.sp: the shared core and three columns at 0.20, 0.55 and 0.95 V on the 10 pF bus, controls from sources on the conversion schedule | slope, droop and start of each ramp from ramp_int, buffer gain, lag and offset, overdrive at four levels (the three reset trips and the three signal trips) |
-| noise | benches/adc_noise.sp | tau_p from the -3 dB point of the preamp gain, and the temporal noise by contributor |
-| conversion | benches/adc_inl.sp | the transistor trip counts and codes that the model is held to, and the logic skew |
+| deck | content | gives | run by |
+|---|---|---|---|
+| benches/model_block.sp | the shared core and four columns on the 10 pF bus, controls from sources on the conversion schedule with az falling two counts before PRE ends | slope, droop and start of each ramp from ramp_int, buffer gain, lag and offset, the comparator delay at each trip | model, adc_inl |
+| benches/model_band.sp | the comparator alone at its balance point, held by the auto-zero switch search that the noise deck uses (benches/comparator_hold.inc), one AC sweep | tau_p from the -3 dB point of the preamp gain | model, adc_inl |
+| benches/adc_noise.sp | the .noise runs of the noise notes | temporal noise by contributor | model |
+| benches/adc_inl.sp | five columns converting 0.04, 0.25, 0.46, 0.67 and 0.88 V with the control logic | the transistor INL, trip counts and latched codes that the model is held to, and the logic skew | adc_inl |
 
-The fit of the ramp skips the first 100 ns after each int_rst edge and the last 10 ns before the next, and the slope, droop and buffer terms come from the 1,280-count signal ramp. The pre and reset ramps take those and fit only their own start.
+The four block columns step by shares of the corner's design full scale, 1,024 LSB of 0.977 mV (tt), 0.888 mV (slow capacitor corner) or 1.085 mV (fast). The delay fit takes 0.20, 0.55 and 0.96 of it (0.20, 0.55 and 0.96 V at tt, up to 1.067 V at the fast corners and 0.873 V at the slow ones), and the column at 0.76 is held out. The bench reads the capacitor corner from SIGNOFF_CAP and sets the steps as deck parameters. A 0.96 level converts at every corner, so the delay law is never extrapolated past the last code.
 
-The logic skew is fitted to the latched codes of the adc_inl run. Each count steps where a trip plus the skew crosses a clock edge, so the five codes stay constant between the marks that their ten trips set within one period. The skew is the middle of the widest interval that repeats the most codes, and the bench prints the width of that interval and the number of codes matched.
+The fit of the ramp skips the first 100 ns after each int_rst edge and the last 10 ns before the next, and the slope, droop and buffer terms come from the 1,280-count signal ramp. The pre and reset ramps take those and fit only their own start. The bench checks that az falls within 3 ns of 126 counts into PRE.
+
+Each comparator delay is the trip of comp_out less the model's own crossing of the trip level, V_az on the reset ramp and V_az + L on the signal ramp, so the fitted law and the model's ramps share one reference. The quadratic overdrive is fitted to the four reset trips and the three fitted signal trips. The held-out column is then predicted by that law, and the difference from its simulated delay is printed as delay_holdout_ns (project rows delay_holdout and model_delay_holdout, 0.2 ns, every corner). Both benches fit the delay at the normal slope only.
+
+The logic skew is fitted in adc_inl alone, to the latched codes of its conversion. Each count steps where a trip plus the skew crosses a clock edge, so the five codes stay constant between the marks that their ten trips set within one period. The skew is the middle of the widest interval that repeats the most codes, and the bench prints the width of that interval and the number of codes matched. The model bench uses the design skew of 0.3 ns, which moves no INL.
 
 ## 4 Fixed-pattern noise
 
-The fixed-pattern noise comes from its own command bench (kloramp/model_fpn.py, bench model_fpn), which runs at tt only, so the model's planted fault does not rerun it. It runs benches/model_mismatch.sp at 30 fixed seeds (201 to 230) with the kit's mismatch sections, at most as many at a time as it has cores. Each run holds one column (spice/column.spice: both multiplexer switches and the comparator with its coupling capacitors) and its kit buffer load, and converts dark (0 V), 0.45 V and 0.88 V above a 1.2 V reset level in three conversions on the design schedule. The ramp is a source with the design slope (0.0977 V/us from 0.45 V) through 200 Ohm onto 10 pF, so every sample sees the same bus and only the column differs.
+The fixed-pattern noise comes from its own command bench (kloramp/model_fpn.py, bench model_fpn), which runs at tt in CI, so the model's planted fault does not rerun it, and at every corner in a recorded run (`make model-fpn-record`, doc/runs/model_fpn.md). It runs benches/model_mismatch.sp at 30 fixed seeds (201 to 230) with the kit's mismatch sections, at most as many at a time as it has cores. Each run holds one column (spice/column.spice: both multiplexer switches and the comparator with its coupling capacitors) and its kit buffer load, and converts dark, 0.46 and 0.96 of the corner's design full scale above a 1.2 V reset level in three conversions on the design schedule. The ramp is a source with the corner's design slope and start level (0.977, 0.888 or 1.085 mV per count from 0.45, 0.50 or 0.40 V) through 200 Ohm onto 10 pF, so every sample sees the same bus and only the column differs. The bias diode that stands for the row's vb_col keeps its nominal device (mm_ok=0), because the whole row shares it. The LSB of each fit is the slope of the deck's own ramp over the first signal ramp, times 10 ns.
 
 Each sample's code at a level is its signal trip less its reset trip, in clock periods after each ramp's start. A line through its three codes gives the column's offset after CDS (LSB) and its gain, and the gain error is taken against the mean gain of the samples. The offset and gain sigmas are printed with their 95 % confidence bounds from the chi-square law of the sample variance, and never clipped. The FPN at dark and at full scale (code 1023) is the spread over 128 columns drawn with a fixed seed from the two sigmas and their correlation, and the spread of the 30 samples' own lines at code 1023 is printed with its bounds. A column that misses a trip is counted in failed_columns (project row fpn_columns, 0 at tt) and left out of the statistics.
 

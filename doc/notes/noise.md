@@ -9,7 +9,7 @@
 
 ## 1 Method
 
-ngspice has no periodic noise analysis, and its devices are silent in a transient run. The temporal noise is therefore an estimate built from .noise runs at fixed operating points, with the sampling of the conversion applied in the post script. The adc_noise testbench holds four circuits, each run at the corner's models, supplies and temperature.
+ngspice has no periodic noise analysis, and its devices are silent in a transient run. The temporal noise is therefore an estimate built from .noise runs at fixed operating points, with the sampling of the conversion applied in the post script. The deck benches/adc_noise.sp holds four circuits, each run at the corner's models, supplies and temperature. It is run by the model bench (kloramp/model_bench.py), which prints the estimate as noise_lsb, and no other bench runs it.
 
 The circuits and what each one gives are listed below.
 
@@ -24,7 +24,9 @@ The first circuit also runs a 3 us transient with the reset released at 1 us. A 
 
 ### 1.1 Sampling
 
-Each trip samples the ramp, and the count is the difference of the two trip times. The reset trip falls 128 counts after the start of its ramp and the signal trip 128 + D counts after the start of the signal ramp, which begins 296 counts later (schedule of the conversion logic, section 3). A noise n(t) present at both trips therefore enters as n(t2) - n(t1) with t2 - t1 = (296 + D) x 10 ns, which runs from 2.96 us to 14.48 us as D runs from 0 to the end of the 1280-count ramp. Its variance is the integral of S(f) |1 - exp(-j 2 pi f dt)|^2 = 4 S(f) sin^2(pi f dt), with S one-sided. This is applied to the V0 path, the buffer and the comparator. The V0 path is the ramp-bus noise less the buffer alone, after the weighting. The kT/C of the reset switch on C_int is part of the ramp-bus noise. Its band (about 10 MHz) lies far above 1 / dt, where the weighting averages to 2, which is the correct 2 kT/C of two independent resets.
+Each trip samples the ramp, and the count is the difference of the two trip times. Auto-zero opens two counts before PRE ends, so the reset trip falls 126 counts after the start of its ramp and the signal trip 126 + D counts after the start of the signal ramp, which begins 296 counts later (schedule of the conversion logic, section 3). A noise n(t) present at both trips therefore enters as n(t2) - n(t1) with t2 - t1 = (296 + D) x 10 ns, which runs from 2.96 us to 13.19 us as D runs from code 0 to code 1023. Its variance is the integral of S(f) |1 - exp(-j 2 pi f dt)|^2 = 4 S(f) sin^2(pi f dt), with S one-sided. This is applied to the V0 path, the buffer and the comparator. The V0 path is the ramp-bus noise less the buffer alone and less the reset switch's part, after the weighting.
+
+The reset switch is treated apart. When it opens it leaves kT/C on C_int, and that charge stays through the whole ramp, so it is a step that the comparator's band does not filter. The ramp spectrum, taken with the switch closed, shows it as wideband noise of about 10 MHz, and the band weighting used to cut it to 0.011 LSB at tt where the held value is 0.030 LSB. The estimate now removes the switch's part from the V0 path and adds the held value of two independent resets, sqrt(2 k T / C_int) in LSB (noise_reset_lsb). C_int is I / slope from the transient of the same deck, and T is the corner's temperature.
 
 The ramp source noise is a current that C_int integrates. The count error is the charge difference of the two ramps divided by the charge of one count, I x 10 ns, so C_int cancels. The reset ramp integrates from 0 to t1 = 1.28 us and the signal ramp from s = 2.96 us to s + t2, with t2 = 1.28 us + D x 10 ns. Their charge difference has the transfer
 
@@ -46,7 +48,7 @@ The noise of the ramp path reaches the decision through the same preamp band. Th
 
 ### 1.3 Integration
 
-The spectra run from 1 Hz to 10 GHz at 20 points a decade. Below 256 / dt the weighted integrand is evaluated on a grid of 200 points a decade joined with a linear grid of 32 points for each period of the longest time. Above it the average of the weighting is used, integrated exactly for a power law between points. Every contributor is found at 49 codes from 0 to 1152. Each figure is its worst over the codes, and noise_lsb is the worst over the codes of the root-sum-square at the same code.
+The spectra run from 1 Hz to 10 GHz at 20 points a decade. Below 256 / dt the weighted integrand is evaluated on a grid of 200 points a decade joined with a linear grid of 32 points for each period of the longest time. Above it the average of the weighting is used, integrated exactly for a power law between points. Every contributor is found at 32 codes from 0 to 1023, the last code. Each figure is its worst over the codes, and noise_lsb is the worst over the codes of the root-sum-square at the same code.
 
 ### 1.4 Operating points and parts
 
