@@ -135,7 +135,7 @@ class Run:
 
     def start(self):
         with open(self.log, "w") as log:
-            self.process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=self.folder,
+            self.process = subprocess.Popen(["ngspice", "-b", str(self.folder.resolve() / "run.sp")], cwd=self.folder,
                                             stdout=log, stderr=subprocess.STDOUT,
                                             stdin=subprocess.DEVNULL)
         Run.started.append(self)

@@ -78,25 +78,37 @@ The model describes one column on an ideal, lumped bus. It leaves out the effect
 | comparator kickback onto the bus | each trip injects charge on the shared ramp, and 127 tripping columns moved a victim's code by 0.007 LSB in a run outside the sign-off |
 | supply ripple and bias noise common to a row | a 10 mV, 1 MHz ripple on vdd moved codes by up to 0.37 LSB at tt in a run outside the sign-off, an error common to the row |
 | noise shape and correlation | temporal noise is one rms from .noise, an estimate, drawn independently on the two trips. Flicker that is correlated between the reset and signal trips, and the ramp-path noise that is common to every column of a row, are not told apart |
-| column mismatch away from tt, and mismatch of the ramp path | the sign-off runs the FPN bench at tt only (the other corners were run outside it, section 7.2), and its ramp is a source, so mismatch of the buffer and integrator, common to a row, is not in it |
+| column mismatch away from tt, and mismatch of the ramp path | the sign-off runs the FPN bench at tt only (the other corners are a recorded run, section 8.2), and its ramp is a source, so mismatch of the buffer and integrator, common to a row, is not in it |
 | settling of the pixel source | the column step is taken as settled at the trip, as the block run's columns are through 2 kOhm and 1 pF, and a slower pixel source is outside the model |
 | the logic | the counter is ideal apart from the fitted skew, with no metastability in the synchroniser and no clock jitter |
-| quadratic overdrive beyond 0.95 V | the overdrive is fitted at 0, 0.20, 0.55 and 0.95 V and extrapolated above 0.95 V, where the sweep runs up to 1,280 LSB |
+| quadratic overdrive above 0.96 of full scale | the overdrive is fitted at the reset level and at 0.20, 0.55 and 0.96 of the corner's design full scale, and checked at 0.76. The last codes, above 0.96, and the sweep up to 1,280 LSB are extrapolated |
 
 ## 6 Figures
 
-The figures of the model bench are listed below. Those with the prefix ideal_ come from the ideal converter of section 2.
+The model bench prints the figures below. Those with the prefix ideal_ come from the ideal converter of section 2.
 
 | figure | meaning |
 |---|---|
 | inl_lsb, dnl_lsb | largest exact INL and DNL over the codes reached (row model_inl on INL) |
 | code_low, code_high, missing_codes, full_scale_mv | the range: lowest and highest code reached, codes missing inside it, and the input at the last transition reached |
 | inl_noisy_lsb, dnl_noisy_lsb, missing_noisy_codes | the same from the noisy code-density run |
-| trip_diff_lsb | largest difference between model and transistor trip counts, both ramps, five levels (project row trip_agreement) |
-| inl_diff_lsb | largest difference between model and transistor end-point INL at the five levels (row model_agreement) |
-| transistor_inl_lsb | the transistor INL of the same run |
-| noise_lsb and its parts | temporal noise after CDS, an estimate from .noise |
+| noise_lsb and its contributors | temporal noise after CDS, an estimate from .noise (row noise, stretch) |
+| delay_holdout_ns, delay_holdout_error_ns, holdout_step_v | the fitted delay law against the held-out block column, unsigned and signed, and its step (project row model_delay_holdout) |
 | lsb_mv, droop_pct, buffer_lag_ns, buffer_offset_mv, buffer_gain_error_ppm, band_time_ns, delay_reset_ns, delay_full_ns | the fitted ramp and comparator |
+
+The adc_inl bench prints the figures below. Those with the prefix ideal_ or constant_ come from the two wrong models of section 2.
+
+| figure | meaning |
+|---|---|
+| inl_lsb | transistor INL after CDS against the end-point line at the five levels (row inl) |
+| code_error_lsb | largest distance between a latched code and the code from trip times (project row code_agreement) |
+| full_scale_v, frac_code0 to 4, code0 to 4 | the swing of 1,024 LSB from the end-point slope, and each column's fractional and latched code |
+| trip_diff_lsb | largest difference between model and transistor trip counts, both ramps, five levels (project row trip_agreement) |
+| code_diff_lsb | largest difference between model and transistor fractional codes after CDS, five levels (project row fraction_agreement, 0.05 LSB) |
+| inl_diff_lsb | largest difference between model and transistor end-point INL, five levels (row model_agreement) |
+| ideal_ and constant_ trip_diff_lsb, code_diff_lsb, inl_diff_lsb | the same three figures for each wrong model |
+| ideal_ and constant_ meets_trip_row, meets_code_row, meets_inl_row | 1 where that wrong model also meets the row, read from the row's limit in the configuration, else 0 |
+| delay_holdout_ns and the fitted ramp and comparator | as in the model bench, from the same block decks (project row delay_holdout) |
 | logic_skew_ns, logic_skew_window_ns, skew_codes_matched | the fitted skew, the width of its interval and the codes it repeats |
 
 The FPN bench prints the figures below.
@@ -110,9 +122,26 @@ The FPN bench prints the figures below.
 | fpn_dark_lsb, fpn_full_lsb | spread over 128 drawn columns at dark and at code 1023 |
 | fpn_full_sigma_lsb (low, high) | spread of the 30 samples at code 1023, with its 95 % bounds |
 
-## 7 Results
+## 7 Unit tests against wrong models
 
-### 7.1 Model at every corner
+The model's unit tests (tests/test_model.py, test_model_bench.py, test_model_inl.py and test_model_fpn.py) hold its terms on converters whose three ramps differ in start level, start delay, slope, lag and offset, and whose comparator delay grows with the column step, against answers worked by hand. The delay law is checked between its fit points to 1e-11 s with bus slopes that differ between the reset and signal ramps, the reset and signal trips each to 1e-15 s, the auto-zero level from the pre ramp, the bus slope with gain, droop and lag, and the FPN LSB from the slope of the deck's own ramp.
+
+Each of the six wrong models below was applied to a scratch copy of kloramp/ and tests/, not committed, and the four test files were run on it. The tests that failed are listed below.
+
+| wrong model | tests that fail |
+|---|---|
+| linear overdrive fit in place of the quadratic | test_model_from_fit_follows_a_quadratic_delay, test_quadratic_delay_between_its_points, test_held_out_delay_error_has_its_sign |
+| reset-trip delay taken at the signal step | test_reset_trip_on_the_reset_ramp_with_the_reset_delay, test_fractional_code_of_distinct_ramps, test_constant_delay_model_holds_the_reset_delay, test_wrong_models_fail_the_code_row_and_pass_the_inl_row |
+| reset and signal ramps swapped | test_reset_trip_on_the_reset_ramp_with_the_reset_delay, test_signal_trip_on_the_signal_ramp_with_the_signal_delay, test_fractional_code_of_distinct_ramps, test_constant_delay_model_holds_the_reset_delay, test_delay_follows_the_bus_slope_at_each_crossing |
+| pre and reset ramps swapped | test_auto_zero_stores_the_pre_ramp_two_counts_before_its_end and the five tests of the row above |
+| bus slope without the buffer gain | test_bus_slope_carries_gain_droop_and_lag |
+| FPN LSB doubled | test_lsb_taken_from_the_deck_ramp (both corners), test_column_gain_is_one_on_the_deck_lsb |
+
+Every one of the six is caught, so none stands as a miss. The bus-slope case is caught by one test alone.
+
+## 8 Results
+
+### 8.1 Model at every corner
 
 The figures below come from one run of the model bench at each corner (`signoff sim signoff/kloramp.toml model --corner C`, out folders build/work/model/x_C), with the ramp buffer and the comparator extracted and the other blocks on their schematics. At ss_cold the bench stopped at its noise run, whose post check found a comparator gate 1.22 mV from its drain at the operating point (section 8.5). Each model figure stands beside that of the ideal converter of section 2.
 
@@ -152,7 +181,7 @@ The fitted parameters of the runs on the drawn comparator are listed below. The 
 
 One model run took 2.9 to 4.2 minutes on two cores and 5.5 to 7.2 CPU-minutes.
 
-### 7.2 Fixed-pattern noise
+### 8.2 Fixed-pattern noise
 
 The FPN bench at tt (build/work/model/fpn_x_tt) simulated the extracted comparator, the test switches on their schematics and the kit buffer. Every one of the 30 samples converted its three levels. Its figures are listed below.
 
@@ -178,7 +207,7 @@ The same bench was run at the other four corners outside the sign-off (`signoff 
 
 At ff_hot the gain error triples and the columns' lines bend by up to 0.07 LSB, with offset and gain errors correlated by 0.74. The ideal converter has no column FPN at any corner. The corner runs took 5.5 to 7.1 minutes on two cores and 11.0 to 13.6 CPU-minutes each.
 
-### 7.3 Planted fault
+### 8.3 Planted fault
 
 The circuit fault aimed at the model is tests/faults/column_test_select.patch, a one-word slip in spice/column.spice that wires the PMOS gate of the column's test-bus switch to sel_col_b in place of sel_tst_b. In a normal conversion that PMOS conducts and pulls the column input towards test_bus, held at the reset level. Its source is the column side, so its conductance grows with the column step, and the divider that it forms with the column switch compresses the top of the range. The transistors show the bend inside the range, with 38 to 70 LSB of INL at the five levels of adc_inl. The model sees it through the quadratic overdrive of its block fits. Patched copies of the project were run through the model bench, first at every corner with the comparator on its schematic, then at tt and at the two weakest corners with the comparator extracted. The figures are given below.
 
@@ -195,24 +224,28 @@ The circuit fault aimed at the model is tests/faults/column_test_select.patch, a
 
 The fault is weakest at ss_hot and ff_hot, where the model INL is still 69 times the 1.5 LSB limit of row model_inl, against 0.030 and 0.075 LSB on the clean design at the same corners (section 7.1). The catch does not come from range, because INL is taken over the codes reached and none is missing inside them. Each run took 2.7 to 4.5 minutes on two cores.
 
-## 8 Failures met
+## 9 Failures met
 
-### 8.1 INL and DNL of the input grid
+### 9.1 INL and DNL of the input grid
 
 The first model placed each transition at the first step of a 0.1 LSB input grid that reached the code, so its INL read 0.085 LSB at tt and its DNL 0.0999 at every corner, both the grid. Solved exactly, the same model gives 0.0093 LSB of INL and below 1e-4 LSB of DNL at tt. The transitions are now solved on the continuous count (section 2).
 
-### 8.2 INL that was lost range
+### 9.2 INL that was lost range
 
 Codes that the sweep never reached were placed at the end of the sweep, so a column of low gain printed its missing codes as INL, and the planted fault was caught by lost range alone. Range and INL are now printed apart (section 2).
 
-### 8.3 A delay sigma clipped to zero
+### 9.3 A delay sigma clipped to zero
 
 Six samples of two comparators alone, one per level, gave a delay variance as the difference of two variances. It came out negative at tt and was clipped to zero at every corner, so FPN was zero at dark by construction. The FPN bench now fits each of 30 columns at three levels, and no sigma is clipped (section 4).
 
-### 8.4 Floating gates at the operating point
+### 9.4 Floating gates at the operating point
 
 The first FPN deck held az low until the first conversion began, so the coupled comparator gates had no DC path at the operating point. ngspice failed gmin and source stepping and fell back to a transient operating point. az is now held from time zero, as in the conversion schedule's reset phase.
 
-### 8.5 Noise run with the extracted comparator
+### 9.5 Noise run with the extracted comparator
 
 Once the comparator took its layout key, the model bench stopped at its noise run, because benches/adc_noise.sp wrote the noise of the comparator's auto-zero switches under their schematic names (xcmp.xmz1, xcmp.xmz2), which the extraction renames. The noise deck now leaves those parts out, and the bench runs on the drawn comparator at tt, ss_hot, ff_cold and ff_hot. At ss_cold the noise run's own check of the operating point still stops it, with a comparator gate 1.22 mV from its drain against the check's limit, so the model has no figure on the drawn comparator there. The check and its limit belong to the noise deck.
+
+### 9.6 A code offset at the lowest level that no model carried
+
+At ss_cold the fitted, constant-delay and ideal models all missed the transistor codes after CDS by about 0.04 LSB at the 0.04 V level, so the code row could not tell a correct model from a wrong one there. The first runs of the new adc_inl bench showed the same term at both corners that were run: the three models were off by +0.040 to +0.043 LSB at 0.04 V at ss_cold and by -0.035 LSB at tt, and the fitted model by -0.037 to -0.048 LSB at every level at tt (code_diff_lsb 0.0479 at tt and 0.0404 at ss_cold, against the 0.05 LSB row). The ramp of the block run left no residual above 1 uV against the fitted ramp over any 250 ns of any ramp at ss_cold, so the ramp was not the cause. The cause was the integration of benches/adc_inl.sp, which ran at the simulator's default tolerance, while the block decks that the model is fitted from run gear at reltol 1e-4. Around each trip the conversion deck took steps of about 1 ns across the comp_out edge, against 0.1 to 0.3 ns in the block deck. The same deck, rerun with gear and reltol 1e-4 at tt and at ss_cold, moved every fractional code by -0.036 LSB at tt and by +0.024 to +0.045 LSB at ss_cold, and the fitted model then agreed within 0.011 and 0.016 LSB, with the wrong models at 0.129 to 0.134 and 0.122 to 0.131 LSB (runs build/sim/rel_tt and rel_ss_cold, plain ngspice on the decks that signoff wrote for build/sim/inl1_tt and inl1_ss_cold). adc_inl.sp now integrates as the block decks do. Its conversion took 260 s of CPU at tt against 209 s before.
