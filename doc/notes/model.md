@@ -141,47 +141,52 @@ Every one of the six is caught, so none stands as a miss. The bus-slope case is 
 
 ## 8 Results
 
-### 8.1 Model at every corner
+### 8.1 Agreement with the transistors at every corner
 
-The figures below come from one run of the model bench at each corner (`signoff sim signoff/kloramp.toml model --corner C`, out folders build/work/model/x_C), with the ramp buffer and the comparator extracted and the other blocks on their schematics. At ss_cold the bench stopped at its noise run, whose post check found a comparator gate 1.22 mV from its drain at the operating point (section 8.5). Each model figure stands beside that of the ideal converter of section 2.
+The figures below come from one run of the adc_inl bench at each corner (`signoff sim signoff/kloramp.toml adc_inl --corner C --out build/sim/inl2_C`), with the ramp buffer and the comparator extracted, the kit buffers from the kit's layout and the integrator, the level shifters and the test switches on their schematics. The co-simulation library of these runs was built from the control logic with az falling two counts before the end of PRE, to match the block decks. Each agreement figure is given for the fitted model, the ideal converter and the constant-delay model of section 2, in that order.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| INL over the codes reached, model (LSB) | 0.028 | 0.030 | stopped | 0.030 | 0.075 |
-| DNL over the codes reached, model (LSB) | 0.0001 | 0.0001 | stopped | 0.0001 | 0.0003 |
-| INL and DNL, ideal converter (LSB) | 0 | 0 | stopped | 0 | 0 |
-| INL with temporal noise, model / ideal (LSB) | 0.100 / 0.098 | 0.139 / 0.151 | stopped | 0.127 / 0.123 | 0.181 / 0.135 |
-| DNL with temporal noise, model / ideal (LSB) | 0.098 / 0.121 | 0.133 / 0.195 | stopped | 0.141 / 0.152 | 0.149 / 0.180 |
-| codes reached, missing codes | 0 to 1023, 0 | 0 to 1023, 0 | stopped | 0 to 1023, 0 | 0 to 1023, 0 |
-| input at the last transition (mV) | 995 | 897 | stopped | 1115 | 1102 |
-| INL against transistors, model / ideal (LSB) | 0.007 / 0.027 | 0.005 / 0.031 | stopped | 0.012 / 0.029 | 0.011 / 0.055 |
-| transistor INL, five levels (LSB) | 0.027 | 0.031 | stopped | 0.029 | 0.055 |
-| trip counts against transistors, model / ideal (LSB) | 0.076 / 5.12 | 0.062 / 7.09 | stopped | 0.089 / 3.68 | 0.044 / 5.15 |
-| temporal noise after CDS, estimate from .noise (LSB rms) | 0.249 | 0.277 | stopped | 0.225 | 0.259 |
+| trip counts, model / ideal / constant (LSB) | 0.054 / 5.195 / 0.091 | 0.079 / 6.935 / 0.228 | 0.017 / 5.313 / 0.130 | 0.147 / 3.513 / 0.270 | 0.166 / 4.978 / 0.609 |
+| fractional codes, model / ideal / constant (LSB) | 0.011 / 0.129 / 0.134 | 0.012 / 0.142 / 0.149 | 0.016 / 0.122 / 0.131 | 0.006 / 0.124 / 0.128 | 0.012 / 0.452 / 0.454 |
+| INL, model / ideal / constant (LSB) | 0.007 / 0.026 / 0.026 | 0.006 / 0.029 / 0.031 | 0.008 / 0.026 / 0.027 | 0.006 / 0.023 / 0.024 | 0.011 / 0.054 / 0.054 |
+| wrong models that meet the code row | none | none | none | none | none |
+| transistor INL, five levels (LSB) | 0.026 | 0.029 | 0.026 | 0.023 | 0.054 |
+| held-out delay, predicted less simulated (ns) | -0.006 | -0.016 | -0.044 | -0.019 | -0.032 |
+| held-out step (V) | 0.7603 | 0.6911 | 0.6911 | 0.8444 | 0.8444 |
+| full scale (V) | 0.9965 | 0.8985 | 0.9083 | 1.1167 | 1.1036 |
+| latched against trip-time code (LSB) | 0.54 | 0.89 | 0.38 | 0.73 | 0.86 |
+| logic skew (ns) | 1.60 | 1.48 | 1.93 | 3.53 | 0.93 |
+| latched codes repeated by the skew | 5 | 5 | 5 | 5 | 5 |
 
-The ideal converter comes within a few hundredths of an LSB of the transistor INL, as the model does, because the transistor INL is that small, so only the trip-count row tells a model with its terms from one without. Temporal noise leaves the expected DNL of a code-density run unchanged, and the noisy figures of the model and of the ideal converter are the spread of one run of 256 inputs per LSB.
+The code row of 0.05 LSB rejects both wrong models at every corner, by a factor of 2.4 or more, and the fitted model meets it with at least 0.034 LSB to spare. The trip-count row cannot see the level-dependent delay (the constant-delay model meets it at every corner), and the INL row cannot tell either wrong model from the fitted one, as the flags of the bench print. The held-out delay lies within 0.044 ns of the fitted law. The latched codes against the trip-time codes is a quantisation figure, which stays below one LSB by construction of the counter.
 
-An earlier set of runs with the comparator on its schematic (out folders build/work/model/s_C) did reach ss_cold. There the model INL was 0.0011 LSB, its DNL below 1e-5 LSB, its INL against the transistors 0.035 LSB (ideal converter 0.036) and its trip counts 0.12 LSB from the transistors' (ideal converter 3.38). At the other corners those runs gave model INL of 0.006 to 0.019 LSB and trip-count agreement of 0.056 to 0.101 LSB.
+The adc_inl bench took 368 to 426 s of CPU (374 s at tt and 368 s at ss_cold, /usr/bin/time on the whole `signoff sim`), of which the conversion deck took 259 to 316 s (its own rusage) and the block and band decks the rest.
 
-The fitted parameters of the runs on the drawn comparator are listed below. The logic skew is given between -5 and 5 ns.
+### 8.2 Model at every corner
 
-| parameter | tt | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|
-| LSB, bus slope times 10 ns (mV) | 0.973 | 0.877 | 1.090 | 1.077 |
-| droop over the signal ramp (%) | 0.0012 | 0.0014 | 0.0012 | 0.0001 |
-| buffer lag (ns) | 10.7 | 13.9 | 8.3 | 11.1 |
-| buffer offset (mV) | -0.63 | -0.44 | -0.86 | -0.76 |
-| buffer gain error (ppm) | -14 | -15 | -13 | -18 |
-| preamp time constant (ns) | 45.1 | 56.8 | 35.9 | 45.0 |
-| comparator delay at the reset trip (ns) | 51.6 | 70.2 | 36.7 | 51.4 |
-| comparator delay at full scale (ns) | 49.9 | 68.6 | 34.8 | 45.0 |
-| logic skew (ns) | 2.30 | 1.84 | 1.83 | 0.54 |
-| width of the skew interval (ns) | 2.05 | 2.96 | 2.87 | 1.70 |
-| latched codes repeated by the skew | 5 of 5 | 5 of 5 | 5 of 5 | 5 of 5 |
+The figures below come from one run of the model bench at each corner (`signoff sim signoff/kloramp.toml model --corner C --out build/sim/model_C`), on the same netlists as section 8.1. The temporal noise is an estimate from .noise (noise notes). The ideal converter's INL and DNL are below 1e-12 LSB at every corner.
 
-One model run took 2.9 to 4.2 minutes on two cores and 5.5 to 7.2 CPU-minutes.
+| figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| INL over the codes reached (LSB) | 0.0267 | 0.0265 | 0.0208 | 0.0295 | 0.0735 |
+| DNL over the codes reached (LSB) | 0.00010 | 0.00010 | 0.00008 | 0.00012 | 0.00029 |
+| INL / DNL with temporal noise (LSB) | 0.134 / 0.137 | 0.142 / 0.164 | 0.111 / 0.102 | 0.098 / 0.105 | 0.174 / 0.152 |
+| codes reached, missing codes | 0 to 1023, 0 | 0 to 1023, 0 | 0 to 1023, 0 | 0 to 1023, 0 | 0 to 1023, 0 |
+| input at the last transition (mV) | 995 | 898 | 907 | 1115 | 1102 |
+| temporal noise after CDS, estimate from .noise (LSB rms) | 0.240 | 0.269 | 0.232 | 0.216 | 0.251 |
+| of which held kT/C of C_int (LSB rms) | 0.0295 | 0.0341 | 0.0284 | 0.0255 | 0.0307 |
+| of which V0 path (LSB rms) | 0.086 | 0.100 | 0.083 | 0.075 | 0.090 |
+| worst code of the noise | 1023 | 1023 | 1023 | 1023 | 1023 |
+| held-out delay (ns) | 0.006 | 0.016 | 0.044 | 0.019 | 0.032 |
+| LSB (mV) | 0.9730 | 0.8773 | 0.8869 | 1.0903 | 1.0772 |
+| buffer lag (ns) | 10.7 | 13.9 | 10.9 | 8.3 | 11.1 |
+| preamp time constant (ns) | 45.1 | 56.8 | 44.7 | 35.9 | 45.0 |
+| delay at the reset trip / full scale (ns) | 51.5 / 49.8 | 70.1 / 68.5 | 53.1 / 51.6 | 36.6 / 34.6 | 51.4 / 44.9 |
 
-### 8.2 Fixed-pattern noise
+The noise figures are lower than those of the earlier estimate (0.249 LSB at tt, 0.277 at ss_hot) although the held kT/C of C_int now adds 0.026 to 0.034 LSB, because the worst code is now the last code, 1023, and not 1152, and the ramp source term grows with the code. The model bench took 174 s of CPU at tt and 228 to 246 s at the other corners (/usr/bin/time on the whole `signoff sim`, 239 s at ss_cold), against 5.5 to 7.2 minutes before it lost the conversion deck.
+
+### 8.3 Fixed-pattern noise
 
 The FPN bench at tt (build/work/model/fpn_x_tt) simulated the extracted comparator, the test switches on their schematics and the kit buffer. Every one of the 30 samples converted its three levels. Its figures are listed below.
 
@@ -207,22 +212,19 @@ The same bench was run at the other four corners outside the sign-off (`signoff 
 
 At ff_hot the gain error triples and the columns' lines bend by up to 0.07 LSB, with offset and gain errors correlated by 0.74. The ideal converter has no column FPN at any corner. The corner runs took 5.5 to 7.1 minutes on two cores and 11.0 to 13.6 CPU-minutes each.
 
-### 8.3 Planted fault
+### 8.4 Planted fault
 
-The circuit fault aimed at the model is tests/faults/column_test_select.patch, a one-word slip in spice/column.spice that wires the PMOS gate of the column's test-bus switch to sel_col_b in place of sel_tst_b. In a normal conversion that PMOS conducts and pulls the column input towards test_bus, held at the reset level. Its source is the column side, so its conductance grows with the column step, and the divider that it forms with the column switch compresses the top of the range. The transistors show the bend inside the range, with 38 to 70 LSB of INL at the five levels of adc_inl. The model sees it through the quadratic overdrive of its block fits. Patched copies of the project were run through the model bench, first at every corner with the comparator on its schematic, then at tt and at the two weakest corners with the comparator extracted. The figures are given below.
+The circuit fault aimed at the model is tests/faults/column_test_select.patch, a one-word slip in spice/column.spice that wires the PMOS gate of the column's test-bus switch to sel_col_b in place of sel_tst_b. In a normal conversion that PMOS conducts and pulls the column input towards test_bus, held at the reset level. Its source is the column side, so its conductance grows with the column step, and the divider that it forms with the column switch compresses the top of the range. The model sees it through the quadratic overdrive of its block fit, and it is aimed at row model_inl, so its run is the model bench alone (block, band and noise decks). A patched copy of the project was run through the model bench at every corner (`signoff sim signoff/kloramp.toml model --corner C` in the copy), with the buffer and the comparator extracted. The figures are given below.
 
-| corner | comparator | model INL over the codes reached (LSB) | codes reached | missing codes | transistor INL, five levels (LSB) |
+| corner | model INL over the codes reached (LSB) | codes reached | missing codes | held-out delay (ns) | model INL, clean design (LSB) |
 |---|---|---|---|---|---|
-| tt | schematic | 109.9 | 0 to 778 | 0 | 49.9 |
-| ss_hot | schematic | 103.1 | 0 to 757 | 0 | 58.2 |
-| ss_cold | schematic | 125.2 | 0 to 748 | 0 | 70.4 |
-| ff_cold | schematic | 118.8 | 0 to 756 | 0 | 43.2 |
-| ff_hot | schematic | 103.1 | 0 to 769 | 0 | 38.1 |
-| tt | extracted | 110.1 | 0 to 778 | 0 | 49.9 |
-| ss_hot | extracted | 103.3 | 0 to 757 | 0 | 58.2 |
-| ff_hot | extracted | 103.2 | 0 to 769 | 0 | 38.1 |
+| tt | 109.7 | 0 to 780 | 0 | 57.9 | 0.027 |
+| ss_hot | 110.0 | 0 to 744 | 0 | 59.8 | 0.027 |
+| ss_cold | 132.7 | 0 to 733 | 0 | 58.5 | 0.021 |
+| ff_cold | 109.8 | 0 to 775 | 0 | 69.0 | 0.029 |
+| ff_hot | 96.3 | 0 to 785 | 0 | 57.5 | 0.073 |
 
-The fault is weakest at ss_hot and ff_hot, where the model INL is still 69 times the 1.5 LSB limit of row model_inl, against 0.030 and 0.075 LSB on the clean design at the same corners (section 7.1). The catch does not come from range, because INL is taken over the codes reached and none is missing inside them. Each run took 2.7 to 4.5 minutes on two cores.
+The fault is weakest at ff_hot, where the model INL is still 64 times the 1.5 LSB limit of row model_inl. The catch comes from the bend of the transfer and not from range, because INL is taken over the codes reached and none is missing inside them. The held-out delay misses its own row too (57 to 69 ns against 0.2 ns). Each run took 198 to 227 s of CPU.
 
 ## 9 Failures met
 
@@ -244,7 +246,7 @@ The first FPN deck held az low until the first conversion began, so the coupled 
 
 ### 9.5 Noise run with the extracted comparator
 
-Once the comparator took its layout key, the model bench stopped at its noise run, because benches/adc_noise.sp wrote the noise of the comparator's auto-zero switches under their schematic names (xcmp.xmz1, xcmp.xmz2), which the extraction renames. The noise deck now leaves those parts out, and the bench runs on the drawn comparator at tt, ss_hot, ff_cold and ff_hot. At ss_cold the noise run's own check of the operating point still stops it, with a comparator gate 1.22 mV from its drain against the check's limit, so the model has no figure on the drawn comparator there. The check and its limit belong to the noise deck.
+Once the comparator took its layout key, the model bench stopped at its noise run, because benches/adc_noise.sp wrote the noise of the comparator's auto-zero switches under their schematic names (xcmp.xmz1, xcmp.xmz2), which the extraction renames. The noise deck now leaves those parts out, and the bench runs on the drawn comparator at tt, ss_hot, ff_cold and ff_hot. At ss_cold the noise run's own check of the operating point still stops it, with a comparator gate 1.22 mV from its drain against the check's limit, so the model has no figure on the drawn comparator there. The check and its limit belong to the noise deck. Once the hold search halved its last step (noise notes, section 1.2), the model bench ran at ss_cold on the drawn comparator too (section 8.2).
 
 ### 9.6 A code offset at the lowest level that no model carried
 
