@@ -81,7 +81,21 @@ The estimate rests on the points below.
 
 ## 3 Results
 
-The results for the present integrator are listed below. Each comes from one run of `signoff sim signoff/kloramp.toml adc_noise --corner C --schematic` at each corner, on the schematic netlists of every block. Each figure is in LSB rms after CDS at its worst code.
+The present figures come from one run of the model bench at each corner (`signoff sim signoff/kloramp.toml model --corner C --out build/sim/model_C`), with the ramp buffer and the comparator extracted and the other blocks on their schematics, the held kT/C of C_int counted as in section 1.1 and the worst code taken over 0 to 1023. Each figure is in LSB rms after CDS at its worst code. noise_reset_lsb does not depend on the code.
+
+| figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | budget |
+|---|---|---|---|---|---|---|
+| noise_v0_lsb | 0.086 | 0.100 | 0.083 | 0.075 | 0.090 | 0.08 |
+| noise_reset_lsb | 0.0295 | 0.0341 | 0.0284 | 0.0255 | 0.0307 |  |
+| noise_buffer_lsb | 0.077 | 0.091 | 0.073 | 0.066 | 0.083 | 0.12 |
+| noise_source_lsb | 0.152 | 0.157 | 0.148 | 0.145 | 0.155 | 0.09 |
+| noise_comparator_lsb | 0.143 | 0.168 | 0.138 | 0.123 | 0.152 | 0.27 |
+| noise_lsb | 0.240 | 0.269 | 0.232 | 0.216 | 0.251 | 0.32 |
+| noise_worst_code | 1023 | 1023 | 1023 | 1023 | 1023 |  |
+
+The specification's stretch limit is 0.35 LSB, and every corner meets it, with the least margin at ss_hot. Held at its full value, the reset switch's kT/C adds 0.026 to 0.034 LSB in quadrature, which moves the total by about 0.002 LSB. The totals are lower than those of the earlier estimate below because the worst code is now 1023 and not 1152.
+
+The earlier estimate, with the reset switch band-limited and the worst code at 1152, is listed below. Each figure comes from one run of the former adc_noise bench (`signoff sim signoff/kloramp.toml adc_noise --corner C --schematic`) at each corner, on the schematic netlists of every block.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | budget |
 |---|---|---|---|---|---|---|
