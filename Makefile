@@ -162,6 +162,7 @@ model-plots: all
 # to two.
 FPN_CORNERS ?= tt ss_hot ss_cold ff_cold ff_hot
 FPN_CPUS    ?= 0,1
+FPN_FLAGS   ?=
 .PHONY: model-fpn-record
 model-fpn-record: all
-	taskset -c $(FPN_CPUS) python3 -m kloramp.model_fpn record --corners $(FPN_CORNERS) --out doc/runs/model_fpn.md
+	taskset -c $(FPN_CPUS) python3 -m kloramp.model_fpn record --corners $(FPN_CORNERS) --out doc/runs/model_fpn.md $(FPN_FLAGS)

@@ -242,16 +242,19 @@ def record_text(records, failures):
     return "\n".join(text)
 
 
-def record(corners, out, folder):
+def record(corners, out, folder, reuse=False):
+    """Run the bench at each corner and write the record. With reuse, a
+    corner whose run folder already holds a record is not run again."""
     records, failures = [], []
     for corner in corners:
         run = Path(folder, corner)
-        done = subprocess.run(["signoff", "sim", CONFIG, "model_fpn", "--corner", corner, "--out", str(run)],
-                              capture_output=True, text=True)
         path = run / "spec" / "model_fpn" / corner / "model_fpn.json"
-        if done.returncode != 0 or not path.is_file():
-            failures.append((corner, f"signoff sim exited with {done.returncode}"))
-            continue
+        if not (reuse and path.is_file()):
+            done = subprocess.run(["signoff", "sim", CONFIG, "model_fpn", "--corner", corner, "--out", str(run)],
+                                  capture_output=True, text=True)
+            if done.returncode != 0 or not path.is_file():
+                failures.append((corner, f"signoff sim exited with {done.returncode}"))
+                continue
         records.append(json.loads(path.read_text()))
     Path(out).write_text(record_text(records, failures))
     return 1 if failures else 0
@@ -263,8 +266,9 @@ def main():
         parser.add_argument("--corners", nargs="+", default=list(CORNERS))
         parser.add_argument("--out", default="doc/runs/model_fpn.md")
         parser.add_argument("--folder", default="build/model_fpn")
+        parser.add_argument("--reuse", action="store_true", help="keep corners already run in the folder")
         arguments = parser.parse_args(sys.argv[2:])
-        sys.exit(record(arguments.corners, arguments.out, arguments.folder))
+        sys.exit(record(arguments.corners, arguments.out, arguments.folder, arguments.reuse))
     command_main("model_fpn", build, "model_fpn.json")
 
 

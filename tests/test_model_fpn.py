@@ -3,7 +3,9 @@
 # Column spread and fixed-pattern noise on known inputs
 # ---------------------------------------------------------------------------
 
+import json
 import math
+import subprocess
 
 import numpy as np
 import pytest
@@ -184,3 +186,25 @@ def test_record_table_lists_every_corner():
     del records[1]["figures"]["lsb_mv"]
     with pytest.raises(MeasureError):
         fpn.record_table(records)
+
+
+def test_record_reuses_only_when_asked(tmp_path, monkeypatch):
+    figures = {"failed_columns": 0, "lsb_mv": 0.977, "offset_sigma_lsb": 1e-3, "gain_sigma_pct": 0.011,
+               "offset_gain_correlation": 0.36, "fpn_dark_lsb": 1e-3, "fpn_full_lsb": 0.1,
+               "fpn_full_sigma_lsb": 0.115, "fpn_full_low_lsb": 0.092, "fpn_full_high_lsb": 0.155,
+               "fit_residual_lsb": 0.0036}
+    path = tmp_path / "runs" / "tt" / "spec" / "model_fpn" / "tt"
+    path.mkdir(parents=True)
+    (path / "model_fpn.json").write_text(json.dumps({"corner": "tt", "levels": [0.0, 0.46, 0.96], "figures": figures}))
+    calls = []
+
+    def failing(command, **settings):
+        calls.append(command)
+        return subprocess.CompletedProcess(command, 1)
+
+    monkeypatch.setattr(fpn.subprocess, "run", failing)
+    out = tmp_path / "record.md"
+    assert fpn.record(["tt"], out, tmp_path / "runs", reuse=True) == 0
+    assert calls == [] and "| FPN at code 1023, 128 columns (LSB rms) | 0.100 |" in out.read_text()
+    assert fpn.record(["tt"], out, tmp_path / "runs") == 1
+    assert len(calls) == 1 and "The run at tt gave no record" in out.read_text()
