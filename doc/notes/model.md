@@ -188,29 +188,17 @@ The noise figures are lower than those of the earlier estimate (0.249 LSB at tt,
 
 ### 8.3 Fixed-pattern noise
 
-The FPN bench at tt (build/work/model/fpn_x_tt) simulated the extracted comparator, the test switches on their schematics and the kit buffer. Every one of the 30 samples converted its three levels. Its figures are listed below.
+The FPN bench was run by `make model-fpn-record` (build/model_fpn/C), which writes doc/runs/model_fpn.md, with the extracted comparator, the test switches on their schematics and the kit buffer from the kit's layout. Each corner converts on its own design ramp, with the shared bias diode nominal. Every one of the 30 samples converted its three levels at tt. The figures at tt are listed below, and the record holds every corner that was run.
 
 | figure | sigma | 95 % bounds |
 |---|---|---|
-| offset after CDS (LSB) | 0.00108 | 0.00086 to 0.00145 |
-| gain error (%) | 0.0112 | 0.0089 to 0.0151 |
-| spread of the 30 samples at code 1023 (LSB) | 0.115 | 0.092 to 0.155 |
+| offset after CDS (LSB) | 0.00130 | 0.00104 to 0.00175 |
+| gain error (%) | 0.00635 | 0.00505 to 0.00853 |
+| spread of the 30 samples at code 1023 (LSB) | 0.065 | 0.052 to 0.088 |
 
-The 128 drawn columns give 0.0010 LSB of FPN at dark and 0.100 LSB at code 1023. The mean column gain is 1.000 codes per LSB of ramp, the offset and gain errors correlate by 0.36, and no column's line leaves its three codes by more than 0.0036 LSB. The offset after CDS is almost nothing because auto-zero stores the comparator's offset and both trips see it, so the column FPN grows with the signal through the gain error alone. The run took 6.0 minutes on two cores and 11.7 CPU-minutes. An earlier run on an earlier layout of the comparator gave a mean column gain of 0.981 and 0.089 LSB of FPN at code 1023.
+The 128 drawn columns give 0.0012 LSB of FPN at dark and 0.057 LSB at code 1023. The mean column gain is 1.000 codes per LSB of the deck's ramp (0.977 mV), the offset and gain errors correlate by 0.33, and no column's line leaves its three codes by more than 0.0045 LSB. The offset after CDS is almost nothing because auto-zero stores the comparator's offset and both trips see it, so the column FPN grows with the signal through the gain error alone.
 
-The same bench was run at the other four corners outside the sign-off (`signoff sim signoff/kloramp.toml model_fpn --corner C`, out folders build/work/model/fpn_C), with the design ramp of 0.977 mV per count at each, so its LSB is that of tt. The figures are listed below, tt included.
-
-| figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| columns that missed a trip | 0 | 0 | 0 | 0 | 0 |
-| offset after CDS, sigma (LSB) | 0.0011 | 0.0010 | 0.0008 | 0.0008 | 0.0028 |
-| gain error, sigma (%) | 0.0112 | 0.0105 | 0.0103 | 0.0123 | 0.0338 |
-| FPN at dark, 128 columns (LSB rms) | 0.0010 | 0.0009 | 0.0008 | 0.0007 | 0.0025 |
-| FPN at code 1023, 128 columns (LSB rms) | 0.100 | 0.094 | 0.093 | 0.111 | 0.295 |
-| spread of the samples at code 1023, with 95 % bounds (LSB) | 0.115 (0.092 to 0.155) | 0.108 (0.086 to 0.145) | 0.106 (0.084 to 0.142) | 0.126 (0.101 to 0.170) | 0.348 (0.277 to 0.468) |
-| largest rms residual of a column's line (LSB) | 0.004 | 0.005 | 0.003 | 0.003 | 0.069 |
-
-At ff_hot the gain error triples and the columns' lines bend by up to 0.07 LSB, with offset and gain errors correlated by 0.74. The ideal converter has no column FPN at any corner. The corner runs took 5.5 to 7.1 minutes on two cores and 11.0 to 13.6 CPU-minutes each.
+Before this change each sample had its own bias diode, which varied each column's bias current as the shared row diode never does, the top level was 0.88 V with the line extrapolated to code 1023, and every corner ran the typical ramp. That bench gave a gain sigma of 0.0112 % and 0.100 LSB of FPN at code 1023 at tt, and 0.295 LSB at ff_hot. The runs here do not separate the share of each change.
 
 ### 8.4 Planted fault
 
