@@ -317,7 +317,7 @@ def trip_delays(data, threshold, spans, ramps, steps):
     reset ramp (step 0) and the signal ramp, with the bus slope there. The
     trip level is the model's own auto-zero level, so that the delays and
     the model's crossings share one reference."""
-    time, bus = data["time"], data["v(ramp)"]
+    time = data["time"]
     (_, _), (pramp, pramp_end), (dramp, dramp_end) = spans
     stored = float(ramps[0].bus((model.PRE_COUNTS - model.AZ_LEAD_COUNTS) * model.CLOCK_PERIOD))
     rows = []
