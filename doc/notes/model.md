@@ -198,7 +198,7 @@ The FPN bench was run by `make model-fpn-record` (build/model_fpn/C), which writ
 
 The 128 drawn columns give 0.0012 LSB of FPN at dark and 0.057 LSB at code 1023. The mean column gain is 1.000 codes per LSB of the deck's ramp (0.977 mV), the offset and gain errors correlate by 0.33, and no column's line leaves its three codes by more than 0.0045 LSB. The offset after CDS is almost nothing because auto-zero stores the comparator's offset and both trips see it, so the column FPN grows with the signal through the gain error alone.
 
-At the other corners the FPN at code 1023 is 0.052 to 0.062 LSB, except ff_hot, where the gain sigma triples to 0.020 %, the columns' lines bend by up to 0.054 LSB and the FPN at code 1023 is 0.181 LSB (0.160 to 0.270 for the samples' own spread). That corner is where the open auto-zero switch leaks most, which droops the column gate with the level and the time. The five corners took about 4,300 s of CPU in all, about 850 s each.
+At the other corners the FPN at code 1023 is 0.052 to 0.062 LSB, except ff_hot, where the gain sigma triples to 0.020 %, the columns' lines bend by up to 0.054 LSB and the FPN at code 1023 is 0.181 LSB (0.160 to 0.270 for the samples' own spread). That is the corner at which the open auto-zero switch leaks most, a droop of the column gate that grows with the level and the time, but these runs do not separate that term from others. The five corners took about 4,300 s of CPU in all, about 850 s each.
 
 Before this change each sample had its own bias diode, which varied each column's bias current as the shared row diode never does, the top level was 0.88 V with the line extrapolated to code 1023, and every corner ran the typical ramp. That bench gave a gain sigma of 0.0112 % and 0.100 LSB of FPN at code 1023 at tt, and 0.295 LSB at ff_hot. The runs here do not separate the share of each change.
 
