@@ -18,6 +18,9 @@ from kloramp.post.adc import ramp_windows, result_codes
 INL_DECK = "benches/adc_inl.sp"
 LEVELS   = adc_inl.LEVELS
 
+# Deck parameters that a point of `signoff sim --at` may set
+DECK_PARAMS = ("ripple", "ripple_phase")
+
 # Rows whose limits the wrong models are held to, by figure
 LIMIT_FILES = ("signoff/kloramp.limits.toml", "signoff/kloramp.toml")
 AGREEMENT   = {"trip": "adc_inl.trip_diff_lsb", "code": "adc_inl.code_diff_lsb", "inl": "adc_inl.inl_diff_lsb"}
@@ -131,11 +134,26 @@ def wrong_model_figures(name, found, limits):
 # Bench
 # ---------------------------------------------------------------------------
 
+def deck_values(environment=os.environ):
+    """Conversion deck parameters given to this point by the sign-off, such
+    as the supply ripple of the recorded ripple run."""
+    values = {}
+    for name in DECK_PARAMS:
+        text = environment.get(f"SIGNOFF_{name.upper()}")
+        if text is not None:
+            try:
+                values[name] = float(text)
+            except ValueError:
+                raise BenchError(f"SIGNOFF_{name.upper()} is {text!r}, not a number") from None
+    return values
+
+
 def build(folder, header, netlist, vddl):
     """Block runs, then the conversion, one after the other."""
     limits = row_limits()
+    values = deck_values()
     blocks = fit_blocks(folder, header, netlist, vddl, corner_cap())
-    run = run_deck(folder / "adc_inl", INL_DECK, header, netlist, ["adc.dat"])
+    run = run_deck(folder / "adc_inl", INL_DECK, header, netlist, ["adc.dat"], values)
     data = read_wrdata(run / "adc.dat")
     threshold = vddl / 2
 

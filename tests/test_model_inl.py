@@ -141,3 +141,15 @@ def test_skew_fit_needs_pairs():
         bench.fit_skew(TRIPS[:, 0], codes_at(TRIPS, 0.3e-9))
     with pytest.raises(MeasureError):
         bench.fit_skew(TRIPS, codes_at(TRIPS, 0.3e-9)[:3])
+
+
+# ---------------------------------------------------------------------------
+# Deck parameters
+# ---------------------------------------------------------------------------
+
+def test_deck_values_take_only_the_ripple_settings():
+    assert bench.deck_values({"SIGNOFF_RIPPLE": "0.01", "SIGNOFF_RIPPLE_PHASE": "90", "SIGNOFF_VDDL": "1.2"}) == \
+        {"ripple": 0.01, "ripple_phase": 90.0}
+    assert bench.deck_values({"SIGNOFF_VDDL": "1.2"}) == {}
+    with pytest.raises(bench.BenchError):
+        bench.deck_values({"SIGNOFF_RIPPLE": "ten millivolts"})
