@@ -177,3 +177,13 @@ antenna: layout
 .PHONY: step-halving
 step-halving: all
 	python3 scripts/step_halving.py
+
+# Column FPN at every corner, recorded outside CI
+# The bench runs as many seeds at a time as it has cores, so taskset holds it
+# to two.
+FPN_CORNERS ?= tt ss_hot ss_cold ff_cold ff_hot
+FPN_CPUS    ?= 0,1
+FPN_FLAGS   ?=
+.PHONY: model-fpn-record
+model-fpn-record: all
+	taskset -c $(FPN_CPUS) python3 -m kloramp.model_fpn record --corners $(FPN_CORNERS) --out doc/runs/model_fpn.md $(FPN_FLAGS)
