@@ -109,8 +109,9 @@ def test_guard_keeps_each_edge_in_its_period():
 def test_design_converter_trips_and_codes():
     converter = model.design_converter()
     reset, signal = bench.model_trips(converter, 0.5)
-    # 128 periods to balance, 30 ns delay and 0.3 ns skew, then the guard
-    assert reset == 1311000
+    # 126 periods to balance (az opens two counts before PRE ends), 30 ns
+    # delay and 0.3 ns skew, then the guard
+    assert reset == 1291000
     assert reference_code(reset, signal) == 511
     for lsbs in (0, 1, 2, 1023):
         assert reference_code(*bench.model_trips(converter, lsbs * converter.lsb)) == lsbs
@@ -139,7 +140,7 @@ def test_ramp_that_never_reaches_the_level_has_no_trip():
     # the signal ramp now flattens out near 645 mV, short of balance plus 0.1 V
     drooping = dataclasses.replace(converter, signal=dataclasses.replace(converter.signal, droop=5e5))
     reset, signal = bench.model_trips(drooping, 0.1)
-    assert reset == 1311000 and signal is None
+    assert reset == 1291000 and signal is None
     assert reference_code(reset, signal) == 1023
     assert bench.model_trips(drooping, 0.05)[1] is not None
     with pytest.raises(model.ModelError):
