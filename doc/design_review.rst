@@ -12,7 +12,10 @@ with other stimuli (R9 to R12), and the plan for the drawn core and the
 model was checked again (R13 to R17). The signed-off design was then read
 as netlists, layout, waveforms and code and run outside the sign-off (R18
 to R27), and the plan for the drawn blocks and the 12-bit mode was checked
-(R28 to R32). Each finding below came with a
+(R28 to R32). The design with the comparator drawn, the exact model and
+the CI budget were read and run again, with the plan for the budget and
+the 12-bit checks (R33 to R47), and the review's own runs found an
+oscillation of the ramp generator (R48). Each finding below came with a
 failing case, and the plan carries its fix. No limit of the specification
 was eased. The last column names the run that covers the finding in this
 project.
@@ -333,6 +336,152 @@ project.
      - adc_noise is to get a 12-bit case, and the integrator's notes the
        trade between unit legs and a whole source at a quarter current.
      - Not covered yet: the 12-bit mode is not built.
+   * - R33
+     - A model with a constant comparator delay met the trip and INL
+       agreement rows at tt and agreed better in INL than the fitted one.
+     - high
+     - adc_inl holds a row on the fractional code after CDS at the five
+       levels, model against transistors, 0.05 LSB, with the ideal and
+       constant-delay models printed beside each agreement and flagged
+       where they meet a row. The block decks add a level near full scale
+       at each corner.
+     - adc_inl at every corner, row fraction_agreement (code_diff_lsb),
+       beside which the two wrong models miss by a factor of 2.4 or more
+       (doc/notes/model.md, section 8.1).
+   * - R34
+     - The model's planted fault reran the adc_inl conversion and the
+       .noise decks at five corners, about 1,900 CPU-seconds.
+     - medium
+     - The model bench runs only the block, band and .noise decks, and the
+       agreement rows moved to adc_inl, which runs its conversion once a
+       corner. column_test_select stays aimed at model_inl.
+     - The fault check of signoff/kloramp.toml and the CPU table of the
+       datasheet, section 6.
+   * - R35
+     - Six wrong models (a linear delay fit, the reset delay taken at the
+       signal step, swapped ramps, a wrong bus slope, a doubled FPN LSB)
+       passed every model test.
+     - medium
+     - Tests on converters whose ramps, lags, offsets and gains all differ,
+       against answers worked by hand.
+     - tests/test_model.py, tests/test_model_bench.py and
+       tests/test_model_fpn.py, each wrong model applied to a scratch copy
+       with the test that fails it listed in doc/notes/model.md, section 7.
+   * - R36
+     - model_fpn ran the typical ramp at every corner, gave every seed a
+       bias diode of its own and extrapolated full scale from 0.88 V.
+     - medium
+     - The corner's slope, the shared bias diode nominal and a level near
+       full scale.
+     - model_fpn at tt in CI, and make model-fpn-record
+       (doc/runs/model_fpn.md).
+   * - R37
+     - The open auto-zero switch leaked 8 pA at ff_hot and drooped g1 by
+       0.4 mV over a full-scale conversion.
+     - high
+     - Each side's switch is a T: two hv NMOS in series with an hv PMOS
+       clamp holding their middle node at vddl, all on az_h. The clamp
+       turns on only below vddl less its threshold, after both NMOS are
+       off, so no complement of az_h is needed.
+     - comp_leak at every corner (droop of g1 - g2 over 55 us, 60 uV) and
+       switch_leak at ff_hot over 30 seeds (240 fA), in
+       signoff/comparator.toml.
+   * - R38
+     - az_h and the selects carried one column's load while the bus
+       carried 128, so the auto-zero margin at the far column went
+       unseen.
+     - medium
+     - Every row line and vb_col carries a pi estimate of 128 columns
+       (2 pF and 1.5 kOhm, 2.7 pF for az_h with the T switches), az falls
+       two counts before int_rst rises, and the level shifter's pull-downs
+       were doubled for the load.
+     - adc_startup at every corner, row az_far_margin (az_h at the far
+       column below a tenth of vdd before the bus turns 0.1 mV), and the
+       logic testbench.
+   * - R39
+     - The pair's drains sat on the outer strips, which doubled their
+       junction and lined d1 with tail metal.
+     - medium
+     - The pair is one finger array with its drains on the inner strips,
+       and the notes name the drain placement, not the strap length, as
+       the cause.
+     - comp_delay at every corner and the extracted d1 wiring
+       (doc/notes/comparator.md).
+   * - R40
+     - The pair was six ringed cells with a gate balance set by two
+       hand-set constants.
+     - low
+     - One array in one ring with end dummies, gate straps mirrored from
+       the geometry between vss shields, and a row on the delay drift for
+       a 1 V column step.
+     - comp_delay at every corner, row comparator_delay_drift (1 ns).
+   * - R41
+     - The 12-bit plan started from a CI figure of 70 CPU-minutes, half of
+       the landed one.
+     - high
+     - Section 5 of the plan holds the 10-bit CI to 115 CPU-minutes and
+       the 12-bit mode to about 40 more.
+     - The CPU table and the clean-clone run of the datasheet, section 6.
+       The 12-bit part is not built.
+   * - R42
+     - buf_loop and comp_offset ran in two configurations on the same
+       netlists, and the block configurations waited for kloramp.toml.
+     - low
+     - Each block configuration holds only rows that kloramp.toml does not
+       (the 30-seed phase margin, the leakage rows), and make signoff runs
+       the three side by side and fails if any fails.
+     - The Makefile's signoff target and the three configurations.
+   * - R43
+     - The split of the model into model and model_check still ran every
+       conversion twice and closed at 141 CPU-minutes.
+     - high
+     - Every deck runs once a corner: adc_inl holds its conversion and the
+       agreement, model the block and .noise decks, and adc_noise goes.
+     - The CPU table and the clean-clone run of the datasheet, section 6.
+   * - R44
+     - All three models missed the transistor codes by 0.04 LSB at the
+       0.04 V level at ss_cold.
+     - high
+     - The term was integration error: the conversion deck ran at the
+       default tolerance while the block decks ran gear at reltol 1e-4, and
+       the coarser steps across the comp_out edge moved its codes by 0.04
+       LSB. The conversion deck now runs as the block decks do
+       (doc/notes/model.md, section 9.6), and a held-out level checks the
+       delay law within 0.2 ns.
+     - adc_inl at every corner, rows fraction_agreement and delay_holdout,
+       and model, row model_delay_holdout.
+   * - R45
+     - The leakage row held the nominal switch only.
+     - medium
+     - switch_leak holds every one of 30 seeds at ff_hot to 0.24 pA, and
+       comp_leak the droop at every corner.
+     - signoff/comparator.toml.
+   * - R46
+     - A late slope select pushes auto-zero out of the reset window.
+     - medium
+     - The select is to settle within RST0 or RST0 is lengthened.
+     - Not covered yet: the 12-bit mode is not built.
+   * - R47
+     - The model sections fitted the delay at both slopes in benches that
+       the fault reruns.
+     - medium
+     - model and adc_inl fit the delay at the normal slope, and the logic
+       skew is fitted in adc_inl alone.
+     - adc_inl and model benches. The two-slope fit belongs to the 12-bit
+       mode, which is not built.
+   * - R48
+     - Trapezoidal integration showed the ramp generator oscillating near
+       60 MHz at ss_cold and ff_cold (3.8 mV on ramp_int, 1.1 mV on the
+       bus), which the benches' gear integration damped into a ring. The
+       mode was in the SRE branch's flipped-voltage followers, not in the
+       V0 follower.
+     - high
+     - 0.5 pF of cap_cmim from ya and yb to vdd makes those nodes dominant.
+       The ramp generator's poles are fitted to the impedance at ramp_int,
+       and buf_settle runs with trapezoidal integration.
+     - ramp_stability at every corner (row ramp_damping, 0.3), buf_settle
+       at every corner (row bus_ripple, 0.02 mV), and make step-halving
+       (doc/runs/step_halving.md).
 
 The review of the signed-off design also listed low findings without
 numbers. The buffer's input-pair dummies now sit inside the pair's ring,
@@ -346,3 +495,21 @@ and the code reader are subcircuits in benches/harness.inc. A 10 mV, 1 MHz
 ripple on vdd moves the codes at tt by up to 0.70 LSB (make
 supply-ripple, doc/runs/supply_ripple.md), a row-wise error for which the
 specification sets no limit.
+
+The later reviews listed low findings without numbers as well. A ring of
+substrate ties closes round the buffer's matched row (layout/ramp_buffer.tcl).
+The noise estimate adds the held kT/C of C_int outside the comparator's
+band and takes its worst code over 0 to 1023 only (doc/notes/noise.md).
+The well estimates leave out the kit diode model's fixed term of about
+5.6 fF a well at zero bias, which the datasheet states. The kit's antenna
+deck finds no violation on either drawn block (make antenna,
+doc/runs/antenna.md). The datasheet no longer carries the layouts'
+history, which is in doc/notes/ramp_buffer.md, names the trip lag at full
+scale as such, drops the SRE threshold that no run showed and gives the
+quiescent current at every corner. The shunt on every node of the
+whole-circuit decks was raised from 1 to 10 Tohm, the highest at which the
+first operating point converged at every corner (100 Tohm left it
+unsolved at ff_hot). Both gates leak through it alike, so g1 - g2 moves by
+at most 6 uV over a 10-bit conversion, and comp_leak and switch_leak run
+without any shunt. The sequence table gives az falling two counts before
+the end of PRE.
