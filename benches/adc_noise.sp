@@ -58,19 +58,19 @@ hsense  src_i     0         vhold 1
 * ---------------------------------------------------------------------------
 * Comparator at its balance point
 * ---------------------------------------------------------------------------
-* az_h is set in the control block above the balance level of the gates, so
-* that each switch holds its gate at its own drain at DC while the preamp runs
-* open loop across the CDS band.
+* Auto-zero is open, and the hold ties each gate to its own drain at DC
+* while the preamp runs open loop across the CDS band.
 vcmpb   cmp_vdd   0         {vdd}
 icmpb   cmp_vb    0         2.5u
 xcmpb   cmp_vb cmp_vb cmp_vdd cmp_vdd sg13_hv_pmos w=2u l=4u ng=1 m=1
-vaz     cmp_az    0         {vdd}
+vaz     cmp_az    0         0
 vcol    col_src   0         {vcol}
 rcol    col_src   cmp_col   2k noisy=0
 vramp   ramp_src  0         dc {vramp} ac 1
 rramp   ramp_src  cmp_ramp  200 noisy=0
 cbusc   cmp_ramp  0         10p
 xcmp    vdd vddl 0 cmp_col cmp_ramp cmp_az cmp_vb cmp_out comparator
+.include benches/comparator_hold.inc
 
 .control
 set num_threads=1
@@ -85,11 +85,6 @@ optran 1 1 1 0 0 0
 * ramp slope and source current
 tran 1n 3u
 wrdata adc_noise_slope.dat v(ramp) v(int_rst_h) v(vdd) i(vhold)
-
-* ---------------------------------------------------------------------------
-* Comparator hold
-* ---------------------------------------------------------------------------
-.include benches/comparator_hold.inc
 
 * ---------------------------------------------------------------------------
 * Spectra

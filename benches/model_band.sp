@@ -18,23 +18,22 @@ xcmpb   cmp_vb cmp_vb vdd vdd sg13_hv_pmos w=2u l=4u ng=1 m=1
 * ---------------------------------------------------------------------------
 * Comparator at its balance point
 * ---------------------------------------------------------------------------
-* az_h is set in the control block just strong enough to hold each gate at
-* its own drain, so the preamp runs open loop across its band.
-vaz     cmp_az    0         {vdd}
+* Auto-zero is open, and the hold ties each gate to its own drain at DC, so
+* the preamp runs open loop across its band.
+vaz     cmp_az    0         0
 vcol    col_src   0         {vcol}
 rcol    col_src   cmp_col   2k
 vramp   ramp_src  0         dc {vramp} ac 1
 rramp   ramp_src  cmp_ramp  200
 cbus    cmp_ramp  0         10p
 xcmp    vdd vddl 0 cmp_col cmp_ramp cmp_az cmp_vb cmp_out comparator
+.include benches/comparator_hold.inc
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 optran 1 1 1 0 0 0
-
-.include benches/comparator_hold.inc
 
 * ---------------------------------------------------------------------------
 * Gain from the ramp input to d1
