@@ -40,7 +40,9 @@ which is S_i t / (2 C^2) in volts for one ramp of length t. For flicker noise th
 
 ### 1.2 Comparator
 
-During the ramps the auto-zero switches are open and the preamp gates float on their input capacitors, which has no DC solution. The testbench therefore holds each gate at its own drain through its switch, driven just hard enough to give a DC path. The switches are first closed to find the balance level. az_h is then lowered from 0.7 V above that level, in 0.1 V steps and in 25 mV steps once the gain from the ramp input to d1 at 1 kHz passes a fifth of that at 100 kHz, until the 1 kHz gain is within 5 % of the 100 kHz gain, and four halvings of the last step then find the strongest level that still meets it. The auto-zero loop corner is then below about 300 Hz. Without the halvings, the drawn comparator at ss_cold stopped 25 mV below that level, where its gate stood 1.22 mV from its drain against the bench's 1 mV limit, and the halvings bring it to 0.61 mV (`signoff sim signoff/kloramp.toml adc_noise --corner ss_cold`, extracted comparator). A device listing of the same deck at the five corners, run with plain ngspice, gave each switch 5e-12 S to 1.3e-11 S. The deck prints an error when no level qualifies or when the first level already does. The post script also refuses a gain that is not within 10 % of its peak at 0.1 / 14.48 us, so the hold cannot reach into the band.
+During the ramps the auto-zero switches are open and the preamp gates float on their input capacitors, which has no DC solution. The testbench therefore holds auto-zero open (az_h at 0 V, the clamps of the T switches on, as in a conversion) and ties each gate to its own drain through a silent 10 Gohm resistor (benches/comparator_hold.inc). The hold loop closes near 2 kHz, below the CDS band and far below the preamp's band, and the post script refuses a gain that is not within 10 % of its peak at 0.1 / 14.48 us, so the hold cannot reach into the band. The same hold serves the model's band deck.
+
+The drawn comparator used to be held through its own switches, driven just hard enough to give a DC path, by a search over az_h. With the T switches that search no longer holds the gates: once az_h falls below vddl less a threshold, the clamp pulls the middle node of each T towards vddl, and the gates stood 5 to 11 mV from their drains against the bench's 1 mV limit. A 1 Tohm hold left the operating point unsolved at ff_cold, and 1 Gohm closed the hold loop near 20 kHz, inside the CDS band. The figures of section 3 come from the old hold on the comparator before the T switches, and the datasheet gives those of the present deck.
 
 The output noise at d1 already carries the preamp's own pole, which sets the decision time. It is referred to the ramp input by the peak gain and weighted as in section 1.1. The 200 fF input capacitor divider is inside that gain. The auto-zero sample, its kT/C included, is taken once before both ramps and cancels in CDS.
 
@@ -63,7 +65,7 @@ The spectra are written as power densities (sqrnoise), so a negative density kee
 | v0_rhigh | xint.R1, rhigh | ramp | V0 filter |
 | reset_switch | xsrc.MN8, hv NMOS | source | off, no voltage across it |
 | v0_rppd, v0_rhigh | xsrc.R0, xsrc.R1 | source | as in the ramp run |
-| az1_switch, az2_switch | xcmp.MZ1, xcmp.MZ2, hv NMOS | comparator | holding the gates |
+| az1_switch, az2_switch | xcmp.MZ1, xcmp.MZ2, hv NMOS | comparator | holding the gates (schematic runs before the T switches) |
 
 The comparator is drawn and simulated from its extraction, whose devices signoff renumbers, so the deck no longer reads the two auto-zero switches. Their figures in section 3 come from the schematic runs.
 
