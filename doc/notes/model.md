@@ -143,6 +143,8 @@ Every one of the six is caught, so none stands as a miss. The bus-slope case is 
 
 ### 8.1 Agreement with the transistors at every corner
 
+The runs of this section were made on the design before the comparator's T switches, the buffer's follower-loop capacitors and the 128-column row-line loads were added, with the comparator held for the small-signal runs by its own weakly closed switches. The datasheet, section 4.6, gives the same figures from the clean-clone run of the present design.
+
 The figures below come from one run of the adc_inl bench at each corner (`signoff sim signoff/kloramp.toml adc_inl --corner C --out build/sim/inl2_C`), with the ramp buffer and the comparator extracted, the kit buffers from the kit's layout and the integrator, the level shifters and the test switches on their schematics. The co-simulation library of these runs was built from the control logic with az falling two counts before the end of PRE, to match the block decks. Each agreement figure is given for the fitted model, the ideal converter and the constant-delay model of section 2, in that order.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
