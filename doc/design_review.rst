@@ -345,9 +345,9 @@ project.
        constant-delay models printed beside each agreement and flagged
        where they meet a row. The block decks add a level near full scale
        at each corner.
-     - adc_inl at every corner, row fraction_agreement (code_diff_lsb),
-       beside which the two wrong models miss by a factor of 2.4 or more
-       (doc/notes/model.md, section 8.1).
+     - adc_inl at every corner, row fraction_agreement (code_diff_lsb):
+       0.009 to 0.013 LSB for the model, 0.053 to 0.075 LSB for the two
+       wrong models in the clean-clone run (datasheet, section 4.6).
    * - R34
      - The model's planted fault reran the adc_inl conversion and the
        .noise decks at five corners, about 1,900 CPU-seconds.
