@@ -132,6 +132,16 @@ proc strap_v {layer x y1 y2 width} {
 
 # findlabel leaves the box where it was when a label is missing, so the box
 # is parked far away first and a miss stops the script.
+# Top-plate lead on metal6 from y_plate to the lead height ly, across to
+# the net's spine at x, and down a via stack onto it
+proc plate_lead {cx y_plate ly x} {
+    paint_box metal6 [expr {$cx - 1.0}] [expr {min($y_plate, $ly - 1.0)}] [expr {$cx + 1.0}] [expr {max($y_plate, $ly + 1.0)}]
+    paint_box metal6 [expr {min($cx, $x) - 1.0}] [expr {$ly - 1.0}] [expr {max($cx, $x) + 1.0}] [expr {$ly + 1.0}]
+    paint_box metal6 [expr {$x - 1.3}] [expr {$ly - 1.3}] [expr {$x + 1.3}] [expr {$ly + 1.3}]
+    paint_box via5   [expr {$x - 0.8}] [expr {$ly - 0.8}] [expr {$x + 0.8}] [expr {$ly + 0.8}]
+    paint_box via4   [expr {$x - 0.5}] [expr {$ly - 0.5}] [expr {$x + 0.5}] [expr {$ly + 0.5}]
+}
+
 proc label_xy {name} {
     box values -9999 -9999 -9999 -9999
     findlabel $name
@@ -616,11 +626,7 @@ foreach {name net} {CCP zp CCN zn} {
     set x  [dict get $spine_x $net]
     set cx $cap_x($name)
     set ly $lead_y($name)
-    paint_box metal6 [expr {$cx - 1.0}] [expr {$ly - 1.0}] [expr {$cx + 1.0}] $cap_y
-    paint_box metal6 [expr {min($cx, $x) - 1.0}] [expr {$ly - 1.0}] [expr {max($cx, $x) + 1.0}] [expr {$ly + 1.0}]
-    paint_box metal6 [expr {$x - 1.3}] [expr {$ly - 1.3}] [expr {$x + 1.3}] [expr {$ly + 1.3}]
-    paint_box via5   [expr {$x - 0.8}] [expr {$ly - 0.8}] [expr {$x + 0.8}] [expr {$ly + 0.8}]
-    paint_box via4   [expr {$x - 0.5}] [expr {$ly - 0.5}] [expr {$x + 0.5}] [expr {$ly + 0.5}]
+    plate_lead $cx $cap_y $ly $x
     set spine_low($net)  [expr {min($spine_low($net), $ly - 0.5)}]
     set spine_high($net) [expr {max($spine_high($net), $ly + 0.5)}]
 }
@@ -665,11 +671,7 @@ foreach {name net} {CYA ya CYB yb} {
     set x  [dict get $spine_x $net]
     set cx $loop_x($name)
     set ly $lead_y($name)
-    paint_box metal6 [expr {$cx - 1.0}] $loop_y [expr {$cx + 1.0}] [expr {$ly + 1.0}]
-    paint_box metal6 [expr {min($cx, $x) - 1.0}] [expr {$ly - 1.0}] [expr {max($cx, $x) + 1.0}] [expr {$ly + 1.0}]
-    paint_box metal6 [expr {$x - 1.3}] [expr {$ly - 1.3}] [expr {$x + 1.3}] [expr {$ly + 1.3}]
-    paint_box via5   [expr {$x - 0.8}] [expr {$ly - 0.8}] [expr {$x + 0.8}] [expr {$ly + 0.8}]
-    paint_box via4   [expr {$x - 0.5}] [expr {$ly - 0.5}] [expr {$x + 0.5}] [expr {$ly + 0.5}]
+    plate_lead $cx $loop_y $ly $x
     set spine_low($net)  [expr {min($spine_low($net), $ly - 0.5)}]
     set spine_high($net) [expr {max($spine_high($net), $ly + 0.5)}]
 }
