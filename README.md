@@ -47,7 +47,7 @@ The figures below come from the run of .ci/run on a clean clone named in the dat
 | comparator_offset | offset sigma after auto-zero, 30 seeds | 0.326 mV | 2 mV | comp_offset | extracted |
 | comparator_rise_delay (own) | rising edge after balance | 59.1 ns (72.2 worst) | 100 ns | comp_delay | extracted |
 | comparator_fall_delay (own) | falling edge after balance | 42.9 ns (46.4 worst) | 100 ns | comp_delay | extracted |
-| comparator_delay_drift (own) | rising delay change for a 1 V column step | 0.83 ns (0.89 worst) | 1 ns | comp_delay | extracted |
+| comparator_delay_drift (own) | rising delay change for a 1 V column step | 0.83 ns (0.89 worst) | -1 to 1 ns | comp_delay | extracted |
 | comparator_droop (own) | change of g1 - g2 over a 55 us hold, column 1.1 V up | 2.69 uV (3.0 uV worst) | 60 uV | comp_leak | extracted |
 | switch_leakage (own) | leakage off either gate, worst of 30 seeds at ff_hot | 18.8 fA | 240 fA | switch_leak | extracted |
 | noise (stretch) | temporal noise after CDS, estimate from .noise | 0.249 LSB (0.279 worst) | 0.35 LSB | model | extracted buffer and comparator |
