@@ -199,7 +199,7 @@ The fitted parameters are listed below (adc_inl). The droop is the loss of ramp 
 | trip lag at a full-scale step (ns) | 60.1 | 78.5 | 62.5 | 45.9 | 59.6 |
 | logic skew (ns) | 2.02 | 2.78 | 1.73 | 2.61 | -4.42 |
 
-The fixed-pattern noise comes from a bench of its own at tt (model_fpn), so the model's planted fault does not rerun it. It converts one column (both multiplexer switches, the extracted comparator and its kit buffer load) at 30 fixed mismatch seeds, on a ramp of the corner's design slope with the row's shared bias diode nominal, each at dark, at 0.46 V and at 0.96 V above reset, fits each seed's offset after CDS and gain, and draws 128 columns from the two sigmas and their correlation. At tt it gives an offset sigma of 0.0009 LSB (0.0007 to 0.0012), a gain sigma of 0.0121 % (0.0096 to 0.0163), 0.0008 LSB of FPN at dark and 0.113 LSB at code 1023, and no seed fails to convert. The bounds are the 95 % confidence limits of a sigma over 30 seeds. The record of every corner is doc/runs/model_fpn.md (make model-fpn-record). Auto-zero stores the comparator offset and both trips see it, so the column FPN is almost nothing at dark and grows with the signal through the gain error of the two coupling dividers. What the model leaves out (the RC of the bus across 128 columns, comparator kickback onto the bus, mismatch of the ramp path, which is common to a row) is listed in doc/notes/model.md, section 5. The three figures below were drawn from the model at tt before the T switches and the follower-loop capacitors (scripts/plot_model.py).
+The fixed-pattern noise comes from a bench of its own at tt (model_fpn), so the model's planted fault does not rerun it. It converts one column (both multiplexer switches, the extracted comparator and its kit buffer load) at 30 fixed mismatch seeds, on a ramp of the corner's design slope with the row's shared bias diode nominal, each at dark, at 0.46 V and at 0.96 V above reset, fits each seed's offset after CDS and gain, and draws 128 columns from the two sigmas and their correlation. At tt it gives an offset sigma of 0.0009 LSB (0.0007 to 0.0012), a gain sigma of 0.0121 % (0.0096 to 0.0163), 0.0008 LSB of FPN at dark and 0.113 LSB at code 1023, and no seed fails to convert. The bounds are the 95 % confidence limits of a sigma over 30 seeds. The record of every corner, made on the same design outside CI (make model-fpn-record, doc/runs/model_fpn.md), gives 0.104 to 0.123 LSB of FPN at code 1023 over the corners. Before the T switches the same bench gave 0.181 LSB at ff_hot, where the open switch leaked. Auto-zero stores the comparator offset and both trips see it, so the column FPN is almost nothing at dark and grows with the signal through the gain error of the two coupling dividers. What the model leaves out (the RC of the bus across 128 columns, comparator kickback onto the bus, mismatch of the ramp path, which is common to a row) is listed in doc/notes/model.md, section 5. The three figures below were drawn from the model at tt before the T switches and the follower-loop capacitors (scripts/plot_model.py).
 
 ![Transfer curve from the model at tt](img/model_transfer.png)
 

@@ -190,6 +190,8 @@ The noise figures are lower than those of the earlier estimate (0.249 LSB at tt,
 
 ### 8.3 Fixed-pattern noise
 
+The record doc/runs/model_fpn.md was made again on the design with the T switches, and gives 0.104 to 0.123 LSB at code 1023 over the corners (gain sigma 0.011 to 0.013 %). The figures below are those of the comparator before the T switches.
+
 The FPN bench was run by `make model-fpn-record` (build/model_fpn/C), which writes doc/runs/model_fpn.md, with the extracted comparator, the test switches on their schematics and the kit buffer from the kit's layout. Each corner converts on its own design ramp, with the shared bias diode nominal. Every one of the 30 samples converted its three levels at tt. The figures at tt are listed below, and the record holds every corner that was run.
 
 | figure | sigma | 95 % bounds |

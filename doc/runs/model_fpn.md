@@ -10,11 +10,11 @@ The figures of each corner are listed below.
 |---|---|---|---|---|---|
 | columns that missed a trip | 0 | 0 | 0 | 0 | 0 |
 | LSB of the deck's ramp (mV) | 0.9770 | 0.8880 | 0.8880 | 1.0850 | 1.0850 |
-| offset after CDS, sigma (LSB) | 0.0013 | 0.0016 | 0.0011 | 0.0010 | 0.0023 |
-| gain error, sigma (%) | 0.0063 | 0.0060 | 0.0058 | 0.0069 | 0.0196 |
-| offset and gain correlation | 0.33 | 0.39 | 0.38 | 0.28 | 0.07 |
-| FPN at dark, 128 columns (LSB rms) | 0.0012 | 0.0014 | 0.0010 | 0.0009 | 0.0021 |
-| FPN at code 1023, 128 columns (LSB rms) | 0.057 | 0.053 | 0.052 | 0.062 | 0.181 |
-| spread of the samples at code 1023 (LSB) | 0.065 | 0.062 | 0.060 | 0.071 | 0.201 |
-| its 95 % bounds (LSB) | 0.052 to 0.088 | 0.049 to 0.083 | 0.048 to 0.081 | 0.056 to 0.095 | 0.160 to 0.270 |
-| largest rms residual of a column's line (LSB) | 0.0045 | 0.0064 | 0.0035 | 0.0045 | 0.0541 |
+| offset after CDS, sigma (LSB) | 0.0009 | 0.0012 | 0.0010 | 0.0010 | 0.0018 |
+| gain error, sigma (%) | 0.0121 | 0.0111 | 0.0112 | 0.0133 | 0.0132 |
+| offset and gain correlation | 0.03 | 0.01 | 0.04 | 0.04 | 0.01 |
+| FPN at dark, 128 columns (LSB rms) | 0.0008 | 0.0011 | 0.0009 | 0.0009 | 0.0017 |
+| FPN at code 1023, 128 columns (LSB rms) | 0.113 | 0.104 | 0.104 | 0.123 | 0.123 |
+| spread of the samples at code 1023 (LSB) | 0.124 | 0.114 | 0.114 | 0.136 | 0.135 |
+| its 95 % bounds (LSB) | 0.099 to 0.167 | 0.091 to 0.153 | 0.091 to 0.154 | 0.108 to 0.183 | 0.108 to 0.182 |
+| largest rms residual of a column's line (LSB) | 0.0055 | 0.0067 | 0.0024 | 0.0053 | 0.0113 |
