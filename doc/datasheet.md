@@ -158,7 +158,7 @@ The comparator rows are given below, from its extracted layout with its well est
 | droop of g1 - g2 over 55 us (uV) | 2.69 | 0.14 | 2.06 | 3.02 | 0.30 | 60 (own) |
 | switch leakage, worst of 30 seeds (fA) | | | | | 18.8 | 240 (own) |
 
-A single open switch, a minimum-length hv NMOS, leaked 8 pA at ff_hot and drooped g1 by 1.93 mV over the 55 us hold, and a longer switch would have needed 8 um or more (doc/notes/comparator.md, section 1.1). In the T switch the inner device sits at -0.5 V or less between gate and source once the clamp holds the middle node at vddl, and its leakage is below what the DC solution resolves (about 20 fA). The clamp turns on only once az_h is below vddl less its threshold, after both NMOS devices are off, so no complement of az_h is needed.
+A single open switch, a minimum-length hv NMOS, leaked 8 pA at ff_hot and moved g1 - g2 by 1.93 mV over the 55 us hold (comp_leak on the previous design, scratch run), and a longer switch would have needed 8 um or more (doc/notes/comparator.md, section 1.1). In the T switch the inner device sits at -0.5 V or less between gate and source once the clamp holds the middle node at vddl, and its leakage is below what the DC solution resolves (about 20 fA). The clamp turns on only once az_h is below vddl less its threshold, after both NMOS devices are off, so no complement of az_h is needed.
 
 The preamp pair is one finger array of ten 5 um fingers in one ring with its drains on the inner strips, and the two gate straps are mirrored from the geometry between vss shields. The rising and falling edges are the same in both ramps and drop out in CDS. Their difference comes from a fixed offset of about 0.8 mV after auto-zero, left by 0.73 fF more coupling from g1 to tail than from g2 (doc/notes/comparator.md, section 2). The drift row holds the match of the two input dividers, and 1 ns of drift is about a 0.2 % gain error of the column. Over 200 fixed seeds at tt the schematic comparator before the T switches had an offset sigma of 0.37 mV and a largest sample of 2.20 mV (make comp-mismatch, recorded in doc/runs/comp_mismatch_200.md, not rerun since).
 
