@@ -292,6 +292,6 @@ Every conversion and .noise deck runs once a corner. Only the block and band dec
 
 .ci/run builds everything from source through `make test`, which installs the Python packages, builds the netlists, the layouts, their extractions with well estimates and the co-simulation libraries, runs the unit tests (421) and the Icarus smoke testbench (59 cases), and then the three sign-off configurations side by side with their faults. On a clean clone of commit ff03646 with an empty HOME and the project's shared folder beside it, read-only, it took 28 minutes 31 seconds of wall time and 145 minutes of CPU on 8 cores (8,636 s user and 90 s system, /usr/bin/time), and ended in SIGNOFF PASS for all three configurations with nothing pending.
 
-The wall time is within the 30 minutes that CI aims at. The CPU time is over the 115 CPU-minutes that the plan budgets for the 10-bit CI, though below the 151 to 162 CPU-minutes of the clean-clone runs before these changes. The arrangement of the benches saved less than the plan counted on, for three reasons. The conversion deck now integrates with gear at reltol 1e-4 as the block decks do, which removed a code error of 0.04 LSB at the lowest level and costs about 50 s a corner. The block deck holds four columns, one of them the held-out level, and runs in both adc_inl and model. The model's fault reruns the block and .noise decks at five corners. The comparator's leakage rows and the ramp generator's stability row added about 2 CPU-minutes. Unloaded runs are faster: the .noise deck that took 101 s in this run at tt took 49 s of CPU alone on the machine. On a machine of 2 cores the run would take about 75 to 85 minutes, an estimate from the CPU time and the earlier run pinned to 2 cores, not a run, inside the 120 minutes that CI allows.
+A second clean-clone run, on commit 3cc9a24, which adds only documents, the FPN record and a layout change whose drawn geometry is the same, gave the same figures in every row and took 32 minutes 3 seconds and 160 CPU-minutes (9,495 s user and 101 s system), so load alone moves both by about 10 %. The wall time is therefore at the 30 minutes that CI aims at, not safely within it. The CPU time is over the 115 CPU-minutes that the plan budgets for the 10-bit CI, and about the 151 to 162 CPU-minutes of the clean-clone runs before these changes. The arrangement of the benches saved less than the plan counted on, for three reasons. The conversion deck now integrates with gear at reltol 1e-4 as the block decks do, which removed a code error of 0.04 LSB at the lowest level and costs about 50 s a corner. The block deck holds four columns, one of them the held-out level, and runs in both adc_inl and model. The model's fault reruns the block and .noise decks at five corners. The comparator's leakage rows and the ramp generator's stability row added about 2 CPU-minutes. Unloaded runs are faster: the .noise deck that took 101 s in this run at tt took 49 s of CPU alone on the machine. On a machine of 2 cores the run would take about 75 to 85 minutes, an estimate from the CPU time and the earlier run pinned to 2 cores, not a run, inside the 120 minutes that CI allows.
 
 The temporal noise is an estimate from .noise runs at fixed operating points that converge as DC solutions, with the CDS sampling applied afterwards, because ngspice has no periodic noise analysis (doc/notes/noise.md).
