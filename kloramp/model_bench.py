@@ -448,9 +448,7 @@ def build(folder, header, netlist, vddl):
 
     noise_folder = run_deck(folder / "noise", NOISE_DECK, header, netlist,
                             [f"adc_noise_{name}.dat" for name in adc_noise.SPECTRA])
-    op = read_wrdata(noise_folder / "adc_noise_op.dat")
-    spectra = {name: read_wrdata(noise_folder / f"adc_noise_{name}.dat") for name in adc_noise.SPECTRA}
-    slope_run = read_wrdata(noise_folder / "adc_noise_slope.dat")
+    spectra, slope_run, op = adc_noise.read_runs(noise_folder)
     noise = adc_noise.analyse(spectra, slope_run, op, corner_temperature())
 
     converter = block_converter(blocks, noise_lsb=noise["noise_lsb"])

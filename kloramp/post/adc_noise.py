@@ -330,13 +330,19 @@ def analyse(spectra_data, slope_data, op_data, temperature):
     return figures
 
 
-def main():
-    # A run without a DC operating point writes no spectra, so its own
-    # failure is reported ahead of the missing files.
-    op = read_wrdata(run_file("adc_noise_op.dat"))
+def read_runs(folder):
+    """Spectra, slope run and operating points that the deck wrote into
+    folder. A run without a DC operating point writes no spectra, so its own
+    failure is reported ahead of the missing files."""
+    op = read_wrdata(os.path.join(folder, "adc_noise_op.dat"))
     operating_point(op)
-    spectra = {name: read_wrdata(run_file(f"adc_noise_{name}.dat")) for name in SPECTRA}
-    slope = read_wrdata(run_file("adc_noise_slope.dat"))
+    spectra = {name: read_wrdata(os.path.join(folder, f"adc_noise_{name}.dat")) for name in SPECTRA}
+    slope = read_wrdata(os.path.join(folder, "adc_noise_slope.dat"))
+    return spectra, slope, op
+
+
+def main():
+    spectra, slope, op = read_runs(os.path.dirname(run_file("adc_noise_op.dat")))
     temperature = os.environ.get("SIGNOFF_TEMP")
     if temperature is None:
         raise MeasureError("SIGNOFF_TEMP is not set")
