@@ -482,6 +482,13 @@ project.
      - ramp_stability at every corner (row ramp_damping, 0.3), buf_settle
        at every corner (row bus_ripple, 0.02 mV), and make step-halving
        (doc/runs/step_halving.md).
+   * - R49
+     - ss_cold: a conversion 8 us after power-up read 562, not 564; both
+       test-mode switches overlap at the far column.
+     - low
+     - Datasheet gives a 10 us wait, drops break-before-make.
+     - adc_startup copies at ss_cold outside CI; no bench times the
+       overlap.
 
 The review of the signed-off design also listed low findings without
 numbers. The buffer's input-pair dummies now sit inside the pair's ring,

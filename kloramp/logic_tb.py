@@ -183,7 +183,7 @@ class Conversion:
         phase = phase_at(count)
         test = self.mode
 
-        # Break-before-make between the column and test switches
+        # Break-before-make between the column and test selects
         bus_open = test and FIRST["RET1"] <= count < RESULT + 1
         bus_closed = test and FIRST["RET1"] + 1 <= count < RESULT
         return (int(phase not in ("PRE", "PRAMP", "DRAMP")),

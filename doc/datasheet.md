@@ -31,6 +31,8 @@ A conversion starts on a start pulse and takes 1,816 counts (18.16 us). The phas
 
 Auto-zero ends on a moving ramp 126 counts above V0, two counts before the ramp returns, so that it has opened at the far column of a loaded row before the ramp turns. The reset conversion therefore trips near count 126 and the signal conversion at 126 + D. The raw result v = N_sig - N_rst is taken modulo 2048. It is the code from 0 to 1023, reads 1023 from 1024 to 1535 and reads 0 from 1536 to 2047. The column signal is positive-going. The swing is 1,024 LSB above the reset level, and since the LSB follows the kit's MIM capacitor corners with the bias current fixed, full scale lies between about 0.90 V and 1.11 V over the corners (section 4.1).
 
+A conversion is valid only once V0, the level that every ramp starts from, has settled. V0 follows its reference through the integrator's filter of 480 kOhm and 2 pF, which charges from zero at power-up and runs down while ibias is away, and a conversion started while V0 still rises begins its signal ramp higher than its reset ramp and reads low. The first conversion whose code is used must therefore start 10 us or more after vdd, vddl and ibias have reached their levels, and 10 us or more after ibias returns. That is the wait at ss_cold, the slowest corner, in copies of the power-up deck with a second conversion after the first, both at 0.5 V above reset, run by signoff sim outside CI (extracted buffer and comparator). With vdd, vddl and ibias raised together in 0.1 us, a first start 10 us after they were up read 563 against 564 for the second conversion, and one 8 us after read 562. After a 10 us cut of ibias, a first start 10 us after its return read 564 against 564. The power-up row of section 4.1 starts its conversion 6 us after vddl is up, inside this wait.
+
 ## 3 Ports
 
 The ports of the IP (subcircuit kloramp with the logic kloramp_ctrl) are listed below.
@@ -246,7 +248,7 @@ A 10 mV (amplitude) 1 MHz sine on vdd during a conversion moved the five adc_inl
 
 ## 5 Test mode
 
-In test mode the column multiplexer keeps col_in through auto-zero and the reset ramp, then switches to test_bus at the start of RET1 with one count in which both switches are open. A DC level on test_bus therefore converts to its height above the column reset level, as a pixel signal does. test_mode is sampled with start, and test_en, which copies the ramp to test_out, is latched with it and changes only as RST0 begins. test_out therefore shares its charge with the bus while the ramp is held at V0, never during a ramp, and a test_mode change inside a conversion takes effect at the next start.
+In test mode the column multiplexer keeps col_in through auto-zero and the reset ramp, then switches to test_bus at the start of RET1. A DC level on test_bus therefore converts to its height above the column reset level, as a pixel signal does. The logic leaves one count between the two select edges, but at the far column the select lines rise slowly through the level shifters, so both switches conduct together for part of each switch-over and col_in briefly meets test_bus. test_mode is sampled with start, and test_en, which copies the ramp to test_out, is latched with it and changes only as RST0 begins. test_out therefore shares its charge with the bus while the ramp is held at V0, never during a ramp, and a test_mode change inside a conversion takes effect at the next start.
 
 At tt, test-bus levels 0.25 V and 0.67 V above reset converted to 257 and 689, against 257 and 688 for the same levels on col_in, and their codes from trip times differ by at most 0.027 LSB between the two modes (adc_test). test_out followed the ramp within 0.26 mV. With test_mode raised inside the signal ramp just before the 0.46 V column trips, the five codes were 41, 257, 473, 689, 905, against 42, 258, 473, 689, 905 in a normal conversion, and the codes from trip times moved by at most 0.001 LSB (adc_mode), so a code that moves is a trip that lands near a clock edge and rounds apart in two conversions. An earlier run of the same deck on the logic before test_en was latched with start read 467 in place of 473 (design review, R9).
 
