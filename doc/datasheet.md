@@ -31,7 +31,7 @@ A conversion starts on a start pulse and takes 1,816 counts (18.16 us). The phas
 
 Auto-zero ends on a moving ramp 126 counts above V0, two counts before the ramp returns, so that it has opened at the far column of a loaded row before the ramp turns. The reset conversion therefore trips near count 126 and the signal conversion at 126 + D. The raw result v = N_sig - N_rst is taken modulo 2048. It is the code from 0 to 1023, reads 1023 from 1024 to 1535 and reads 0 from 1536 to 2047. The column signal is positive-going. The swing is 1,024 LSB above the reset level, and since the LSB follows the kit's MIM capacitor corners with the bias current fixed, full scale lies between about 0.90 V and 1.11 V over the corners (section 4.1).
 
-A conversion is valid only once V0, the level that every ramp starts from, has settled. V0 follows its reference through the integrator's filter of 480 kOhm and 2 pF, which charges from zero at power-up and runs down while ibias is away, and a conversion started while V0 still rises begins its signal ramp higher than its reset ramp and reads low. The first conversion whose code is used must therefore start 10 us or more after vdd, vddl and ibias have reached their levels, and 10 us or more after ibias returns. That is the wait at ss_cold, the slowest corner, in copies of the power-up deck with a second conversion after the first, both at 0.5 V above reset, run by signoff sim outside CI (extracted buffer and comparator). With vdd, vddl and ibias raised together in 0.1 us, a first start 10 us after they were up read 563 against 564 for the second conversion, and one 8 us after read 562. After a 10 us cut of ibias, a first start 10 us after its return read 564 against 564. The power-up row of section 4.1 starts its conversion 6 us after vddl is up, inside this wait.
+A conversion is valid only once V0, the level that every ramp starts from, has settled. V0 follows its reference through the integrator's filter of 480 kOhm and 2 pF, which charges from zero at power-up and runs down while ibias is away, and a conversion started while V0 still rises begins its signal ramp higher than its reset ramp and reads low. The first conversion whose code is used must therefore start 10 us or more after vdd, vddl and ibias have reached their levels, and 10 us or more after ibias returns. That is the wait at ss_cold, the slowest corner, in copies of the power-up deck with a second conversion after the first, both at 0.5 V above reset, run by signoff sim outside CI (extracted buffer and comparator, the integrator, level shifters and test switches on their schematics). With vdd, vddl and ibias raised together in 0.1 us, a first start 10 us after they were up read 563 against 564 for the second conversion, and one 8 us after read 562. After a 10 us cut of ibias, a first start 10 us after its return read 564 against 564. The power-up row of section 4.1 starts its conversion 6 us after vddl is up, inside this wait.
 
 ## 3 Ports
 
